@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the
+plan. They worked cases by hand and simulated nothing. A second reading of the plan added the
+cases S1 to S4. Each fault below is listed with the fix that the design now carries and the bench
+or run that covers it. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow_cold and code 15 the rsil-biased starve current gives a step of 115 to 118 ps, so
+       the code-15 sample lands after the boost and channel 2 still tracks when its conversion
+       starts.
+     - high
+     - A servo locks a replica line at code 15, plus a 0.10 ns margin stage, to the boost edge
+       and sets the starve current. The bank is whole cap_cmim units.
+     - timing bench, start_margin at code 15; startup bench for the lock
+   * - R2
+     - At slow_cold the VTC slope follows rsil and cap_cmim to 1.41 ns/V, so a full-scale
+       conversion outlasts the frame.
+     - high
+     - The VTC current is a fixed multiple of the servo's current, which holds k x VDD.
+     - timing bench, conversion_time at codes 0 and 15
+   * - R3
+     - A held node below the threshold before the boost reads as a crossing, and channel 2's
+       source runs while it tracks.
+     - high
+     - Every detector is armed 80 ps after the boost, and channel 2's source starts only on an
+       armed crossing of channel 1.
+     - timing bench, early-crossing count with a 0.475 V input
+   * - R4
+     - At code 0 a 1.2 ns track window would open while channel 2 still ramps, and the input
+       would pull the node back up.
+     - high
+     - Every track window is gated by its own phase's busy signal, which ends 50 ps after the
+       reset.
+     - timing bench, track_time at code 0
+   * - R5
+     - A late crossing followed by an early clear gives a runt pulse, and an overrange VTC forced
+       at the reset gives none.
+     - medium
+     - Outputs are latched, the force comes before the reset, and latches clear after the next
+       frame edge.
+     - timing bench, one START and one STOP edge a slot with an overrange input
+   * - R6
+     - At slow_cold the lowest held node keeps less than 150 mV above threshold once the pedestal
+       and a shared boost and current-on edge are counted.
+     - medium
+     - Threshold at most 0.55 V at slow_cold, current on 50 ps after the boost, headroom taken at
+       each node's peak.
+     - timing bench, headroom at slow_cold
+   * - R7
+     - 400 PSP devices at 1 ps steps make a 270 ns run cost 18 CPU-min and CI 65 to 130 min.
+     - high
+     - Coarse maximum step with interpolated crossings, 125-sample records only for the null and
+       50 for bf and spur, a separate short run for the realised delay, time points and CPU time
+       logged by every whole-circuit run.
+     - CI wall time in the datasheet
+   * - S1
+     - The servo could lock to two clock periods at power-up when the rsil start value makes the
+       replica slow, and the start-up row would not see it.
+     - high
+     - The servo's control is held at a preset while rst_n is low, with the replica between half
+       and one period at every corner, and the startup bench reports the settled replica delay.
+     - startup bench
+   * - S2
+     - The overrange force can replace late full-scale crossings at 1.08 V, so conversion_time
+       would read the force time and pass.
+     - high
+     - conversion_time is taken from the threshold inverters before the force, the force moved
+       to boost + 1.2 ns and the reset to boost + 1.25 ns.
+     - timing bench, conversion_time
+   * - S3
+     - A transmission-gate crossbar barely conducts at mid-supply at 1.08 V and -40 C and sits in
+       series with every bootstrapped switch.
+     - high
+     - No crossbar. Channel 2 has a bootstrapped switch from each input half on each node,
+       selected by mode through its track window, and channel 1 carries the same switches
+       with the swapped pair held off.
+     - bf bench at slow_cold
+   * - S4
+     - A swapped bank bit or a wrong step passes every row, because only codes 0 and 15 are run.
+     - medium
+     - The notch bench measures all 16 codes of the programmable line and reports the
+       worst step and any inversion as rows of the project's own configuration.
+     - notch bench, delay_step_error_pct and delay_inversions

@@ -1,0 +1,100 @@
+"""Time-coded samples from START/STOP waveforms, and their spectra."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def load_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path}: empty")
+    header = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
+    try:
+        rows = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable row ({error})") from None
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {rows.shape} values under {len(header)} names")
+    columns = {}
+    for name in ["time", *names]:
+        if name.lower() not in header:
+            raise MeasurementError(f"{path}: no column {name}")
+        columns[name] = rows[:, header.index(name.lower())]
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return columns
+
+
+def rising_edges(time, value, level):
+    """Times at which value rises through level, linearly interpolated."""
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_record(start_edges, stop_edges, first, period, count):
+    """STOP minus START, one value a slot [first + n period, first + (n + 1) period).
+
+    Every slot must hold exactly one rising edge of each output; a missing or doubled edge
+    means a lost or repeated conversion, and the record is refused.
+    """
+    values = np.empty(count)
+    for slot in range(count):
+        low = first + slot * period
+        high = low + period
+        starts = start_edges[(start_edges >= low) & (start_edges < high)]
+        stops = stop_edges[(stop_edges >= low) & (stop_edges < high)]
+        if len(starts) != 1 or len(stops) != 1:
+            raise MeasurementError(
+                f"slot {slot} at {low * 1e9:.3f} ns has {len(starts)} START and {len(stops)} STOP edges")
+        values[slot] = stops[0] - starts[0]
+    return values
+
+
+def tone_amplitude(record, bin_index):
+    """Peak amplitude of the component on a bin of a record that holds whole periods."""
+    count = len(record)
+    if not 0 < bin_index < count / 2:
+        raise MeasurementError(f"bin {bin_index} outside 1..{count // 2 - 1}")
+    spectrum = np.fft.rfft(np.asarray(record) - np.mean(record))
+    return 2 * abs(spectrum[bin_index]) / count
+
+
+def ratio_db(numerator, denominator):
+    if not (numerator > 0 and denominator > 0 and math.isfinite(numerator) and math.isfinite(denominator)):
+        raise MeasurementError(f"no ratio of {numerator} and {denominator}")
+    return 20 * math.log10(numerator / denominator)
+
+
+def record_from_file(path, first, period, count, level):
+    columns = load_wrdata(path, ["start", "stop"])
+    time = columns["time"]
+    return sample_record(rising_edges(time, columns["start"], level),
+                         rising_edges(time, columns["stop"], level), first, period, count)
+
+
+def slot_origin(edges, period):
+    """Slot boundary that centres the slots on the edges' mean position within a period."""
+    edges = np.asarray(edges)
+    if len(edges) == 0:
+        raise MeasurementError("no edges to place the slots")
+    angle = 2 * np.pi * np.mod(edges, period) / period
+    mean = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return np.mod(mean / (2 * np.pi) * period - period / 2, period)
+
+
+def falling_edges(time, value, level):
+    return rising_edges(time, -np.asarray(value), -level)

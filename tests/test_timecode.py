@@ -1,0 +1,126 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import timecode  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 2e-9
+
+
+def square_edges(edge_times, vdd=1.2, rise=40e-12, width=0.6e-9):
+    """Piecewise-linear pulses that rise through vdd/2 at the given times."""
+    time, value = [0.0], [0.0]
+    for edge in edge_times:
+        time += [edge - rise / 2, edge + rise / 2, edge + width, edge + width + rise]
+        value += [0.0, vdd, vdd, 0.0]
+    return np.array(time), np.array(value)
+
+
+def write_wrdata(path, start, stop):
+    grid = np.union1d(start[0], stop[0])
+    rows = np.column_stack([grid, np.interp(grid, *start), np.interp(grid, *stop)])
+    lines = [" time start stop"] + [" ".join(f"{x:.12e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def tone_record(count=125, bin_index=25, amplitude=80e-12, offset=300e-12):
+    slots = np.arange(count)
+    start = slots * PERIOD + 0.7e-9
+    stop = start + offset + amplitude * np.sin(2 * np.pi * bin_index * slots / count)
+    return start, stop
+
+
+def test_rising_edges_interpolates():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    value = np.array([0.0, 1.2, 1.2, 0.0])
+    edges = timecode.rising_edges(time, value, 0.6)
+    assert edges == pytest.approx([0.5e-9], abs=1e-15)
+
+
+def test_record_amplitude_and_sign(tmp_path):
+    start, stop = tone_record()
+    path = tmp_path / "out.txt"
+    write_wrdata(path, square_edges(start), square_edges(stop))
+    record = timecode.record_from_file(path, 0.0, PERIOD, 125, 0.6)
+    assert np.mean(record) == pytest.approx(300e-12, abs=1e-14)
+    assert timecode.tone_amplitude(record, 25) == pytest.approx(80e-12, rel=1e-3)
+    assert timecode.tone_amplitude(record, 24) < 1e-15
+
+
+def test_swapped_outputs_flip_the_sign(tmp_path):
+    start, stop = tone_record()
+    path = tmp_path / "out.txt"
+    write_wrdata(path, square_edges(stop), square_edges(start))
+    record = timecode.record_from_file(path, 0.0, PERIOD, 125, 0.6)
+    assert np.mean(record) == pytest.approx(-300e-12, abs=1e-14)
+
+
+def test_ratio_in_both_orders():
+    assert timecode.ratio_db(2.0, 1.0) == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert timecode.ratio_db(1.0, 2.0) == pytest.approx(-20 * math.log10(2), abs=1e-9)
+
+
+def test_null_depth_of_a_known_residue():
+    count = 125
+    slots = np.arange(count)
+    full = 100e-12 * np.sin(2 * np.pi * 25 * slots / count)
+    residue = 100e-12 * 10 ** (-30 / 20) * np.cos(2 * np.pi * 25 * slots / count)
+    depth = timecode.ratio_db(timecode.tone_amplitude(full, 25), timecode.tone_amplitude(residue, 25))
+    assert depth == pytest.approx(30.0, abs=1e-6)
+
+
+def test_lost_conversion_is_refused(tmp_path):
+    start, stop = tone_record()
+    path = tmp_path / "out.txt"
+    write_wrdata(path, square_edges(start), square_edges(np.delete(stop, 40)))
+    with pytest.raises(timecode.MeasurementError, match="slot 40"):
+        timecode.record_from_file(path, 0.0, PERIOD, 125, 0.6)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(timecode.MeasurementError, match="no such file"):
+        timecode.load_wrdata(tmp_path / "absent.txt", ["start", "stop"])
+
+
+def test_garbled_file_fails():
+    with pytest.raises(timecode.MeasurementError, match="unreadable"):
+        timecode.load_wrdata(CASES / "garbled_wrdata.txt", ["start", "stop"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(timecode.MeasurementError, match="no column stop"):
+        timecode.load_wrdata(CASES / "no_stop_column.txt", ["start", "stop"])
+
+
+def test_bin_out_of_range_fails():
+    with pytest.raises(timecode.MeasurementError):
+        timecode.tone_amplitude(np.zeros(50), 25)
+
+
+def test_slot_origin_centres_the_edges():
+    edges = np.concatenate([np.arange(20) * PERIOD + 1.3e-9, np.arange(20) * PERIOD + 1.9e-9])
+    origin = timecode.slot_origin(edges, PERIOD)
+    assert origin == pytest.approx(0.6e-9, abs=1e-12)
+
+
+def test_slot_origin_wraps_across_the_period():
+    edges = np.concatenate([np.arange(10) * PERIOD + 1.9e-9, np.arange(10) * PERIOD + 2.1e-9])
+    origin = timecode.slot_origin(edges, PERIOD)
+    assert origin == pytest.approx(1.0e-9, abs=1e-12)
+
+
+def test_slot_origin_without_edges_fails():
+    with pytest.raises(timecode.MeasurementError):
+        timecode.slot_origin([], PERIOD)
+
+
+def test_falling_edges_are_not_rising_edges():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    value = np.array([1.2, 0.0, 0.0, 1.2])
+    assert timecode.falling_edges(time, value, 0.6) == pytest.approx([0.5e-9], abs=1e-15)
+    assert timecode.rising_edges(time, value, 0.6) == pytest.approx([2.5e-9], abs=1e-15)
