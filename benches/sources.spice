@@ -16,19 +16,20 @@ vcode2 code2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vcode3 code3 0 {vdd * floor(code / 8)}
 vmode mode 0 {vdd * mode}
 
-* channel 1, 0.6 V common mode, 50 ohm a side
-vin1pa in1p_a 0 sin(0.6 {amp1a / 2} {freqa} 0 0 0)
-vin1pb in1p_b in1p_a sin(0 {amp1b / 2} {freqb} 0 0 0)
-vin1na in1n_a 0 sin(0.6 {-amp1a / 2} {freqa} 0 0 0)
-vin1nb in1n_b in1n_a sin(0 {-amp1b / 2} {freqb} 0 0 0)
+* channel 1 on 0.6 V common mode through 50 ohm a side; amp is differential peak-to-peak,
+* dc the differential offset
+vin1pa in1p_a 0 sin({0.6 + dc1 / 2} {amp1a / 4} {freqa} 0 0 0)
+vin1pb in1p_b in1p_a sin(0 {amp1b / 4} {freqb} 0 0 0)
+vin1na in1n_a 0 sin({0.6 - dc1 / 2} {-amp1a / 4} {freqa} 0 0 0)
+vin1nb in1n_b in1n_a sin(0 {-amp1b / 4} {freqb} 0 0 0)
 rin1p in1p_b in1p 50
 rin1n in1n_b in1n 50
 
 * channel 2, arriving tau later
-vin2pa in2p_a 0 sin(0.6 {amp2a / 2} {freqa} 0 0 {-360 * freqa * tau})
-vin2pb in2p_b in2p_a sin(0 {amp2b / 2} {freqb} 0 0 {-360 * freqb * tau})
-vin2na in2n_a 0 sin(0.6 {-amp2a / 2} {freqa} 0 0 {-360 * freqa * tau})
-vin2nb in2n_b in2n_a sin(0 {-amp2b / 2} {freqb} 0 0 {-360 * freqb * tau})
+vin2pa in2p_a 0 sin({0.6 + dc2 / 2} {amp2a / 4} {freqa} 0 0 {-360 * freqa * tau})
+vin2pb in2p_b in2p_a sin(0 {amp2b / 4} {freqb} 0 0 {-360 * freqb * tau})
+vin2na in2n_a 0 sin({0.6 - dc2 / 2} {-amp2a / 4} {freqa} 0 0 {-360 * freqa * tau})
+vin2nb in2n_b in2n_a sin(0 {-amp2b / 4} {freqb} 0 0 {-360 * freqb * tau})
 rin2p in2p_b in2p 50
 rin2n in2n_b in2n 50
 

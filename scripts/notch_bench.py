@@ -1,7 +1,7 @@
 """Whole-circuit benches of the notch, run by signoff at one corner and sample.
 
-Every bench first runs the timing blocks alone (servo, bias, lines, edge_gen and the switches
-they drive, with ideal stand-ins for the sequencer's phases) until the servo has locked. That run
+Every bench first runs the timing blocks alone (servo, bias, lines and edge_gen, with ideal
+stand-ins for the sequencer's phases and cap_cmim loads for the switches) until the servo has locked. That run
 gives the servo's locked control, which presets the whole circuit, and the realised delay
 between the channels' sampling instants. The whole-circuit runs then start locked.
 """
@@ -20,9 +20,11 @@ import spicerun
 import timecode
 
 PERIOD = 2e-9
+RATE = 1 / PERIOD
 FRAME = 4e-9
-RELEASE = 4e-9
-LOCK_TIME = 600e-9
+# reset ends at once, so the servo's preset switch barely moves the control that .ic sets
+RELEASE = 50e-12
+LOCK_TIME = 400e-9
 SETTLE = 44e-9
 SERVO_CONTROL = "xnotch.xservo.vctl"
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -38,7 +40,6 @@ vc0 c0 0 {vdd * (code - 2 * floor(code / 2))}
 vc1 c1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vc2 c2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vc3 c3 0 {vdd * floor(code / 8)}
-vin in 0 0.6
 xedges ph ph_f mode_q rep_a dl_a rep_b dl_b vsn vsp go_a go_b
 + trk1_a trk2s_a trk2x_a trk1_b trk2s_b trk2x_b conv_a conv_b force_a force_b clr_a clr_b vdd 0 edge_gen
 xrep_a go_a rep_a 0 0 0 0 vsn vsp vdd 0 delay_line
@@ -48,35 +49,44 @@ xdl_b go_b dl_b c0 c1 c2 c3 vsn vsp vdd 0 delay_line
 xline15 go_a rep15 vdd vdd vdd vdd vsn vsp vdd 0 delay_line
 xservo rep15 conv_a rst_n vsn vsp ivtc_a ivtc_b preset pbias nbias vdd 0 servo
 xbias preset pbias nbias vdd 0 bias
-* the switches each window drives, two per window
-xs1_a in s1_a trk1_a vdd 0 bootstrap_switch
-xs1n_a in s1n_a trk1_a vdd 0 bootstrap_switch
-xs2s_a in s2s_a trk2s_a vdd 0 bootstrap_switch
-xs2sn_a in s2sn_a trk2s_a vdd 0 bootstrap_switch
-xs2x_a in s2x_a trk2x_a vdd 0 bootstrap_switch
-xs2xn_a in s2xn_a trk2x_a vdd 0 bootstrap_switch
-xs1_b in s1_b trk1_b vdd 0 bootstrap_switch
-xs1n_b in s1n_b trk1_b vdd 0 bootstrap_switch
-xs2s_b in s2s_b trk2s_b vdd 0 bootstrap_switch
-xs2sn_b in s2sn_b trk2s_b vdd 0 bootstrap_switch
-xs2x_b in s2x_b trk2x_b vdd 0 bootstrap_switch
-xs2xn_b in s2xn_b trk2x_b vdd 0 bootstrap_switch
-* held-node and reference loads
-xcs1 s1_a 0 cap_cmim w=16.3u l=16.3u
-xcs2 s2s_a 0 cap_cmim w=16.3u l=16.3u
-xcs3 s2x_a 0 cap_cmim w=16.3u l=16.3u
-xcs4 s1_b 0 cap_cmim w=16.3u l=16.3u
-xcs5 s2s_b 0 cap_cmim w=16.3u l=16.3u
-xcs6 s2x_b 0 cap_cmim w=16.3u l=16.3u
+* window loads: two switch inputs and their wire each
+xw1 trk1_a 0 cap_cmim w=3.6u l=3.6u
+xw2 trk2s_a 0 cap_cmim w=3.6u l=3.6u
+xw3 trk2x_a 0 cap_cmim w=3.6u l=3.6u
+xw4 trk1_b 0 cap_cmim w=3.6u l=3.6u
+xw5 trk2s_b 0 cap_cmim w=3.6u l=3.6u
+xw6 trk2x_b 0 cap_cmim w=3.6u l=3.6u
+xw7 conv_a 0 cap_cmim w=4.5u l=4.5u
+xw8 conv_b 0 cap_cmim w=4.5u l=4.5u
 xra ivtc_a ivtc_a 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrb ivtc_b ivtc_b 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.save v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(xservo.vctl) v(go_a) v(rep15)
+.save v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(xservo.vctl) v(go_a) v(rep15) v(vsn) v(vsp)
 .tran 20p {stop}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata block.txt v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(xservo.vctl) v(go_a) v(rep15)
+wrdata block.txt v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(xservo.vctl) v(go_a) v(rep15) v(vsn) v(vsp)
+.endc
+"""
+
+CODES = """
+* every code of the programmable line at the locked starve biases
+vsupply vdd 0 {vdd}
+vsn vsn 0 {vsn}
+vsp vsp 0 {vsp}
+vgo go_src 0 pulse(0 {vdd} 1n 50p 50p 2.75n 4n)
+rgo go_src go 50
+""" + "\n".join(
+    f"xline{code} go out{code} " + " ".join("vdd" if code >> bit & 1 else "0" for bit in range(4))
+    + f" vsn vsp vdd 0 delay_line\nxload{code} out{code} 0 cap_cmim w=4u l=4u" for code in range(16)) + """
+.save v(go) """ + " ".join(f"v(out{code})" for code in range(16)) + """
+.tran 10p 10n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(go) """ + " ".join(f"v(out{code})" for code in range(16)) + """
 .endc
 """
 
@@ -104,25 +114,52 @@ def lock(code, mode):
     """Servo's locked control and the realised delay, channel 2 minus channel 1, of both phases."""
     stop = LOCK_TIME + 40e-9
     values, folder = spicerun.run("block", BLOCK, {"code": code, "mode": mode, "stop": stop}, minutes=30)
-    names = ["trk1_a", "trk2s_a", "trk2x_a", "trk1_b", "trk2s_b", "trk2x_b", "conv_a", "xservo.vctl", "go_a", "rep15"]
+    names = ["trk1_a", "trk2s_a", "trk2x_a", "trk1_b", "trk2s_b", "trk2x_b", "conv_a", "xservo.vctl", "go_a", "rep15",
+             "vsn", "vsp"]
     wave = timecode.load_wrdata(folder / "block.txt", names)
     time_axis = wave["time"]
     late = time_axis > LOCK_TIME
     control = float(np.mean(wave["xservo.vctl"][late]))
     drift = float(np.ptp(wave["xservo.vctl"][late]))
+    delays = sampling_delays(wave, "", mode, LOCK_TIME)
+    biases = {name: float(np.mean(wave[name][late])) for name in ("vsn", "vsp")}
+    return control, drift, float(np.mean(delays)), float(np.ptp(delays)), biases
+
+
+def sampling_delays(wave, prefix, mode, begin):
+    """Channel 2's sampling instant less channel 1's, every frame of both phases after begin."""
     channel2 = "trk2x" if mode else "trk2s"
     delays = []
     for phase in "ab":
-        first = timecode.falling_edges(time_axis, wave[f"trk1_{phase}"], VDD / 2)
-        second = timecode.falling_edges(time_axis, wave[f"{channel2}_{phase}"], VDD / 2)
-        first = first[first > LOCK_TIME]
-        for edge in first:
+        first = timecode.falling_edges(wave["time"], wave[f"{prefix}trk1_{phase}"], VDD / 2)
+        second = timecode.falling_edges(wave["time"], wave[f"{prefix}{channel2}_{phase}"], VDD / 2)
+        for edge in first[first > begin]:
             following = second[(second > edge - 0.2e-9) & (second < edge + 1.9e-9)]
             if len(following) == 1:
                 delays.append(following[0] - edge)
     if not delays:
         raise timecode.MeasurementError("no sampling instants of channel 2 follow channel 1")
-    return control, drift, float(np.mean(delays)), float(np.ptp(delays))
+    return np.array(delays)
+
+
+def code_delays(biases):
+    """Rising-edge delay of the line at each of the 16 codes."""
+    _, folder = spicerun.run("codes", CODES, biases, minutes=20)
+    wave = timecode.load_wrdata(folder / "codes.txt", ["go"] + [f"out{code}" for code in range(16)])
+    # the second edge: the first meets the line in its operating point, not in steady state
+    start = timecode.rising_edges(wave["time"], wave["go"], VDD / 2)[1]
+    delays = []
+    for code in range(16):
+        arrivals = timecode.rising_edges(wave["time"], wave[f"out{code}"], VDD / 2)
+        delays.append(arrivals[arrivals > start][0] - start)
+    return np.array(delays)
+
+
+def step_figures(delays):
+    """Mean step, worst departure of a single step from it, and the count of steps that go backwards."""
+    steps = np.diff(delays)
+    mean = (delays[-1] - delays[0]) / (len(delays) - 1)
+    return mean, float(np.max(np.abs(steps - mean)) / mean), int(np.sum(steps <= 0))
 
 
 def whole(name, params, stop, probes=()):
@@ -153,57 +190,80 @@ def stop_time(count):
 def base(vctl, **changes):
     params = {"vctl": vctl, "code": 15, "mode": 1, "duty": 0.5, "release": RELEASE, "ripple": 0.03,
               "ripple_hz": 96e6, "freqa": 100e6, "freqb": 20e6, "amp1a": 0, "amp1b": 0, "amp2a": 0,
-              "amp2b": 0, "tau": 0}
+              "amp2b": 0, "tau": 0, "dc1": 0, "dc2": 0}
     params.update(changes)
     return params
 
 
 def notch():
-    vctl, drift, tau, spread = lock(15, 1)
+    vctl, drift, tau, spread, biases = lock(15, 1)
+    delays = code_delays(biases)
+    step, error, inversions = step_figures(delays)
+    print(f"line_code0_ps = {delays[0] * 1e12:.2f}")
+    print(f"step_ps = {step * 1e12:.2f}")
+    print(f"step_error_pct = {error * 100:.2f}")
+    print(f"code_inversions = {inversions}")
     print(f"servo_control_v = {vctl:.5f}")
     print(f"realised_delay_ps = {tau * 1e12:.2f}")
     print(f"realised_delay_spread_ps = {spread * 1e12:.2f}")
     print(f"servo_drift_mv = {drift * 1e3:.3f}")
 
-    # one channel alone, 25 samples: 100 MHz on bin 5
-    _, path = whole("single", base(vctl, amp1a=0.5), stop_time(25))
-    single = timecode.tone_amplitude(record(path, 25), 5)
+    # one channel alone, 25 samples and no ripple: a 96 MHz spur cannot be told from the
+    # 100 MHz tone in so short a record, and it is no part of the 100 MHz output
+    probes = [f"xnotch.{name}_{phase}" for phase in "ab" for name in ("trk1", "trk2x")] + [SERVO_CONTROL]
+    _, path = whole("single", base(vctl, amp1a=0.5, ripple=0), stop_time(25), probes)
+    (single,) = timecode.tone_fit(record(path, 25), [100e6], RATE)
 
-    # nulling, 125 samples: 100 MHz on bin 25, 96 MHz ripple on bin 24
-    _, path = whole("null", base(vctl, amp1a=0.5, amp2a=0.5, tau=tau), stop_time(125))
-    residue = timecode.tone_amplitude(record(path, 125), 25)
+    # the arrival delay is the delay realised in this whole-circuit run, once its servo has
+    # settled from the block run's control; the null run starts from the control it ends on
+    wave = timecode.load_wrdata(path, probes)
+    late = wave["time"] > wave["time"][-1] - 30e-9
+    realised = sampling_delays(wave, "xnotch.", 1, wave["time"][-1] - 30e-9)
+    tau = float(np.mean(realised))
+    vctl = float(np.mean(wave[SERVO_CONTROL][late]))
+    print(f"whole_servo_control_v = {vctl:.5f}")
+    print(f"whole_realised_delay_ps = {tau * 1e12:.2f}")
+    print(f"whole_realised_spread_ps = {np.ptp(realised) * 1e12:.2f}")
+
+    # nulling, 125 samples with the 96 MHz ripple
+    _, path = whole("null", base(vctl, amp1a=0.5, amp2a=0.5, tau=tau), stop_time(125), probes)
+    residue, ripple = timecode.tone_fit(record(path, 125), [100e6, 96e6], RATE)
+    realised = sampling_delays(timecode.load_wrdata(path, probes), "xnotch.", 1, SETTLE)
+    print(f"null_realised_delay_ps = {np.mean(realised) * 1e12:.2f}")
+    print(f"null_realised_spread_ps = {np.ptp(realised) * 1e12:.2f}")
+    print(f"ripple_spur_ps = {ripple * 1e12:.4f}")
     print(f"single_ps = {single * 1e12:.3f}")
     print(f"residue_ps = {residue * 1e12:.4f}")
     print(f"null_depth_db = {timecode.ratio_db(single, residue):.3f}")
 
 
 def bf():
-    vctl, _, tau, _ = lock(15, 0)
+    vctl, _, tau, _, _ = lock(15, 0)
     print(f"realised_delay_ps = {tau * 1e12:.2f}")
-    # 20 and 200 MHz on bins 2 and 20 of 50, each at half of full scale; ripple on bin 10
+    # 20 and 200 MHz, each at half of full scale, with the 100 MHz ripple
     params = base(vctl, mode=0, ripple_hz=100e6, freqa=20e6, freqb=200e6,
                   amp1a=0.25, amp1b=0.25, amp2a=0.25, amp2b=0.25, tau=tau)
     _, path = whole("bf", params, stop_time(50))
-    samples = record(path, 50)
-    low, high = timecode.tone_amplitude(samples, 2), timecode.tone_amplitude(samples, 20)
-    print(f"gain_20_ps_per_v = {low / 0.25 * 1e12:.2f}")
-    print(f"gain_200_ps_per_v = {high / 0.25 * 1e12:.2f}")
+    low, high, _ = timecode.tone_fit(record(path, 50), [20e6, 200e6, 100e6], RATE)
+    # each tone is 0.25 V peak-to-peak differential, 0.125 V peak, on both channels
+    print(f"gain_20_ps_per_v = {low / 0.125 * 1e12:.2f}")
+    print(f"gain_200_ps_per_v = {high / 0.125 * 1e12:.2f}")
     print(f"gain_flatness_db = {abs(timecode.ratio_db(high, low)):.3f}")
 
 
 def spur():
-    vctl, _, _, _ = lock(15, 0)
+    vctl, _, _, _, _ = lock(15, 0)
     _, path = whole("quiet", base(vctl, mode=0, ripple_hz=100e6), stop_time(50))
-    spur_amplitude = timecode.tone_amplitude(record(path, 50), 10)
+    (spur_amplitude,) = timecode.tone_fit(record(path, 50), [100e6], RATE)
     _, path = whole("full", base(vctl, mode=0, ripple=0, freqa=20e6, amp1a=0.5), stop_time(25))
-    full = timecode.tone_amplitude(record(path, 25), 1)
+    (full,) = timecode.tone_fit(record(path, 25), [20e6], RATE)
     print(f"full_scale_ps = {full * 1e12:.3f}")
     print(f"spur_ps = {spur_amplitude * 1e12:.4f}")
     print(f"spur_dbc = {timecode.ratio_db(spur_amplitude, full):.3f}")
 
 
 def power():
-    vctl, _, _, _ = lock(15, 0)
+    vctl, _, _, _, _ = lock(15, 0)
     frames = 4
     params = base(vctl, mode=0, ripple=0, freqa=20e6, amp1a=0.5, amp2a=0.5)
     _, path = whole("power", params, SETTLE + frames * FRAME + 1e-9)
@@ -214,7 +274,98 @@ def power():
     print(f"power_mw = {energy / (t[-1] - t[0]) * 1e3:.4f}")
 
 
-BENCHES = {"notch": notch, "bf": bf, "spur": spur, "power": power}
+NODES = ["1p", "1n", "2p", "2n"]
+
+
+def timing_probes():
+    probes = []
+    for phase in "ab":
+        probes += [f"xnotch.conv_{phase}", f"xnotch.trk1_{phase}", f"xnotch.trk2s_{phase}"]
+        probes += [f"xnotch.s{node}_{phase}" for node in NODES]
+        probes += [f"xnotch.xvtc_{phase}.hit_{node}" for node in NODES]
+        probes += [f"xnotch.xvtc_{phase}.cross_{node}" for node in NODES]
+    return probes
+
+
+def frames(wave, phase, begin):
+    rises = timecode.rising_edges(wave["time"], wave[f"xnotch.conv_{phase}"], VDD / 2)
+    return rises[(rises > begin) & (rises < wave["time"][-1] - FRAME)]
+
+
+def window(wave, name, low, high):
+    inside = (wave["time"] >= low) & (wave["time"] <= high)
+    return wave["time"][inside], wave[name][inside]
+
+
+def high_times(time, value):
+    rises = timecode.rising_edges(time, value, VDD / 2)
+    falls = timecode.falling_edges(time, value, VDD / 2)
+    return [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+
+
+def timing_run(name, vctl, **changes):
+    _, path = whole(name, base(vctl, mode=0, ripple_hz=100e6, **changes), SETTLE + 5 * FRAME, timing_probes())
+    return timecode.load_wrdata(path, ["start", "stop", "vdd"] + timing_probes())
+
+
+def timing():
+    vctl, _, _, _, _ = lock(15, 0)
+    begin = 12e-9
+
+    # code 0, 48 % duty, full scale with the positive halves lowest
+    low = timing_run("timing_full", vctl, code=0, duty=0.48, dc1=-0.25, dc2=-0.25)
+    # code 15, 52 % duty, 0.8 V peak-to-peak overrange
+    over = timing_run("timing_over", vctl, code=15, duty=0.52, dc1=0.4, dc2=0.4)
+
+    headroom, rail, conversion, track, margin, early = [], [], [], [], [], 0
+    for wave in (low, over):
+        for phase in "ab":
+            for trk in ("trk1", "trk2s"):
+                time, value = window(wave, f"xnotch.{trk}_{phase}", begin, wave["time"][-1])
+                track += high_times(time, value)
+            for boost in frames(wave, phase, begin):
+                hits = []
+                for node in NODES:
+                    time, held = window(wave, f"xnotch.s{node}_{phase}", boost, boost + 1.6e-9)
+                    _, hit = window(wave, f"xnotch.xvtc_{phase}.hit_{node}", boost, boost + 1.6e-9)
+                    crossing = timecode.rising_edges(time, hit, VDD / 2)
+                    if len(crossing):
+                        hits.append(crossing[0])
+                        threshold = float(np.interp(crossing[0], time, held))
+                        peak = float(np.max(held[time < crossing[0]]))
+                        if wave is low and node.endswith("p"):
+                            headroom.append(peak - threshold)
+                    if wave is low and node.endswith("n"):
+                        supply = float(np.interp(time[np.argmax(held)], wave["time"], wave["vdd"]))
+                        rail.append(supply - float(np.max(held)))
+                    time, armed = window(wave, f"xnotch.xvtc_{phase}.cross_{node}", boost - 2e-9, boost + 0.05e-9)
+                    early += int(np.max(armed) > VDD / 2)
+                if wave is low:
+                    conversion.append((max(hits) if len(hits) == 4 else math.inf) - boost)
+                if wave is over:
+                    samples = timecode.falling_edges(wave["time"], wave[f"xnotch.trk2s_{phase}"], VDD / 2)
+                    margin.append(boost - samples[samples < boost][-1])
+
+    starts = timecode.rising_edges(over["time"], over["start"], VDD / 2)
+    stops = timecode.rising_edges(over["time"], over["stop"], VDD / 2)
+    origin = timecode.slot_origin(starts[starts > SETTLE], PERIOD)
+    first = origin + PERIOD * math.ceil((SETTLE - origin) / PERIOD)
+    extra = 0
+    for slot in range(int((over["time"][-1] - first) // PERIOD)):
+        low_edge, high_edge = first + slot * PERIOD, first + (slot + 1) * PERIOD
+        extra += abs(np.sum((starts >= low_edge) & (starts < high_edge)) - 1)
+        extra += abs(np.sum((stops >= low_edge) & (stops < high_edge)) - 1)
+
+    print(f"headroom_mv = {min(headroom) * 1e3:.2f}")
+    print(f"rail_margin_mv = {min(rail) * 1e3:.2f}")
+    print(f"conversion_ns = {max(conversion) * 1e9:.4f}")
+    print(f"track_ns = {min(track) * 1e9:.4f}")
+    print(f"start_margin_ps = {min(margin) * 1e12:.2f}")
+    print(f"edge_errors = {extra}")
+    print(f"early_crossings = {early}")
+
+
+BENCHES = {"notch": notch, "bf": bf, "spur": spur, "power": power, "timing": timing}
 
 if __name__ == "__main__":
     try:

@@ -1,15 +1,20 @@
 """Figures from the waveforms that the plain decks write into the run folder."""
 
+import math
 import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import integrate
 
 import timecode
 
 BIASES = ["xservo.vctl", "preset", "pbias", "nbias", "vsn", "vsp"]
+BOLTZMANN = 1.380649e-23
+NODE_CAPACITANCE = 400e-15
+MID_SWING = 0.33
 
 
 def spice_number(text):
@@ -22,10 +27,10 @@ def spice_number(text):
 
 def deck_parameter(folder, name):
     """A parameter as signoff set it: from the environment, else from the deck it ran."""
-    if f"SIGNOFF_{name.upper()}" in os.environ:
+    if os.environ.get(f"SIGNOFF_{name.upper()}"):
         return spice_number(os.environ[f"SIGNOFF_{name.upper()}"])
     deck = Path(folder) / "run.sp"
-    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)", deck.read_text()) if deck.is_file() else []
+    found = re.findall(rf"(?im)^\.(?:param\s+)?{name}\s*=?\s*(\S+)", deck.read_text()) if deck.is_file() else []
     if not found:
         raise timecode.MeasurementError(f"parameter {name} not found")
     return spice_number(found[-1])
@@ -38,11 +43,21 @@ def settle_time(time, value, start, tolerance=0.01, window=40e-9):
     return 0.0 if len(outside) == 0 else float(time[outside[-1]] - start)
 
 
+def frame_average(time, signals, frame=4e-9, step=10e-12):
+    """Signals on a uniform grid, averaged over one frame, so that each frame's kicks cancel."""
+    grid = np.arange(time[0], time[-1], step)
+    width = int(round(frame / step))
+    kernel = np.ones(width) / width
+    averaged = {name: np.convolve(np.interp(grid, time, value), kernel, mode="valid") for name, value in signals.items()}
+    return grid[width - 1:], averaged
+
+
 def startup(folder):
     ramp = deck_parameter(folder, "ramp")
     wave = timecode.load_wrdata(Path(folder) / "startup.txt", BIASES + ["go_a", "rep15"])
+    time, smooth = frame_average(wave["time"], {name: wave[name] for name in BIASES})
+    settle = max(settle_time(time, smooth[name], ramp) for name in BIASES)
     time = wave["time"]
-    settle = max(settle_time(time, wave[name], ramp) for name in BIASES)
     vdd = deck_parameter(folder, "vdd")
     rises = timecode.rising_edges(time, wave["go_a"], vdd / 2)
     arrivals = timecode.rising_edges(time, wave["rep15"], vdd / 2)
@@ -52,9 +67,43 @@ def startup(folder):
     print(f"replica_delay_ns = {replica * 1e9:.4f}")
 
 
+def log_value(folder, name):
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", (Path(folder) / "run.log").read_text())
+    if not found:
+        raise timecode.MeasurementError(f"{name} not in run.log")
+    return float(found[-1])
+
+
+def ramp_charge_noise(frequency, density, duration):
+    """Rms charge that a white-and-flicker noise current leaves over an integration window."""
+    window = (np.sin(np.pi * frequency * duration) / (np.pi * frequency)) ** 2
+    return math.sqrt(integrate.trapezoid(density ** 2 * window, frequency))
+
+
+def element_noise(kelvin, capacitance, charge):
+    """Differential input-referred noise of one element: two held nodes, each kT/C plus its ramp."""
+    node = BOLTZMANN * kelvin / capacitance + (charge / capacitance) ** 2
+    return math.sqrt(2 * node)
+
+
+def noise(folder):
+    wave = timecode.load_wrdata(Path(folder) / "noise.txt", ["onoise_spectrum"], scale="frequency")
+    current = log_value(folder, "source_current_ua") * 1e-6
+    if not current > 0:
+        raise timecode.MeasurementError(f"source current {current} A")
+    duration = NODE_CAPACITANCE * MID_SWING / current
+    charge = ramp_charge_noise(wave["frequency"], wave["onoise_spectrum"], duration)
+    kelvin = deck_parameter(folder, "temp") + 273.15
+    total = element_noise(kelvin, NODE_CAPACITANCE, charge)
+    print(f"ramp_ns = {duration * 1e9:.4f}")
+    print(f"ramp_noise_uv = {charge / NODE_CAPACITANCE * 1e6:.2f}")
+    print(f"ktc_uv = {math.sqrt(BOLTZMANN * kelvin / NODE_CAPACITANCE) * 1e6:.2f}")
+    print(f"input_noise_uv = {total * 1e6:.2f}")
+
+
 if __name__ == "__main__":
     try:
-        {"startup": startup}[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
+        {"startup": startup, "noise": noise}[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
     except (timecode.MeasurementError, KeyError, IndexError, OSError) as error:
         print(f"post: {error}", file=sys.stderr)
         sys.exit(1)

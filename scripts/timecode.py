@@ -11,7 +11,7 @@ class MeasurementError(RuntimeError):
     pass
 
 
-def load_wrdata(path, names):
+def load_wrdata(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -27,12 +27,12 @@ def load_wrdata(path, names):
     if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(header):
         raise MeasurementError(f"{path}: {rows.shape} values under {len(header)} names")
     columns = {}
-    for name in ["time", *names]:
+    for name in [scale, *names]:
         if name.lower() not in header:
             raise MeasurementError(f"{path}: no column {name}")
         columns[name] = rows[:, header.index(name.lower())]
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
+    if np.any(np.diff(columns[scale]) <= 0):
+        raise MeasurementError(f"{path}: {scale} does not increase")
     return columns
 
 
@@ -64,15 +64,6 @@ def sample_record(start_edges, stop_edges, first, period, count):
     return values
 
 
-def tone_amplitude(record, bin_index):
-    """Peak amplitude of the component on a bin of a record that holds whole periods."""
-    count = len(record)
-    if not 0 < bin_index < count / 2:
-        raise MeasurementError(f"bin {bin_index} outside 1..{count // 2 - 1}")
-    spectrum = np.fft.rfft(np.asarray(record) - np.mean(record))
-    return 2 * abs(spectrum[bin_index]) / count
-
-
 def ratio_db(numerator, denominator):
     if not (numerator > 0 and denominator > 0 and math.isfinite(numerator) and math.isfinite(denominator)):
         raise MeasurementError(f"no ratio of {numerator} and {denominator}")
@@ -98,3 +89,26 @@ def slot_origin(edges, period):
 
 def falling_edges(time, value, level):
     return rising_edges(time, -np.asarray(value), -level)
+
+
+def tone_fit(record, frequencies, rate):
+    """Amplitudes of tones at known frequencies, fitted by least squares.
+
+    The two phases alternate sample by sample, so any gain, offset or skew between them
+    modulates each tone by (-1)^n and puts an image at rate/2 - f. The fit carries that
+    image and the phases' offset as regressors of their own, which keeps them out of the
+    tone even where the record length puts the image between bins.
+    """
+    record = np.asarray(record, dtype=float)
+    count = len(record)
+    index = np.arange(count)
+    alternate = (-1.0) ** index
+    columns = [np.ones(count), alternate]
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency / rate * index
+        columns += [np.cos(angle), np.sin(angle), alternate * np.cos(angle), alternate * np.sin(angle)]
+    design = np.column_stack(columns)
+    if count < design.shape[1] + 2 or np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasurementError(f"{count} samples cannot separate {len(frequencies)} tones and their images")
+    solution, *_ = np.linalg.lstsq(design, record, rcond=None)
+    return [float(np.hypot(*solution[2 + 4 * k:4 + 4 * k])) for k in range(len(frequencies))]

@@ -48,8 +48,9 @@ def test_record_amplitude_and_sign(tmp_path):
     write_wrdata(path, square_edges(start), square_edges(stop))
     record = timecode.record_from_file(path, 0.0, PERIOD, 125, 0.6)
     assert np.mean(record) == pytest.approx(300e-12, abs=1e-14)
-    assert timecode.tone_amplitude(record, 25) == pytest.approx(80e-12, rel=1e-3)
-    assert timecode.tone_amplitude(record, 24) < 1e-15
+    tone, neighbour = timecode.tone_fit(record, [100e6, 96e6], 1 / PERIOD)
+    assert tone == pytest.approx(80e-12, rel=1e-3)
+    assert neighbour < 1e-15
 
 
 def test_swapped_outputs_flip_the_sign(tmp_path):
@@ -70,7 +71,8 @@ def test_null_depth_of_a_known_residue():
     slots = np.arange(count)
     full = 100e-12 * np.sin(2 * np.pi * 25 * slots / count)
     residue = 100e-12 * 10 ** (-30 / 20) * np.cos(2 * np.pi * 25 * slots / count)
-    depth = timecode.ratio_db(timecode.tone_amplitude(full, 25), timecode.tone_amplitude(residue, 25))
+    rate = 1 / PERIOD
+    depth = timecode.ratio_db(timecode.tone_fit(full, [100e6], rate)[0], timecode.tone_fit(residue, [100e6], rate)[0])
     assert depth == pytest.approx(30.0, abs=1e-6)
 
 
@@ -97,9 +99,6 @@ def test_missing_column_fails():
         timecode.load_wrdata(CASES / "no_stop_column.txt", ["start", "stop"])
 
 
-def test_bin_out_of_range_fails():
-    with pytest.raises(timecode.MeasurementError):
-        timecode.tone_amplitude(np.zeros(50), 25)
 
 
 def test_slot_origin_centres_the_edges():
@@ -124,3 +123,34 @@ def test_falling_edges_are_not_rising_edges():
     value = np.array([1.2, 0.0, 0.0, 1.2])
     assert timecode.falling_edges(time, value, 0.6) == pytest.approx([0.5e-9], abs=1e-15)
     assert timecode.rising_edges(time, value, 0.6) == pytest.approx([2.5e-9], abs=1e-15)
+
+
+def interleaved(count, frequency, amplitude, rate=500e6, gain_b=1.15, offset_b=40e-12):
+    index = np.arange(count)
+    tone = amplitude * np.sin(2 * np.pi * frequency / rate * index + 0.3)
+    phase_b = index % 2 == 1
+    return np.where(phase_b, gain_b * tone + offset_b, tone)
+
+
+def test_fit_recovers_a_tone_despite_phase_mismatch():
+    record = interleaved(25, 100e6, 100e-12)
+    (amplitude,) = timecode.tone_fit(record, [100e6], 500e6)
+    assert amplitude == pytest.approx(107.5e-12, rel=1e-6)
+
+
+def test_fit_separates_the_ripple_tone():
+    index = np.arange(125)
+    record = interleaved(125, 100e6, 3e-12) + 50e-12 * np.cos(2 * np.pi * 96e6 / 500e6 * index)
+    tone, ripple = timecode.tone_fit(record, [100e6, 96e6], 500e6)
+    assert tone == pytest.approx(3.225e-12, rel=1e-6)
+    assert ripple == pytest.approx(50e-12, rel=1e-6)
+
+
+def test_fit_catches_a_factor_of_two():
+    (amplitude,) = timecode.tone_fit(interleaved(25, 100e6, 200e-12, gain_b=1.0), [100e6], 500e6)
+    assert amplitude == pytest.approx(200e-12, rel=1e-9)
+
+
+def test_fit_refuses_a_record_too_short():
+    with pytest.raises(timecode.MeasurementError):
+        timecode.tone_fit(np.zeros(5), [100e6, 96e6], 500e6)

@@ -1,0 +1,63 @@
+.subckt servo rep15 conv_a rst_n vsn vsp ivtc_a ivtc_b preset pbias nbias vdd vss
+
+* margin stages, starved from vsn so their delays hold at lock
+* the replica edge is compared 0.45 ns late and conv_a is compared 0.49 ns late. the charge pump
+* balances its two pulses halfway across that window, which puts rep15 0.1 to 0.2 ns before conv_a.
+xmp mg rep15 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn mg rep15 ms vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xms ms vsn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcm0 mg vss cap_cmim w=2u l=4.4u
+xmi1 repd mg vdd vss sg13g2_inv_1
+xmi2 repd_n repd vdd vss sg13g2_inv_1
+xcp1 cg conv_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcn1 cg conv_a cs vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcs1 cs vsn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcc0 cg vss cap_cmim w=2u l=2u
+xcc1 cg vss cap_cmim w=2u l=2u
+xcc2 cg vss cap_cmim w=2u l=2u
+xci1 conv_d cg vdd vss sg13g2_inv_1
+
+* phase detector
+* late is set by conv_d and cleared by the replica's low window. it still being set when conv_a rises
+* means the line has stopped toggling, so up fires for the rest of the window and the line speeds up.
+xlag lag late cg repd_n vdd vss sg13g2_a21o_1
+xup up_n conv_a lag rst_n vdd vss sg13g2_nand3_1
+xlat late_n late repd conv_d vdd vss sg13g2_a21oi_1
+xlatinv late late_n vdd vss sg13g2_inv_1
+xdn dn repd_n conv_d late vdd vss sg13g2_nor3_1
+xrst rst rst_n vdd vss sg13g2_inv_1
+
+* charge pump, about 2.5 uA, mirrored from the bias
+xpcs pu pbias vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpsw vctl up_n pu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsw vctl dn ne vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnen ne rst_n nd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xncs nd nbias vss vss sg13_lv_nmos w=2.45u l=1u as=0.833p ad=0.833p ps=5.58u pd=5.58u
+
+* loop capacitor, 1 pF
+xcl vctl vss cap_cmim w=25.8u l=25.8u
+
+* start value while rst_n is low
+xtn vctl rst preset vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp vctl rst_n preset vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* control to starve gates, diodes a quarter of the line starve devices
+xnvi vsp vctl vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpd vsp vsp vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpm vsn vsp vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnd vsn vsn vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* vtc currents from a second copy of the control
+* the lines kick vsp by about 25 mV each frame, and this copy keeps those kicks out of the vtc ramp current
+xnvt vspt vctl vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpdt vspt vspt vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpa ivtc_a vspt vdd vdd sg13_lv_pmos w=5.7u l=0.5u as=1.938p ad=1.938p ps=12.08u pd=12.08u
+xpb ivtc_b vspt vdd vdd sg13_lv_pmos w=5.7u l=0.5u as=1.938p ad=1.938p ps=12.08u pd=12.08u
+xcf vdd vspt cap_cmim w=26u l=26u
+
+* starve line decoupling
+* more than 0.6 pF here slows the vsn and vsp poles enough to make the loop ring
+xcn vsn vss cap_cmim w=20u l=20u
+xcp vdd vsp cap_cmim w=20u l=20u
+
+.ends servo

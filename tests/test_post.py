@@ -1,0 +1,78 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import post  # noqa: E402
+import timecode  # noqa: E402
+
+
+def test_white_noise_over_a_window():
+    frequency = np.logspace(3, 13, 20001)
+    density = np.full_like(frequency, 1e-12)
+    duration = 0.3e-9
+    charge = post.ramp_charge_noise(frequency, density, duration)
+    assert charge == pytest.approx(math.sqrt(1e-24 * duration / 2), rel=0.01)
+
+
+def test_longer_window_collects_more_noise():
+    frequency = np.logspace(3, 13, 20001)
+    density = np.full_like(frequency, 1e-12)
+    short = post.ramp_charge_noise(frequency, density, 0.2e-9)
+    long = post.ramp_charge_noise(frequency, density, 0.8e-9)
+    assert long / short == pytest.approx(2.0, rel=0.01)
+
+
+def test_element_noise_of_ktc_alone():
+    value = post.element_noise(300.0, 400e-15, 0.0)
+    assert value == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300 / 400e-15), rel=1e-9)
+    assert value == pytest.approx(143.9e-6, rel=0.01)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 1e-6, 100001)
+    value = 0.5 * (1 - 0.5 * np.exp(-(time - 0.1e-6) / 50e-9) * (time > 0.1e-6)) + 0.25 * (time <= 0.1e-6)
+    settle = post.settle_time(time, value, 0.1e-6)
+    assert settle == pytest.approx(50e-9 * math.log(50), rel=0.01)
+
+
+def test_settle_time_of_a_falling_and_a_rising_bias():
+    time = np.linspace(0, 1e-6, 100001)
+    rising = 1 - np.exp(-time / 20e-9)
+    falling = 1 + np.exp(-time / 80e-9)
+    assert post.settle_time(time, falling, 0.0) > post.settle_time(time, rising, 0.0)
+    assert post.settle_time(time, falling, 0.0) == pytest.approx(80e-9 * math.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("text, value", [("100n", 100e-9), ("10u", 10e-6), ("1.2", 1.2), ("96meg", 96e6)])
+def test_spice_numbers(text, value):
+    assert post.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(timecode.MeasurementError):
+        post.spice_number("ten ns")
+
+
+def test_missing_noise_file_fails(tmp_path):
+    (tmp_path / "run.log").write_text("source_current_ua = 450\n")
+    with pytest.raises(timecode.MeasurementError, match="no such file"):
+        post.noise(tmp_path)
+
+
+def test_missing_current_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text(" frequency onoise_spectrum\n 1e6 1e-12\n 1e7 1e-12\n")
+    (tmp_path / "run.log").write_text("nothing here\n")
+    with pytest.raises(timecode.MeasurementError, match="source_current_ua"):
+        post.noise(tmp_path)
+
+
+def test_frame_average_removes_a_per_frame_kick():
+    time = np.linspace(0, 200e-9, 20001)
+    kick = 0.05 * (np.mod(time, 4e-9) < 0.2e-9)
+    grid, smooth = post.frame_average(time, {"bias": 0.5 + kick})
+    assert np.ptp(smooth["bias"][grid > 10e-9]) < 0.002
+    assert np.mean(smooth["bias"]) == pytest.approx(0.5 + 0.05 * 0.2 / 4, rel=0.01)
