@@ -35,7 +35,7 @@ or run that covers it. No requirement was eased.
      - high
      - Every detector is armed 80 ps after the boost, and channel 2's source starts only on an
        armed crossing of channel 1.
-     - timing bench, early-crossing count with a 0.475 V input
+     - timing bench, row armed_crossings with a 0.475 V input
    * - R4
      - At code 0 a 1.2 ns track window would open while channel 2 still ramps, and the input
        would pull the node back up.
@@ -49,7 +49,7 @@ or run that covers it. No requirement was eased.
      - medium
      - Outputs are latched, the force comes before the reset, and latches clear after the next
        frame edge.
-     - timing bench, one START and one STOP edge a slot with an overrange input
+     - timing bench, row edge_pairs with a 0.8 V peak-to-peak overrange input
    * - R6
      - At slow_cold the lowest held node keeps less than 150 mV above threshold once the pedestal
        and a shared boost and current-on edge are counted.
@@ -70,13 +70,13 @@ or run that covers it. No requirement was eased.
      - high
      - The servo's control is held at a preset while rst_n is low, with the replica between half
        and one period at every corner, and the startup bench reports the settled replica delay.
-     - startup bench
+     - startup bench, row servo_one_period
    * - S2
      - The overrange force can replace late full-scale crossings at 1.08 V, so conversion_time
        would read the force time and pass.
      - high
      - conversion_time is taken from the threshold inverters before the force, the force moved
-       to boost + 1.2 ns and the reset to boost + 1.25 ns.
+       to boost + 1.2 ns and the reset to about boost + 1.3 ns.
      - timing bench, conversion_time
    * - S3
      - A transmission-gate crossbar barely conducts at mid-supply at 1.08 V and -40 C and sits in
@@ -91,4 +91,4 @@ or run that covers it. No requirement was eased.
      - medium
      - The notch bench measures all 16 codes of the programmable line and reports the
        worst step and any inversion as rows of the project's own configuration.
-     - notch bench, delay_step_error_pct and delay_inversions
+     - notch bench, rows delay_step, delay_step_uniform and delay_order

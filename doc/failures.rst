@@ -35,6 +35,39 @@ largest block in the run.
 Sampling margin at code 15
 --------------------------
 
-The servo places the code-15 line output 0.10 ns before the boost, but the track gate adds 58 to
-101 ps after the line output, so the switch opened only 10 to 45 ps before the boost. The margin
-stage in the servo now carries the track gate's delay as well.
+The servo placed the code-15 line output 0.14 ns before the boost at tt, but the track gate adds
+58 to 101 ps after the line output, and the bootstrapped gate then needs tens of picoseconds to
+fall. The timing bench read a start margin of 0.4 ps at tt, so channel 2's switch was still
+closing when its node was lifted. The first whole-circuit null came out at 22 dB with the residue
+in phase with the signal, an 8 % gain error of channel 2 against channel 1. The servo's margin
+stage was lengthened so that the line output leads the boost by about 0.15 ns more.
+
+Full scale twice too large in the benches
+-----------------------------------------
+
+The bench sources first took the differential peak-to-peak amplitude as each half's peak, so
+every input ran at twice full scale. The converters clipped at the force, and the single-channel
+reference lost amplitude. Each half now swings a quarter of the differential peak-to-peak value.
+
+Odd records and the interleaving image
+--------------------------------------
+
+Phases A and B differ in gain and offset, which puts an image of each tone at 250 MHz less the
+tone. With 125 or 25 samples that image falls between bins and leaks into the tone's bin. The
+measurement now fits each tone, its image and the phases' offset by least squares at their known
+frequencies instead of reading FFT bins.
+
+Servo preset at reset
+---------------------
+
+The whole-circuit runs start with the servo's control set to its locked value, but a 4 ns reset
+at the start connected the control to the bias preset and undid it, so the realised delay drifted
+by 60 ps through the record. Reset now lasts 50 ps in those runs, and the null run starts from the
+control that the single-channel run settled on.
+
+Operating point of the timing blocks at slow_cold
+-------------------------------------------------
+
+The block run of the servo, lines and edge_gen stopped at slow_cold with no operating point
+("timestep too small" at edge_gen's ph_n). A 1 Tohm shunt on every node (the rshunt option) lets
+it converge and draws 1 pA at most.

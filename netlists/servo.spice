@@ -1,12 +1,12 @@
 .subckt servo rep15 conv_a rst_n vsn vsp ivtc_a ivtc_b preset pbias nbias vdd vss
 
 * margin stages, starved from vsn so their delays hold at lock
-* the replica edge is compared 0.45 ns late and conv_a is compared 0.49 ns late. the charge pump
-* balances its two pulses halfway across that window, which puts rep15 0.1 to 0.2 ns before conv_a.
+* the replica side is the slower by enough that rep15 leads conv_a by about 0.29 ns at tt, which
+* leaves the code-15 switch about 0.15 ns to open after its track gate before the boost
 xmp mg rep15 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn mg rep15 ms vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xms ms vsn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcm0 mg vss cap_cmim w=2u l=4.4u
+xcm0 mg vss cap_cmim w=2u l=7.4u
 xmi1 repd mg vdd vss sg13g2_inv_1
 xmi2 repd_n repd vdd vss sg13g2_inv_1
 xcp1 cg conv_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -27,7 +27,7 @@ xlatinv late late_n vdd vss sg13g2_inv_1
 xdn dn repd_n conv_d late vdd vss sg13g2_nor3_1
 xrst rst rst_n vdd vss sg13g2_inv_1
 
-* charge pump, about 2.5 uA, mirrored from the bias
+* charge pump, about 3 uA, mirrored from the bias
 xpcs pu pbias vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpsw vctl up_n pu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnsw vctl dn ne vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -283,7 +283,8 @@ def timing_probes():
         probes += [f"xnotch.conv_{phase}", f"xnotch.trk1_{phase}", f"xnotch.trk2s_{phase}"]
         probes += [f"xnotch.s{node}_{phase}" for node in NODES]
         probes += [f"xnotch.xvtc_{phase}.hit_{node}" for node in NODES]
-        probes += [f"xnotch.xvtc_{phase}.cross_{node}" for node in NODES]
+        probes += [f"xnotch.xvtc_{phase}.cross_{node}" for node in ("1p", "1n")]
+        probes += [f"xnotch.start_{phase}", f"xnotch.stop_{phase}"]
     return probes
 
 
@@ -338,8 +339,10 @@ def timing():
                     if wave is low and node.endswith("n"):
                         supply = float(np.interp(time[np.argmax(held)], wave["time"], wave["vdd"]))
                         rail.append(supply - float(np.max(held)))
-                    time, armed = window(wave, f"xnotch.xvtc_{phase}.cross_{node}", boost - 2e-9, boost + 0.05e-9)
-                    early += int(np.max(armed) > VDD / 2)
+                    # channel 2's armed crossing is its output latch
+                    armed = {"1p": "xvtc_{}.cross_1p", "1n": "xvtc_{}.cross_1n", "2p": "start_{}", "2n": "stop_{}"}[node]
+                    time, level = window(wave, "xnotch." + armed.format(phase), boost - 1.2e-9, boost + 0.05e-9)
+                    early += int(np.max(level) > VDD / 2)
                 if wave is low:
                     conversion.append((max(hits) if len(hits) == 4 else math.inf) - boost)
                 if wave is over:
