@@ -25,7 +25,46 @@ built. Rows that are not met are listed in ``signoff/pending``.
 Performance
 -----------
 
-SPEC_TABLE
+Schematic netlists, whole circuit on transistors, from a run of ``.ci/run`` on 2026-12-20.
+
+.. csv-table::
+   :header: "Row", "Limit", "tt", "Worst (where)", "Status"
+
+   "null_typ", "min 30 dB", "21.5", "21.5 (tt)", "open"
+   "null_corners", "min 26 dB", "21.5", "-5.24 (slow_hot)", "open"
+   "null_mismatch", "min 26 dB", "22.4", "20.5 (tt, sample 4)", "open"
+   "model_agreement", "max 3 dB", "not measured", "", "open"
+   "bf_flatness", "max 1 dB", "0.199", "3.85 (slow_hot)", "open"
+   "ripple_spur", "max -40 dBc", "-238", "-190 (slow_hot)", "met"
+   "noise", "max 300 uV rms", "273", "294 (slow_hot)", "met"
+   "bias_startup", "max 500 ns", "166", "601 (slow_hot, 100 ns ramp)", "open"
+   "power", "max 4 mW", "2.62", "2.62 (tt)", "met"
+   "headroom", "min 150 mV", "", "338 (slow_cold)", "met"
+   "rail", "min 0 mV", "", "301 (fast_hot)", "met"
+   "conversion_time", "max 1.2 ns", "1.06", "no complete conversion (slow_cold, slow_hot)", "open"
+   "track_time", "min 1.0 ns", "1.11", "0.975 (slow_cold)", "open"
+   "start_margin", "min 0 ps", "109", "33.5 (slow_cold)", "met"
+   "null_typ_stretch", "min 40 dB", "21.5", "21.5 (tt)", "stretch, unmet"
+   "sfdr_model_stretch", "min 45 dB", "not measured", "", "stretch, no model yet"
+   "logic_bench", "max 0", "0", "0 (tt)", "met"
+   "logic_reset", "max 0", "0", "0 (tt)", "met"
+   "flow_setup", "min 0 ns", "not measured", "", "open"
+   "flow_hold", "min 0 ns", "not measured", "", "open"
+   "flow_violations", "max 0", "not measured", "", "open"
+   "delay_step", "min 80 max 120 ps", "89.7", "85 (slow_cold)", "met"
+   "delay_step_uniform", "max 30 %", "8.15", "10.5 (slow_cold)", "met"
+   "delay_order", "max 0", "0", "0 (fast_hot)", "met"
+   "servo_one_period", "min 1.0 max 2.2 ns", "1.85", "no value (fast_hot, 10 us ramp)", "open"
+   "edge_pairs", "max 0", "0", "0 (fast_hot)", "met"
+   "armed_crossings", "max 0", "0", "0 (fast_hot)", "met"
+
+The realised delay step, from the 16-code sweep at the servo's locked biases in the same run,
+is 89.7 ps at tt, 85.0 ps at slow_cold, 88.6 ps at slow_hot and 89.7 ps at fast_hot. k is about
+0.68 ns/V at tt (171 ps of output for a 0.25 V differential peak).
+
+The run of ``.ci/run`` that made these figures took 4212 s (70 min) on 8 cores, against the 30 min
+aimed at. A notch run at one corner costs about 25 CPU-min alone: a 440 ns lock run of the timing
+blocks, a 16-code sweep, a 97 ns single-channel run and a 296 ns null run.
 
 Frame timing
 ------------

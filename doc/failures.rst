@@ -40,7 +40,9 @@ The servo placed the code-15 line output 0.14 ns before the boost at tt, but the
 fall. The timing bench read a start margin of 0.4 ps at tt, so channel 2's switch was still
 closing when its node was lifted. The first whole-circuit null came out at 22 dB with the residue
 in phase with the signal, an 8 % gain error of channel 2 against channel 1. The servo's margin
-stage was lengthened so that the line output leads the boost by about 0.15 ns more.
+stage was lengthened so that the line output leads the boost by about 0.15 ns more, which gives a
+start margin of 109 ps at tt. The null stayed at 21.5 dB, so the margin was not the cause of the
+gain error, which is still open.
 
 Full scale twice too large in the benches
 -----------------------------------------

@@ -1,17 +1,14 @@
 """Whole-circuit benches of the notch, run by signoff at one corner and sample.
 
 Every bench first runs the timing blocks alone (servo, bias, lines and edge_gen, with ideal
-stand-ins for the sequencer's phases and cap_cmim loads for the switches) until the servo has locked. That run
-gives the servo's locked control, which presets the whole circuit, and the realised delay
-between the channels' sampling instants. The whole-circuit runs then start locked.
+stand-ins for the sequencer's phases and cap_cmim loads for the switches) until the servo has
+locked. That run gives the servo's locked control, which presets the whole circuit, and the
+realised delay between the channels' sampling instants. The whole-circuit runs then start locked.
 """
 
 import math
 import os
-import re
 import sys
-import time
-from pathlib import Path
 
 import numpy as np
 from scipy import integrate
@@ -165,11 +162,8 @@ def step_figures(delays):
 def whole(name, params, stop, probes=()):
     body = WHOLE.replace("{control}", SERVO_CONTROL).replace("{name}", name)
     body = body.replace("{probes}", " ".join(f"v({probe})" for probe in probes))
-    begun = time.process_time()
     values, folder = spicerun.run(name, body, {**params, "stop": stop}, minutes=60)
-    text = (folder / f"{name}.log").read_text()
-    cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
-    log(f"{name}: {values.get('points', 0):.0f} time points, {float(cpu[-1]) if cpu else math.nan:.0f} s analysis")
+    log(f"{name}: {values.get('points', 0):.0f} time points, {values.get('cpu_seconds', math.nan):.0f} CPU s")
     return values, folder / f"{name}.txt"
 
 

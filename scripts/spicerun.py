@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -32,12 +33,15 @@ def run(name, body, params=None, minutes=30):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines))
     log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                 timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: no result after {minutes} min") from None
-    text = result.stdout + result.stderr
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    text = result.stdout + result.stderr + f"\ncpu_seconds = {cpu:.1f}\n"
     log.write_text(text)
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if result.returncode != 0 or errors:

@@ -19,17 +19,52 @@ direction while the shared supply ripples.
                   bias: beta multiplier with start-up, rsil --> servo start value and charge pump
 ```
 
-The time between START and STOP is k(Vd1 +/- Vd2), with k near 1 ns/V. The servo holds the delay
-of a code-15 replica line to one clock period less a margin, so the delay step and the VTC slope
-are ratios of cap_cmim units against the clock period at every corner.
+The time between START and STOP is k(Vd1 +/- Vd2), with k near 0.7 ns/V at tt. The servo holds the
+delay of a code-15 replica line to one clock period less a margin, so the delay step follows
+the clock period at every corner. The converters' current follows the same servo through fixed
+mirror ratios.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic netlists, whole circuit on transistors, simulated by `signoff` in a
+run of `.ci/run` on 2026-12-20. The tt column is the typical corner (or sample 1 for the mismatch
+row), and the worst column is taken over every corner, ramp or sample that the row asks for. Rows
+marked open are listed in `signoff/pending` with their reason.
 
-Every figure above is from the schematic (no block is drawn yet), simulated by `signoff` on the
-whole circuit as transistors. Rows not yet met are listed in `signoff/pending` with their figure.
-The datasheet, the design review and the notes on design failures are in `doc/`.
+| Row | Limit | tt | Worst (where) | Status |
+|---|---|---|---|---|
+| null_typ | min 30 dB | 21.5 | 21.5 (tt) | open |
+| null_corners | min 26 dB | 21.5 | -5.24 (slow_hot) | open |
+| null_mismatch | min 26 dB | 22.4 | 20.5 (tt, sample 4) | open |
+| model_agreement | max 3 dB | not measured | | open |
+| bf_flatness | max 1 dB | 0.199 | 3.85 (slow_hot) | open |
+| ripple_spur | max -40 dBc | -238 | -190 (slow_hot) | met |
+| noise | max 300 uV rms | 273 | 294 (slow_hot) | met |
+| bias_startup | max 500 ns | 166 | 601 (slow_hot, 100 ns ramp) | open |
+| power | max 4 mW | 2.62 | 2.62 (tt) | met |
+| headroom | min 150 mV |  | 338 (slow_cold) | met |
+| rail | min 0 mV |  | 301 (fast_hot) | met |
+| conversion_time | max 1.2 ns | 1.06 | no complete conversion (slow_cold, slow_hot) | open |
+| track_time | min 1.0 ns | 1.11 | 0.975 (slow_cold) | open |
+| start_margin | min 0 ps | 109 | 33.5 (slow_cold) | met |
+| null_typ_stretch | min 40 dB | 21.5 | 21.5 (tt) | stretch, unmet |
+| sfdr_model_stretch | min 45 dB | not measured | | stretch, no model yet |
+| logic_bench | max 0 | 0 | 0 (tt) | met |
+| logic_reset | max 0 | 0 | 0 (tt) | met |
+| flow_setup | min 0 ns | not measured | | open |
+| flow_hold | min 0 ns | not measured | | open |
+| flow_violations | max 0 | not measured | | open |
+| delay_step | min 80 max 120 ps | 89.7 | 85 (slow_cold) | met |
+| delay_step_uniform | max 30 % | 8.15 | 10.5 (slow_cold) | met |
+| delay_order | max 0 | 0 | 0 (fast_hot) | met |
+| servo_one_period | min 1.0 max 2.2 ns | 1.85 | no value (fast_hot, 10 us ramp) | open |
+| edge_pairs | max 0 | 0 | 0 (fast_hot) | met |
+| armed_crossings | max 0 | 0 | 0 (fast_hot) | met |
+
+No block is drawn yet. The null misses its 30 dB because channel 2's conversion gain sits about
+8 % off channel 1's in the whole circuit, a cause not found yet. At the slow corners the
+converters do not finish before the force. The datasheet, the design review and the notes on
+design failures are in `doc/`.
 
 ## Ports
 
