@@ -171,10 +171,13 @@ def record(path, count):
     wave = timecode.load_wrdata(path, ["start", "stop"])
     starts = timecode.rising_edges(wave["time"], wave["start"], VDD / 2)
     stops = timecode.rising_edges(wave["time"], wave["stop"], VDD / 2)
-    settled = starts[starts > SETTLE]
-    origin = timecode.slot_origin(settled, PERIOD)
-    first = origin + PERIOD * math.ceil((SETTLE - origin) / PERIOD)
-    return timecode.sample_record(starts, stops, first, PERIOD, count)
+    return timecode.sample_record(starts, stops, first_slot(starts), PERIOD, count)
+
+
+def first_slot(starts):
+    """Start of the first slot after the settling time, slots centred on the START edges."""
+    origin = timecode.slot_origin(starts[starts > SETTLE], PERIOD)
+    return origin + PERIOD * math.ceil((SETTLE - origin) / PERIOD)
 
 
 def stop_time(count):
@@ -345,8 +348,7 @@ def timing():
 
     starts = timecode.rising_edges(over["time"], over["start"], VDD / 2)
     stops = timecode.rising_edges(over["time"], over["stop"], VDD / 2)
-    origin = timecode.slot_origin(starts[starts > SETTLE], PERIOD)
-    first = origin + PERIOD * math.ceil((SETTLE - origin) / PERIOD)
+    first = first_slot(starts)
     extra = 0
     for slot in range(int((over["time"][-1] - first) // PERIOD)):
         low_edge, high_edge = first + slot * PERIOD, first + (slot + 1) * PERIOD
