@@ -101,9 +101,40 @@ def noise(folder):
     print(f"input_noise_uv = {total * 1e6:.2f}")
 
 
+POLE = re.compile(r"^\s*pole\(\d+\)\s*=\s*(\S+?),\s*(\S+)\s*$", re.M)
+
+
+def poles_from_log(text):
+    try:
+        poles = [complex(float(real), float(imaginary)) for real, imaginary in POLE.findall(text)]
+    except ValueError as error:
+        raise timecode.MeasurementError(f"unreadable pole ({error})") from None
+    if not poles:
+        raise timecode.MeasurementError("no poles in the log")
+    return poles
+
+
+def worst_resonance(poles, low=0.2e9, high=3e9):
+    """Highest pole Q, |p| / (2 |Re p|), among poles whose natural frequency lies in the band,
+    with its natural frequency in Hz. A real pole reads Q 0.5."""
+    inside = [pole for pole in poles if low <= abs(pole) / (2 * math.pi) <= high]
+    if any(pole.real >= 0 for pole in inside):
+        raise timecode.MeasurementError("a pole in the band is not damped")
+    found = [(abs(pole) / (2 * abs(pole.real)), abs(pole) / (2 * math.pi)) for pole in inside]
+    if not found:
+        raise timecode.MeasurementError(f"no stable pole between {low:.3g} and {high:.3g} Hz")
+    return max(found)
+
+
+def supply(folder):
+    quality, frequency = worst_resonance(poles_from_log((Path(folder) / "run.log").read_text()))
+    print(f"resonance_q = {quality:.3f}")
+    print(f"resonance_ghz = {frequency / 1e9:.3f}")
+
+
 if __name__ == "__main__":
     try:
-        {"startup": startup, "noise": noise}[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
+        {"startup": startup, "noise": noise, "supply": supply}[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
     except (timecode.MeasurementError, KeyError, IndexError, OSError) as error:
         print(f"post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import post  # noqa: E402
 import timecode  # noqa: E402
 
+CASES = Path(__file__).parent / "cases"
+
 
 def test_white_noise_over_a_window():
     frequency = np.logspace(3, 13, 20001)
@@ -76,3 +78,54 @@ def test_frame_average_removes_a_per_frame_kick():
     grid, smooth = post.frame_average(time, {"bias": 0.5 + kick})
     assert np.ptp(smooth["bias"][grid > 10e-9]) < 0.002
     assert np.mean(smooth["bias"]) == pytest.approx(0.5 + 0.05 * 0.2 / 4, rel=0.01)
+
+
+def resonance(frequency, quality):
+    omega = 2 * math.pi * frequency
+    real = -omega / (2 * quality)
+    imaginary = math.sqrt(omega ** 2 - real ** 2)
+    return [complex(real, imaginary), complex(real, -imaginary)]
+
+
+def test_resonance_of_a_known_pole_pair():
+    quality, frequency = post.worst_resonance(resonance(0.5e9, 2.0))
+    assert quality == pytest.approx(2.0, rel=1e-9)
+    assert frequency == pytest.approx(0.5e9, rel=1e-9)
+
+
+def test_worst_resonance_in_both_orders():
+    low, high = resonance(0.6e9, 0.9), resonance(1.1e9, 3.0)
+    assert post.worst_resonance(low + high)[0] == pytest.approx(3.0, rel=1e-9)
+    assert post.worst_resonance(high + low)[0] == pytest.approx(3.0, rel=1e-9)
+
+
+def test_resonance_outside_the_band_is_left_out():
+    quality, _ = post.worst_resonance(resonance(5e9, 10.0) + resonance(0.4e9, 1.2))
+    assert quality == pytest.approx(1.2, rel=1e-9)
+
+
+def test_real_pole_reads_one_half():
+    assert post.worst_resonance([complex(-2 * math.pi * 1e9, 0)])[0] == pytest.approx(0.5)
+
+
+def test_undamped_pole_fails():
+    with pytest.raises(timecode.MeasurementError, match="not damped"):
+        post.worst_resonance([complex(0, 2 * math.pi * 1e9), complex(0, -2 * math.pi * 1e9)])
+
+
+def test_poles_read_from_an_ngspice_log():
+    poles = post.poles_from_log((CASES / "supply_poles.log").read_text())
+    assert len(poles) == 5
+    quality, frequency = post.worst_resonance(poles)
+    assert quality == pytest.approx(0.8687, abs=1e-4)
+    assert frequency == pytest.approx(0.5557e9, rel=1e-3)
+
+
+def test_log_without_poles_fails():
+    with pytest.raises(timecode.MeasurementError, match="no poles"):
+        post.poles_from_log("Note: Simulation executed from .control section\n")
+
+
+def test_garbled_pole_fails():
+    with pytest.raises(timecode.MeasurementError, match="unreadable"):
+        post.poles_from_log((CASES / "supply_poles_garbled.log").read_text())
