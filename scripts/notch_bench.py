@@ -168,10 +168,17 @@ def whole(name, params, stop, probes=()):
 
 
 def record(path, count):
+    return placed_record(path, count)[0]
+
+
+def placed_record(path, count):
+    """The record, and the whole clock period that its first slot starts in, a time reference
+    that two runs of the same circuit share."""
     wave = timecode.load_wrdata(path, ["start", "stop"])
     starts = timecode.rising_edges(wave["time"], wave["start"], VDD / 2)
     stops = timecode.rising_edges(wave["time"], wave["stop"], VDD / 2)
-    return timecode.sample_record(starts, stops, first_slot(starts), PERIOD, count)
+    first = first_slot(starts)
+    return timecode.sample_record(starts, stops, first, PERIOD, count), PERIOD * round(first / PERIOD)
 
 
 def first_slot(starts):
@@ -209,11 +216,15 @@ def notch():
     # 100 MHz tone in so short a record, and it is no part of the 100 MHz output
     probes = [f"xnotch.{name}_{phase}" for phase in "ab" for name in ("trk1", "trk2x")] + [SERVO_CONTROL]
     _, path = whole("single", base(vctl, amp1a=0.5, ripple=0), stop_time(25), probes)
-    (single,) = timecode.tone_fit(record(path, 25), [100e6], RATE)
+    values, reference = placed_record(path, 25)
+    (single,) = timecode.tone_phasors(values, [100e6], RATE, reference)
+
+    # the IP's own supply ringing, no external ripple
+    wave = timecode.load_wrdata(path, ["vdd"] + probes)
+    print(f"vdd_pp_mv = {np.ptp(wave['vdd'][wave['time'] > SETTLE]) * 1e3:.2f}")
 
     # the arrival delay is the delay realised in this whole-circuit run, once its servo has
     # settled from the block run's control; the null run starts from the control it ends on
-    wave = timecode.load_wrdata(path, probes)
     late = wave["time"] > wave["time"][-1] - 30e-9
     realised = sampling_delays(wave, "xnotch.", 1, wave["time"][-1] - 30e-9)
     tau = float(np.mean(realised))
@@ -222,16 +233,24 @@ def notch():
     print(f"whole_realised_delay_ps = {tau * 1e12:.2f}")
     print(f"whole_realised_spread_ps = {np.ptp(realised) * 1e12:.2f}")
 
-    # nulling, 125 samples with the 96 MHz ripple
+    # nulling, 125 samples with the 96 MHz ripple and its sidebands on the interferer
     _, path = whole("null", base(vctl, amp1a=0.5, amp2a=0.5, tau=tau), stop_time(125), probes)
-    residue, ripple = timecode.tone_fit(record(path, 125), [100e6, 96e6], RATE)
+    values, null_reference = placed_record(path, 125)
+    if null_reference != reference:
+        raise timecode.MeasurementError(f"records start {null_reference - reference:.3g} s apart in the clock")
+    residue, ripple, lower, upper = timecode.tone_phasors(values, [100e6, 96e6, 4e6, 196e6], RATE, reference)
+    gain_error, timing_error = timecode.residue_split(single, residue, 100e6)
     realised = sampling_delays(timecode.load_wrdata(path, probes), "xnotch.", 1, SETTLE)
     print(f"null_realised_delay_ps = {np.mean(realised) * 1e12:.2f}")
     print(f"null_realised_spread_ps = {np.ptp(realised) * 1e12:.2f}")
-    print(f"ripple_spur_ps = {ripple * 1e12:.4f}")
-    print(f"single_ps = {single * 1e12:.3f}")
-    print(f"residue_ps = {residue * 1e12:.4f}")
-    print(f"null_depth_db = {timecode.ratio_db(single, residue):.3f}")
+    print(f"ripple_spur_ps = {abs(ripple) * 1e12:.4f}")
+    print(f"sideband_4_dbc = {timecode.ratio_db(abs(lower), abs(single)):.2f}")
+    print(f"sideband_196_dbc = {timecode.ratio_db(abs(upper), abs(single)):.2f}")
+    print(f"single_ps = {abs(single) * 1e12:.3f}")
+    print(f"residue_ps = {abs(residue) * 1e12:.4f}")
+    print(f"gain_error_pct = {gain_error * 100:.3f}")
+    print(f"timing_error_ps = {timing_error * 1e12:.3f}")
+    print(f"null_depth_db = {timecode.ratio_db(abs(single), abs(residue)):.3f}")
 
 
 def bf():

@@ -91,13 +91,15 @@ def falling_edges(time, value, level):
     return rising_edges(time, -np.asarray(value), -level)
 
 
-def tone_fit(record, frequencies, rate):
-    """Amplitudes of tones at known frequencies, fitted by least squares.
+def tone_phasors(record, frequencies, rate, start=0.0):
+    """Complex amplitudes of tones at known frequencies, fitted by least squares.
 
-    The two phases alternate sample by sample, so any gain, offset or skew between them
-    modulates each tone by (-1)^n and puts an image at rate/2 - f. The fit carries that
-    image and the phases' offset as regressors of their own, which keeps them out of the
-    tone even where the record length puts the image between bins.
+    Sample n is taken as time start + n / rate, and a tone reads Re(c exp(j 2 pi f t)), so two
+    records fitted from the same start compare in phase. The two phases alternate sample by
+    sample, so any gain, offset or skew between them modulates each tone by (-1)^n and puts an
+    image at rate/2 - f. The fit carries that image and the phases' offset as regressors of
+    their own, which keeps them out of the tone even where the record length puts the image
+    between bins.
     """
     record = np.asarray(record, dtype=float)
     count = len(record)
@@ -105,10 +107,28 @@ def tone_fit(record, frequencies, rate):
     alternate = (-1.0) ** index
     columns = [np.ones(count), alternate]
     for frequency in frequencies:
-        angle = 2 * np.pi * frequency / rate * index
+        angle = 2 * np.pi * frequency * (start + index / rate)
         columns += [np.cos(angle), np.sin(angle), alternate * np.cos(angle), alternate * np.sin(angle)]
     design = np.column_stack(columns)
     if count < design.shape[1] + 2 or np.linalg.matrix_rank(design) < design.shape[1]:
         raise MeasurementError(f"{count} samples cannot separate {len(frequencies)} tones and their images")
     solution, *_ = np.linalg.lstsq(design, record, rcond=None)
-    return [float(np.hypot(*solution[2 + 4 * k:4 + 4 * k])) for k in range(len(frequencies))]
+    return [complex(solution[2 + 4 * k], -solution[3 + 4 * k]) for k in range(len(frequencies))]
+
+
+def tone_fit(record, frequencies, rate):
+    """Amplitudes of tones at known frequencies (see tone_phasors)."""
+    return [abs(phasor) for phasor in tone_phasors(record, frequencies, rate)]
+
+
+def residue_split(single, null, frequency):
+    """Channel 2's gain error and sampling delay error from a nulling residue.
+
+    With channel 2 at (1 + g) times channel 1's gain and sampled d late against the arrival
+    delay, the nulling output is single (1 - (1 + g) exp(j w d)). Returns g as a fraction and d
+    in seconds.
+    """
+    if not (abs(single) > 0 and math.isfinite(abs(single)) and math.isfinite(abs(null))):
+        raise MeasurementError(f"no residue split of {null} against {single}")
+    channel2 = 1 - null / single
+    return abs(channel2) - 1, np.angle(channel2) / (2 * np.pi * frequency)

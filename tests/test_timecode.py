@@ -154,3 +154,35 @@ def test_fit_catches_a_factor_of_two():
 def test_fit_refuses_a_record_too_short():
     with pytest.raises(timecode.MeasurementError):
         timecode.tone_fit(np.zeros(5), [100e6, 96e6], 500e6)
+
+
+def test_phasor_of_a_known_tone():
+    rate, start = 500e6, 44.2e-9
+    time = start + np.arange(125) / rate
+    record = 60e-12 * np.cos(2 * np.pi * 100e6 * time + 0.7) + 5e-12
+    (phasor,) = timecode.tone_phasors(record, [100e6], rate, start)
+    assert abs(phasor) == pytest.approx(60e-12, rel=1e-9)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=1e-9)
+
+
+def nulling_records(gain, delay, rate=500e6, start=44e-9, frequency=100e6):
+    """One channel alone, and the nulling output with channel 2 at 1 + gain and sampled delay late."""
+    time = start + np.arange(125) / rate
+    single = 80e-12 * np.sin(2 * np.pi * frequency * time + 0.4)
+    late = 80e-12 * np.sin(2 * np.pi * frequency * (time + delay) + 0.4)
+    return single, single - (1 + gain) * late
+
+
+@pytest.mark.parametrize("gain, delay", [(0.02, 10e-12), (-0.03, -25e-12), (0.0, 40e-12), (0.055, 0.0)])
+def test_residue_split_recovers_gain_and_delay(gain, delay):
+    single, null = nulling_records(gain, delay)
+    (reference,) = timecode.tone_phasors(single, [100e6], 500e6, 44e-9)
+    (residue,) = timecode.tone_phasors(null, [100e6], 500e6, 44e-9)
+    found_gain, found_delay = timecode.residue_split(reference, residue, 100e6)
+    assert found_gain == pytest.approx(gain, abs=1e-9)
+    assert found_delay == pytest.approx(delay, abs=1e-17)
+
+
+def test_residue_split_without_a_reference_fails():
+    with pytest.raises(timecode.MeasurementError):
+        timecode.residue_split(0j, 1e-12 + 0j, 100e6)
