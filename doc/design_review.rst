@@ -92,3 +92,110 @@ or run that covers it. No requirement was eased.
      - The notch bench measures all 16 codes of the programmable line and reports the
        worst step and any inversion as rows of the project's own configuration.
      - notch bench, rows delay_step, delay_step_uniform and delay_order
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read netlist by netlist, its waveforms were examined frame by frame
+at tt and slow_cold, and diagnostic runs of the notch bench were made in a scratch copy (channel 2
+alone beside channel 1 alone, and the whole bench on an ideal supply). A further reading of the
+revised plan added D1 to D5. Cases that the design does not yet answer are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At tt with no external ripple the IP's vdd swings 72 mV p-p near 1 GHz. The 21.6 pF
+       decoupling and the bench's 1 ohm and 1 nH form a tank at 1.08 GHz with a Q near 7.
+       Channel 2's gain sits 5.5 % above channel 1's and the null is 21.5 dB.
+     - high
+     - supply_decap holds 54 pF bare and a damping branch of 4.5 ohm of rsil in series with
+       108 pF. The null at tt is 43.3 dB with 12 mV p-p of the IP's own ringing. Crossings that
+       move less with vdd are still open.
+     - notch bench at tt (null_typ, vdd_pp_mv, gain_error_pct, timing_error_ps); supply
+       bench, row supply_q
+   * - C2
+     - With 30 mV at 96 MHz channel 2's sampling delay moves 121 ps p-p and its mean 14 ps,
+       which sets a ceiling near 41 dB on the null and puts sidebands at 4 and 196 MHz.
+     - medium
+     - Open. The notch bench prints null_realised_spread_ps and both sidebands.
+     - pending (line_ripple)
+   * - C3
+     - At slow_cold channel 2's ramp starts about 0.3 ns after channel 1's crossing and each
+       detector adds 0.15 to 0.2 ns, so full-scale conversions are forced.
+     - high
+     - Open.
+     - pending (conversion_time, null_corners, bf_flatness)
+   * - C4
+     - track_time is 0.975 ns at slow_cold because the reset waits for late conversions.
+     - medium
+     - Open, follows from C3.
+     - pending (track_time)
+   * - C5
+     - The noise estimate leaves out the detectors, the gate filters and the reference, and no
+       run shows that rsil makes noise in .noise.
+     - medium
+     - Open.
+     - pending (noise_terms)
+   * - C6
+     - ripple_spur reads near -238 dBc, the simulator's zero from exact START and STOP symmetry.
+     - medium
+     - Open. The row is to be judged on the extracted core.
+     - pending (spur_symmetry)
+   * - C7
+     - CI takes 65 to 70 min on 8 cores, and every bench repeats a 440 ns lock run.
+     - high
+     - Open. Each run logs its time points and CPU time.
+     - pending (ci_time)
+   * - C8
+     - bias_startup is 601 ns at slow_hot, and the fast_hot 10 us ramp stops with 'timestep too
+       small'.
+     - high
+     - Open.
+     - pending (bias_startup, servo_one_period)
+   * - C9
+     - Detector outputs float between reset and boost, because the inverters are supplied from
+       the boost node.
+     - medium
+     - Open.
+     - pending (detector_idle)
+   * - C10
+     - The whole-circuit decks are Python strings in scripts/notch_bench.py.
+     - low
+     - Open.
+     - pending (bench_decks)
+   * - D1
+     - With k scaling as 1/vdd, the last crossing at 1.08 V and 125 C comes 1.09 to 1.13 ns after
+       the boost.
+     - high
+     - Open, with C3.
+     - pending (conversion_time)
+   * - D2
+     - At 1.08 V and 125 C the current-source term grows and the noise total reaches 300 to
+       320 uV.
+     - medium
+     - Open, with C5.
+     - pending (noise_terms)
+   * - D3
+     - Twelve notch runs alone exceed the 30 min aimed at for CI.
+     - medium
+     - Open, with C7.
+     - pending (ci_time)
+   * - D4
+     - One code and mode register for both phases changes phase B's bank or input half while it
+       still tracks.
+     - medium
+     - Open.
+     - pending (phase_registers)
+   * - D5
+     - A damping branch on 21.6 pF cannot hold the ringing near 10 mV p-p.
+     - medium
+     - The bare decoupling is 54 pF, sized by the 0.37 pC of a boost edge.
+     - notch bench at tt, vdd_pp_mv

@@ -42,7 +42,22 @@ closing when its node was lifted. The first whole-circuit null came out at 22 dB
 in phase with the signal, an 8 % gain error of channel 2 against channel 1. The servo's margin
 stage was lengthened so that the line output leads the boost by about 0.15 ns more, which gives a
 start margin of 109 ps at tt. The null stayed at 21.5 dB, so the margin was not the cause of the
-gain error, which is still open.
+gain error. The cause was the supply ringing of the next entry.
+
+Supply ringing and channel 2's gain
+-----------------------------------
+
+With the margin fixed the null was still 21.5 dB at tt, and channel 2's gain sat 5.5 % above
+channel 1's. The IP's decoupling was 21.6 pF of bare cap_cmim. With the bench's 1 ohm and 1 nH
+supply lead it formed a tank at 1.08 GHz with a Q near 7, which the 1 GHz clock harmonic rang to
+72 mV p-p with no external ripple. The ringing has the same phase in every frame, so it does not
+average out, and channel 2 ramps and crosses on a different part of it than channel 1. The review
+of the first cut found this with the same netlists on an ideal supply, where the null was
+45.6 dB. supply_decap now holds 54 pF bare and a damping branch of 4.5 ohm of rsil in series with
+108 pF. The highest pole Q of the supply lead fell to 0.87 at tt and 1.16 at slow_hot (supply
+bench). In the notch bench at tt the IP's own ringing fell to 12 mV p-p, channel 2's gain error
+to 0.62 % and the null to 43.3 dB, with a timing error of 4.7 ps left in quadrature (schematic,
+signoff sim at tt, 2026-12-20).
 
 Full scale twice too large in the benches
 -----------------------------------------

@@ -17,6 +17,7 @@ direction while the shared supply ripples.
                   replica lines (code 0) and programmable lines (code[3:0]), A and B
                   servo: replica at code 15 locked to the boost edge --> starve biases, VTC currents
                   bias: beta multiplier with start-up, rsil --> servo start value and charge pump
+ vdd --> supply_decap: 54 pF of cap_cmim and a damping branch of rsil and 108 pF
 ```
 
 The time between START and STOP is k(Vd1 +/- Vd2), with k near 0.7 ns/V at tt. The servo holds the
