@@ -25,46 +25,119 @@ built. Rows that are not met are listed in ``signoff/pending``.
 Performance
 -----------
 
-Schematic netlists, whole circuit on transistors, from a run of ``.ci/run`` on 2026-12-20.
+Schematic netlists, whole circuit on transistors, from a run of ``.ci/run`` in a clean clone on
+2026-12-20 (commit b5ad608).
 
 .. csv-table::
    :header: "Row", "Limit", "tt", "Worst (where)", "Status"
 
-   "null_typ", "min 30 dB", "21.5", "21.5 (tt)", "open"
-   "null_corners", "min 26 dB", "21.5", "-5.24 (slow_hot)", "open"
-   "null_mismatch", "min 26 dB", "22.4", "20.5 (tt, sample 4)", "open"
+   "null_typ", "min 30 dB", "43.3", "43.3 (tt)", "met"
+   "null_corners", "min 26 dB", "43.3", "-3.91 (slow_hot)", "open"
+   "null_mismatch", "min 26 dB", "36.6", "30.0 (tt, sample 2)", "met"
    "model_agreement", "max 3 dB", "not measured", "", "open"
-   "bf_flatness", "max 1 dB", "0.199", "3.85 (slow_hot)", "open"
-   "ripple_spur", "max -40 dBc", "-238", "-190 (slow_hot)", "met"
+   "bf_flatness", "max 1 dB", "0.245", "3.57 (slow_hot)", "open"
+   "ripple_spur", "max -40 dBc", "-239", "-180 (slow_hot)", "met, see note"
    "noise", "max 300 uV rms", "273", "294 (slow_hot)", "met"
    "bias_startup", "max 500 ns", "166", "601 (slow_hot, 100 ns ramp)", "open"
-   "power", "max 4 mW", "2.62", "2.62 (tt)", "met"
-   "headroom", "min 150 mV", "", "338 (slow_cold)", "met"
-   "rail", "min 0 mV", "", "301 (fast_hot)", "met"
-   "conversion_time", "max 1.2 ns", "1.06", "no complete conversion (slow_cold, slow_hot)", "open"
-   "track_time", "min 1.0 ns", "1.11", "0.975 (slow_cold)", "open"
-   "start_margin", "min 0 ps", "109", "33.5 (slow_cold)", "met"
-   "null_typ_stretch", "min 40 dB", "21.5", "21.5 (tt)", "stretch, unmet"
+   "power", "max 4 mW", "2.63", "2.63 (tt)", "met"
+   "headroom", "min 150 mV", "", "342 (slow_cold)", "met"
+   "rail", "min 0 mV", "", "282 (fast_hot)", "met"
+   "conversion_time", "max 1.2 ns", "1.07", "no complete conversion (slow_cold, slow_hot)", "open"
+   "track_time", "min 1.0 ns", "1.11", "0.948 (slow_cold)", "open"
+   "start_margin", "min 0 ps", "128", "44.1 (slow_cold)", "met"
+   "null_typ_stretch", "min 40 dB", "43.3", "43.3 (tt)", "stretch, met"
    "sfdr_model_stretch", "min 45 dB", "not measured", "", "stretch, no model yet"
    "logic_bench", "max 0", "0", "0 (tt)", "met"
    "logic_reset", "max 0", "0", "0 (tt)", "met"
    "flow_setup", "min 0 ns", "not measured", "", "open"
    "flow_hold", "min 0 ns", "not measured", "", "open"
    "flow_violations", "max 0", "not measured", "", "open"
-   "delay_step", "min 80 max 120 ps", "89.7", "85 (slow_cold)", "met"
+   "delay_step", "min 80 max 120 ps", "89.7", "85.0 (slow_cold)", "met"
    "delay_step_uniform", "max 30 %", "8.15", "10.5 (slow_cold)", "met"
-   "delay_order", "max 0", "0", "0 (fast_hot)", "met"
+   "delay_order", "max 0", "0", "0 (every corner)", "met"
    "servo_one_period", "min 1.0 max 2.2 ns", "1.85", "no value (fast_hot, 10 us ramp)", "open"
-   "edge_pairs", "max 0", "0", "0 (fast_hot)", "met"
-   "armed_crossings", "max 0", "0", "0 (fast_hot)", "met"
+   "edge_pairs", "max 0", "0", "0 (every corner)", "met"
+   "armed_crossings", "max 0", "0", "0 (every corner)", "met"
+   "supply_q", "max 1.5", "0.869", "1.16 (slow_hot)", "met"
+
+The ripple spur reads the simulator's zero. With no mismatch in the schematic, START and STOP are
+exactly symmetric and the ripple cancels between them, so the figure says nothing of the design.
+The row is to be judged on the extracted core.
 
 The realised delay step, from the 16-code sweep at the servo's locked biases in the same run,
 is 89.7 ps at tt, 85.0 ps at slow_cold, 88.6 ps at slow_hot and 89.7 ps at fast_hot. k is about
-0.68 ns/V at tt (171 ps of output for a 0.25 V differential peak).
+0.69 ns/V at tt (172 ps of output for a 0.25 V differential peak).
 
-The run of ``.ci/run`` that made these figures took 4212 s (70 min) on 8 cores, against the 30 min
-aimed at. A notch run at one corner costs about 25 CPU-min alone: a 440 ns lock run of the timing
-blocks, a 16-code sweep, a 97 ns single-channel run and a 296 ns null run.
+The null residue is split into channel 2's gain error against channel 1 (in phase) and its
+sampling error against the arrival delay (in quadrature). The sidebands are those of the
+interferer at 100 MHz less and plus the 96 MHz ripple, relative to one channel alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Null (dB)
+     - Gain error (%)
+     - Timing error (ps)
+     - Delay spread, p-p (ps)
+     - Sideband 4 MHz (dBc)
+     - Sideband 196 MHz (dBc)
+   * - tt
+     - 43.3
+     - 0.62
+     - 4.7
+     - 148
+     - -33.3
+     - -36.1
+   * - slow_cold
+     - 30.4
+     - -2.68
+     - -22.0
+     - 164
+     - -28.7
+     - -39.7
+   * - fast_hot
+     - 42.2
+     - 0.08
+     - -12.3
+     - 131
+     - -33.3
+     - -37.9
+
+At slow_hot every output is forced, so the split has no meaning there. Over the eight mismatch
+samples at tt the null is 30.0 to 46.8 dB, the gain error -0.10 to 1.17 % and the timing error
+-9.8 to 48.8 ps.
+
+The run of ``.ci/run`` that made these figures took 6869 s (114 min) on 8 cores, against the
+30 min aimed at. CPU time per run at tt, with all 8 cores loaded, is listed below. Every bench
+that runs the whole circuit first locks the servo in a 440 ns run of the timing blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs a corner
+     - CPU at tt (s)
+   * - notch
+     - lock 455, codes 21, single channel 476, null 1426
+     - 2378
+   * - bf
+     - lock 453, record 712
+     - 1165
+   * - spur
+     - lock 444, quiet 673, full scale 461
+     - 1578
+   * - timing
+     - lock 422, full scale 267, overrange 293
+     - 982
+   * - power
+     - lock 463, record 283
+     - 746
+
+The startup runs, which log no CPU time, took 8 to 21 min each by their folders' times. A null
+run at tt, repeated beside three to five other runs, took 1109 CPU s, and the same run with the
+first cut's undamped decoupling took 1088 CPU s, so the damped decoupling costs no simulation
+time.
 
 Frame timing
 ------------
@@ -92,6 +165,47 @@ with stand-ins for the lines (schematic, 2026-12-19). Phase B is the same frame 
 
 The force and reset times are from the edge_gen bench at the servo's locked biases
 (vsn 0.548 V, vsp 0.495 V).
+
+Supply
+------
+
+The IP is decoupled by supply_decap: 54 pF of bare cap_cmim, sized by the 0.37 pC that one
+phase's boost edge draws in 50 ps, and a damping branch of 4.5 ohm of rsil in series with
+108 pF. The benches feed vdd through 1 ohm and 1 nH. Without the damping branch that lead and the
+bare capacitance form a lightly damped tank, which the clock's harmonics ring in the same phase
+every frame. The ringing then moves channel 2's conversion gain against channel 1's and limits
+the null.
+
+The supply bench takes the poles of the supply impedance seen from the IP's pins and reports the
+highest pole Q between 0.2 and 3 GHz. The notch bench reports the IP's own vdd swing in its
+single-channel run, which has no external ripple. Both are from the CI run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest pole Q
+     - Its frequency (GHz)
+     - vdd p-p, no ripple (mV)
+   * - tt
+     - 0.87
+     - 0.56
+     - 12.1
+   * - slow_cold
+     - 0.85
+     - 0.50
+     - 7.7
+   * - slow_hot
+     - 1.16
+     - 0.64
+     - 8.7
+   * - fast_hot
+     - 0.92
+     - 0.62
+     - 18.8
+
+The Q rises at slow_hot, where the rsil of the damping branch is at its highest. The swing at
+fast_hot is above the 10 mV aimed at, and its cause has not been examined.
 
 Blocks
 ------

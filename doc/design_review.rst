@@ -197,5 +197,6 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
    * - D5
      - A damping branch on 21.6 pF cannot hold the ringing near 10 mV p-p.
      - medium
-     - The bare decoupling is 54 pF, sized by the 0.37 pC of a boost edge.
-     - notch bench at tt, vdd_pp_mv
+     - The bare decoupling is 54 pF, sized by the 0.37 pC of a boost edge. The IP's own swing is
+       12.1 mV p-p at tt but 18.8 mV at fast_hot.
+     - notch bench, vdd_pp_mv; pending (supply_ringing)

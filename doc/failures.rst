@@ -50,14 +50,16 @@ Supply ringing and channel 2's gain
 With the margin fixed the null was still 21.5 dB at tt, and channel 2's gain sat 5.5 % above
 channel 1's. The IP's decoupling was 21.6 pF of bare cap_cmim. With the bench's 1 ohm and 1 nH
 supply lead it formed a tank at 1.08 GHz with a Q near 7, which the 1 GHz clock harmonic rang to
-72 mV p-p with no external ripple. The ringing has the same phase in every frame, so it does not
-average out, and channel 2 ramps and crosses on a different part of it than channel 1. The review
-of the first cut found this with the same netlists on an ideal supply, where the null was
-45.6 dB. supply_decap now holds 54 pF bare and a damping branch of 4.5 ohm of rsil in series with
-108 pF. The highest pole Q of the supply lead fell to 0.87 at tt and 1.16 at slow_hot (supply
-bench). In the notch bench at tt the IP's own ringing fell to 12 mV p-p, channel 2's gain error
-to 0.62 % and the null to 43.3 dB, with a timing error of 4.7 ps left in quadrature (schematic,
-signoff sim at tt, 2026-12-20).
+72 mV p-p with no external ripple (notch bench at tt, schematic, 2026-12-20). The ringing has the
+same phase in every frame, so it does not average out, and channel 2 ramps and crosses on a
+different part of it than channel 1. The review of the first cut found this with the same
+netlists on an ideal supply, where the null was 45.6 dB.
+
+supply_decap now holds 54 pF bare and a damping branch of 4.5 ohm of rsil in series with 108 pF.
+The highest pole Q of the supply lead fell to 0.87 at tt and 1.16 at slow_hot (supply bench). In
+the notch bench at tt the IP's own ringing fell to 12 mV p-p, channel 2's gain error to 0.62 %
+and the null to 43.3 dB, with a timing error of 4.7 ps left in quadrature (schematic, CI run of
+2026-12-20).
 
 Full scale twice too large in the benches
 -----------------------------------------
@@ -88,3 +90,14 @@ Operating point of the timing blocks at slow_cold
 The block run of the servo, lines and edge_gen stopped at slow_cold with no operating point
 ("timestep too small" at edge_gen's ph_n). A 1 Tohm shunt on every node (the rshunt option) lets
 it converge and draws 1 pA at most.
+
+Lock run that stops once locked
+-------------------------------
+
+Every whole-circuit bench first locks the servo in a 440 ns run of the timing blocks, about
+450 CPU s at each corner and sample. A trial lock run stopped at the first 40 ns window whose mean
+control agreed with the window before it within 0.25 mV. At tt it stopped at 170 ns with the
+control still 1.1 mV from its settled value, because two windows on either side of a turning
+point of the servo's ringing approach agree. With three windows in a row it stopped at 410 ns at
+tt and found no lock by 440 ns at fast_hot (scratch copy, schematic, 2026-12-20). The saving is
+small until the servo itself locks faster, so the benches keep the fixed 440 ns run.

@@ -28,44 +28,47 @@ mirror ratios.
 ## Results
 
 Figures from the schematic netlists, whole circuit on transistors, simulated by `signoff` in a
-run of `.ci/run` on 2026-12-20. The tt column is the typical corner (or sample 1 for the mismatch
-row), and the worst column is taken over every corner, ramp or sample that the row asks for. Rows
-marked open are listed in `signoff/pending` with their reason.
+run of `.ci/run` in a clean clone on 2026-12-20 (commit b5ad608). The tt column is the typical
+corner (or sample 1 for the mismatch row), and the worst column is taken over every corner, ramp
+or sample that the row asks for. Rows marked open are listed in `signoff/pending` with their
+reason.
 
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
-| null_typ | min 30 dB | 21.5 | 21.5 (tt) | open |
-| null_corners | min 26 dB | 21.5 | -5.24 (slow_hot) | open |
-| null_mismatch | min 26 dB | 22.4 | 20.5 (tt, sample 4) | open |
-| model_agreement | max 3 dB | not measured | | open |
-| bf_flatness | max 1 dB | 0.199 | 3.85 (slow_hot) | open |
-| ripple_spur | max -40 dBc | -238 | -190 (slow_hot) | met |
+| null_typ | min 30 dB | 43.3 | 43.3 (tt) | met |
+| null_corners | min 26 dB | 43.3 | -3.91 (slow_hot) | open |
+| null_mismatch | min 26 dB | 36.6 | 30.0 (tt, sample 2) | met |
+| model_agreement | max 3 dB | not measured |  | open |
+| bf_flatness | max 1 dB | 0.245 | 3.57 (slow_hot) | open |
+| ripple_spur | max -40 dBc | -239 | -180 (slow_hot) | met, see note |
 | noise | max 300 uV rms | 273 | 294 (slow_hot) | met |
 | bias_startup | max 500 ns | 166 | 601 (slow_hot, 100 ns ramp) | open |
-| power | max 4 mW | 2.62 | 2.62 (tt) | met |
-| headroom | min 150 mV |  | 338 (slow_cold) | met |
-| rail | min 0 mV |  | 301 (fast_hot) | met |
-| conversion_time | max 1.2 ns | 1.06 | no complete conversion (slow_cold, slow_hot) | open |
-| track_time | min 1.0 ns | 1.11 | 0.975 (slow_cold) | open |
-| start_margin | min 0 ps | 109 | 33.5 (slow_cold) | met |
-| null_typ_stretch | min 40 dB | 21.5 | 21.5 (tt) | stretch, unmet |
-| sfdr_model_stretch | min 45 dB | not measured | | stretch, no model yet |
+| power | max 4 mW | 2.63 | 2.63 (tt) | met |
+| headroom | min 150 mV |  | 342 (slow_cold) | met |
+| rail | min 0 mV |  | 282 (fast_hot) | met |
+| conversion_time | max 1.2 ns | 1.07 | no complete conversion (slow_cold, slow_hot) | open |
+| track_time | min 1.0 ns | 1.11 | 0.948 (slow_cold) | open |
+| start_margin | min 0 ps | 128 | 44.1 (slow_cold) | met |
+| null_typ_stretch | min 40 dB | 43.3 | 43.3 (tt) | stretch, met |
+| sfdr_model_stretch | min 45 dB | not measured |  | stretch, no model yet |
 | logic_bench | max 0 | 0 | 0 (tt) | met |
 | logic_reset | max 0 | 0 | 0 (tt) | met |
-| flow_setup | min 0 ns | not measured | | open |
-| flow_hold | min 0 ns | not measured | | open |
-| flow_violations | max 0 | not measured | | open |
-| delay_step | min 80 max 120 ps | 89.7 | 85 (slow_cold) | met |
+| flow_setup | min 0 ns | not measured |  | open |
+| flow_hold | min 0 ns | not measured |  | open |
+| flow_violations | max 0 | not measured |  | open |
+| delay_step | min 80 max 120 ps | 89.7 | 85.0 (slow_cold) | met |
 | delay_step_uniform | max 30 % | 8.15 | 10.5 (slow_cold) | met |
-| delay_order | max 0 | 0 | 0 (fast_hot) | met |
+| delay_order | max 0 | 0 | 0 (every corner) | met |
 | servo_one_period | min 1.0 max 2.2 ns | 1.85 | no value (fast_hot, 10 us ramp) | open |
-| edge_pairs | max 0 | 0 | 0 (fast_hot) | met |
-| armed_crossings | max 0 | 0 | 0 (fast_hot) | met |
+| edge_pairs | max 0 | 0 | 0 (every corner) | met |
+| armed_crossings | max 0 | 0 | 0 (every corner) | met |
+| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | met |
 
-No block is drawn yet. The null misses its 30 dB because channel 2's conversion gain sits about
-8 % off channel 1's in the whole circuit, a cause not found yet. At the slow corners the
-converters do not finish before the force. The datasheet, the design review and the notes on
-design failures are in `doc/`.
+The null misses its 26 dB only at slow_hot, where no conversion finishes before the overrange
+force and every output is forced. At tt the residue is 0.62 % of gain and 4.7 ps of timing
+between the channels. The ripple spur reads the simulator's zero, because START and STOP are
+exactly symmetric in the schematic, and is to be judged on the extracted core. No block is drawn
+yet. The datasheet, the design review and the notes on design failures are in `doc/`.
 
 ## Ports
 
