@@ -117,8 +117,8 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
        Channel 2's gain sits 5.5 % above channel 1's and the null is 21.5 dB.
      - high
      - supply_decap holds 54 pF bare and a damping branch of 4.5 ohm of rsil in series with
-       108 pF. The null at tt is 43.3 dB with 12 mV p-p of the IP's own ringing. Crossings that
-       move less with vdd are still open.
+       108 pF. The null at tt is 43.3 dB with 12 mV p-p of the IP's own ringing (schematic, CI
+       run of 2026-12-20). Crossings that move less with vdd are still open.
      - notch bench at tt (null_typ, vdd_pp_mv, gain_error_pct, timing_error_ps); supply
        bench, row supply_q
    * - C2
@@ -198,5 +198,5 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - A damping branch on 21.6 pF cannot hold the ringing near 10 mV p-p.
      - medium
      - The bare decoupling is 54 pF, sized by the 0.37 pC of a boost edge. The IP's own swing is
-       12.1 mV p-p at tt but 18.8 mV at fast_hot.
+       12.1 mV p-p at tt but 18.8 mV at fast_hot (schematic, CI run of 2026-12-20).
      - notch bench, vdd_pp_mv; pending (supply_ringing)
