@@ -15,7 +15,7 @@ xbare9 vdd vss cap_cmim w=60u l=60u
 
 * damping branch, 4.5 ohm and 108 pF
 * 4.5 ohm is near sqrt(L/C) of a 1 nH supply lead on the bare 54 pF, and twice the bare
-* capacitance keeps the pole Q near 0.9 (1.15 at most over the rsil and cap corners), where a
+* capacitance keeps the pole Q near 0.9 (1.16 at slow_hot, where rsil is highest), where a
 * bare cap alone rings at a Q near 7
 xdamp damp_top vdd vss rsil w=20u l=11.7u
 xdamp0 damp_top vss cap_cmim w=60u l=60u

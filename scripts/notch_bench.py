@@ -168,13 +168,12 @@ def whole(name, params, stop, probes=()):
 
 
 def record(path, count):
-    return placed_record(path, count)[0]
+    return placed_record(timecode.load_wrdata(path, ["start", "stop"]), count)[0]
 
 
-def placed_record(path, count):
+def placed_record(wave, count):
     """The record, and the whole clock period that its first slot starts in, a time reference
     that two runs of the same circuit share."""
-    wave = timecode.load_wrdata(path, ["start", "stop"])
     starts = timecode.rising_edges(wave["time"], wave["start"], VDD / 2)
     stops = timecode.rising_edges(wave["time"], wave["stop"], VDD / 2)
     first = first_slot(starts)
@@ -216,11 +215,11 @@ def notch():
     # 100 MHz tone in so short a record, and it is no part of the 100 MHz output
     probes = [f"xnotch.{name}_{phase}" for phase in "ab" for name in ("trk1", "trk2x")] + [SERVO_CONTROL]
     _, path = whole("single", base(vctl, amp1a=0.5, ripple=0), stop_time(25), probes)
-    values, reference = placed_record(path, 25)
+    wave = timecode.load_wrdata(path, ["start", "stop", "vdd"] + probes)
+    values, reference = placed_record(wave, 25)
     (single,) = timecode.tone_phasors(values, [100e6], RATE, reference)
 
     # the IP's own supply ringing, no external ripple
-    wave = timecode.load_wrdata(path, ["vdd"] + probes)
     print(f"vdd_pp_mv = {np.ptp(wave['vdd'][wave['time'] > SETTLE]) * 1e3:.2f}")
 
     # the arrival delay is the delay realised in this whole-circuit run, once its servo has
@@ -235,12 +234,13 @@ def notch():
 
     # nulling, 125 samples with the 96 MHz ripple and its sidebands on the interferer
     _, path = whole("null", base(vctl, amp1a=0.5, amp2a=0.5, tau=tau), stop_time(125), probes)
-    values, null_reference = placed_record(path, 125)
+    wave = timecode.load_wrdata(path, ["start", "stop"] + probes)
+    values, null_reference = placed_record(wave, 125)
     if null_reference != reference:
         raise timecode.MeasurementError(f"records start {null_reference - reference:.3g} s apart in the clock")
     residue, ripple, lower, upper = timecode.tone_phasors(values, [100e6, 96e6, 4e6, 196e6], RATE, reference)
     gain_error, timing_error = timecode.residue_split(single, residue, 100e6)
-    realised = sampling_delays(timecode.load_wrdata(path, probes), "xnotch.", 1, SETTLE)
+    realised = sampling_delays(wave, "xnotch.", 1, SETTLE)
     print(f"null_realised_delay_ps = {np.mean(realised) * 1e12:.2f}")
     print(f"null_realised_spread_ps = {np.ptp(realised) * 1e12:.2f}")
     print(f"ripple_spur_ps = {abs(ripple) * 1e12:.4f}")
