@@ -1,8 +1,8 @@
 """Whole-circuit benches of the notch, run by signoff at one corner and sample.
 
-Every bench first runs the timing blocks alone (servo, bias, lines and edge_gen, with ideal
-stand-ins for the sequencer's phases and cap_cmim loads for the switches) until the servo has
-locked. That run gives the servo's locked control, which presets the whole circuit, and the
+The decks are benches/lock.sp, codes.sp and whole.sp. Every bench first runs the timing blocks
+alone (servo, bias, lines and edge_gen, with the sequencer's phases from bench sources and kit
+devices as the switches' loads) until the servo has locked. That run gives the servo's locked control, which presets the whole circuit, and the
 realised delay between the channels' sampling instants. The whole-circuit runs then start locked.
 """
 
@@ -26,82 +26,6 @@ SETTLE = 44e-9
 SERVO_CONTROL = "xnotch.xservo.vctl"
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
-BLOCK = """
-* timing blocks alone, sequencer phases from ideal sources
-vsupply vdd 0 {vdd}
-vph ph 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
-vphf ph_f 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-vreset rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
-vmode mode_q 0 {vdd * mode}
-vc0 c0 0 {vdd * (code - 2 * floor(code / 2))}
-vc1 c1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vc2 c2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vc3 c3 0 {vdd * floor(code / 8)}
-xedges ph ph_f mode_q rep_a dl_a rep_b dl_b vsn vsp go_a go_b
-+ trk1_a trk2s_a trk2x_a trk1_b trk2s_b trk2x_b conv_a conv_b force_a force_b clr_a clr_b vdd 0 edge_gen
-xrep_a go_a rep_a 0 0 0 0 vsn vsp vdd 0 delay_line
-xdl_a go_a dl_a c0 c1 c2 c3 vsn vsp vdd 0 delay_line
-xrep_b go_b rep_b 0 0 0 0 vsn vsp vdd 0 delay_line
-xdl_b go_b dl_b c0 c1 c2 c3 vsn vsp vdd 0 delay_line
-xline15 go_a rep15 vdd vdd vdd vdd vsn vsp vdd 0 delay_line
-xservo rep15 conv_a rst_n vsn vsp ivtc_a ivtc_b preset pbias nbias vdd 0 servo
-xbias preset pbias nbias vdd 0 bias
-* window loads: two switch inputs and their wire each
-xw1 trk1_a 0 cap_cmim w=3.6u l=3.6u
-xw2 trk2s_a 0 cap_cmim w=3.6u l=3.6u
-xw3 trk2x_a 0 cap_cmim w=3.6u l=3.6u
-xw4 trk1_b 0 cap_cmim w=3.6u l=3.6u
-xw5 trk2s_b 0 cap_cmim w=3.6u l=3.6u
-xw6 trk2x_b 0 cap_cmim w=3.6u l=3.6u
-xw7 conv_a 0 cap_cmim w=4.5u l=4.5u
-xw8 conv_b 0 cap_cmim w=4.5u l=4.5u
-xra ivtc_a ivtc_a 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrb ivtc_b ivtc_b 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.save v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(xservo.vctl) v(go_a) v(rep15) v(vsn) v(vsp)
-.tran 20p {stop}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata block.txt v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(xservo.vctl) v(go_a) v(rep15) v(vsn) v(vsp)
-.endc
-"""
-
-CODES = """
-* every code of the programmable line at the locked starve biases
-vsupply vdd 0 {vdd}
-vsn vsn 0 {vsn}
-vsp vsp 0 {vsp}
-vgo go_src 0 pulse(0 {vdd} 1n 50p 50p 2.75n 4n)
-rgo go_src go 50
-""" + "\n".join(
-    f"xline{code} go out{code} " + " ".join("vdd" if code >> bit & 1 else "0" for bit in range(4))
-    + f" vsn vsp vdd 0 delay_line\nxload{code} out{code} 0 cap_cmim w=4u l=4u" for code in range(16)) + """
-.save v(go) """ + " ".join(f"v(out{code})" for code in range(16)) + """
-.tran 10p 10n
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata codes.txt v(go) """ + " ".join(f"v(out{code})" for code in range(16)) + """
-.endc
-"""
-
-WHOLE = """
-.include $ROOT/benches/sources.spice
-.ic v({control})={vctl}
-.save v(start) v(stop) v(vdd) i(vsupply) {probes}
-.tran 20p {stop}
-.control
-run
-let points = length(time)
-echo "points = $&points"
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt v(start) v(stop) v(vdd) i(vsupply) {probes}
-.endc
-"""
-
 
 def log(message):
     print(message, file=sys.stderr)
@@ -110,10 +34,10 @@ def log(message):
 def lock(code, mode):
     """Servo's locked control and the realised delay, channel 2 minus channel 1, of both phases."""
     stop = LOCK_TIME + 40e-9
-    values, folder = spicerun.run("block", BLOCK, {"code": code, "mode": mode, "stop": stop}, minutes=30)
+    values, folder = spicerun.run("lock", "lock", {"code": code, "mode": mode, "stop": stop}, minutes=30)
     names = ["trk1_a", "trk2s_a", "trk2x_a", "trk1_b", "trk2s_b", "trk2x_b", "conv_a", "xservo.vctl", "go_a", "rep15",
              "vsn", "vsp"]
-    wave = timecode.load_wrdata(folder / "block.txt", names)
+    wave = timecode.load_wrdata(folder / "lock.txt", names)
     time_axis = wave["time"]
     late = time_axis > LOCK_TIME
     control = float(np.mean(wave["xservo.vctl"][late]))
@@ -141,7 +65,7 @@ def sampling_delays(wave, prefix, mode, begin):
 
 def code_delays(biases):
     """Rising-edge delay of the line at each of the 16 codes."""
-    _, folder = spicerun.run("codes", CODES, biases, minutes=20)
+    _, folder = spicerun.run("codes", "codes", biases, minutes=20)
     wave = timecode.load_wrdata(folder / "codes.txt", ["go"] + [f"out{code}" for code in range(16)])
     # the second edge: the first meets the line in its operating point, not in steady state
     start = timecode.rising_edges(wave["time"], wave["go"], VDD / 2)[1]
@@ -159,12 +83,12 @@ def step_figures(delays):
     return mean, float(np.max(np.abs(steps - mean)) / mean), int(np.sum(steps <= 0))
 
 
-def whole(name, params, stop, probes=()):
-    body = WHOLE.replace("{control}", SERVO_CONTROL).replace("{name}", name)
-    body = body.replace("{probes}", " ".join(f"v({probe})" for probe in probes))
-    values, folder = spicerun.run(name, body, {**params, "stop": stop}, minutes=60)
+def whole(name, params, stop):
+    values, folder = spicerun.run(name, "whole", {**params, "stop": stop}, minutes=60)
     log(f"{name}: {values.get('points', 0):.0f} time points, {values.get('cpu_seconds', math.nan):.0f} CPU s")
-    return values, folder / f"{name}.txt"
+    path = folder / f"{name}.txt"
+    (folder / "whole.txt").replace(path)
+    return values, path
 
 
 def record(path, count):
@@ -214,7 +138,7 @@ def notch():
     # one channel alone, 25 samples and no ripple: a 96 MHz spur cannot be told from the
     # 100 MHz tone in so short a record, and it is no part of the 100 MHz output
     probes = [f"xnotch.{name}_{phase}" for phase in "ab" for name in ("trk1", "trk2x")] + [SERVO_CONTROL]
-    _, path = whole("single", base(vctl, amp1a=0.5, ripple=0), stop_time(25), probes)
+    _, path = whole("single", base(vctl, amp1a=0.5, ripple=0), stop_time(25))
     wave = timecode.load_wrdata(path, ["start", "stop", "vdd"] + probes)
     values, reference = placed_record(wave, 25)
     (single,) = timecode.tone_phasors(values, [100e6], RATE, reference)
@@ -233,7 +157,7 @@ def notch():
     print(f"whole_realised_spread_ps = {np.ptp(realised) * 1e12:.2f}")
 
     # nulling, 125 samples with the 96 MHz ripple and its sidebands on the interferer
-    _, path = whole("null", base(vctl, amp1a=0.5, amp2a=0.5, tau=tau), stop_time(125), probes)
+    _, path = whole("null", base(vctl, amp1a=0.5, amp2a=0.5, tau=tau), stop_time(125))
     wave = timecode.load_wrdata(path, ["start", "stop"] + probes)
     values, null_reference = placed_record(wave, 125)
     if null_reference != reference:
@@ -321,7 +245,7 @@ def high_times(time, value):
 
 
 def timing_run(name, vctl, **changes):
-    _, path = whole(name, base(vctl, mode=0, ripple_hz=100e6, **changes), SETTLE + 5 * FRAME, timing_probes())
+    _, path = whole(name, base(vctl, mode=0, ripple_hz=100e6, **changes), SETTLE + 5 * FRAME)
     return timecode.load_wrdata(path, ["start", "stop", "vdd"] + timing_probes())
 
 

@@ -1,4 +1,4 @@
-"""Runs ngspice decks made of the sign-off header, the cell netlist and a bench body."""
+"""Runs a bench deck from benches/ with the sign-off header and the cell netlist after its title line."""
 
 import os
 import re
@@ -24,18 +24,31 @@ def environment():
     return [Path(os.environ[name]) for name in names]
 
 
-def run(name, body, params=None, minutes=30):
-    """Simulate one deck in the sign-off folder and return the 'name = value' lines it printed."""
+def deck_text(deck, params):
+    """The deck with each given parameter set on its own .param line; a parameter that the deck
+    does not declare is an error, so a misspelt name cannot pass unnoticed."""
+    text = deck.read_text()
+    for key, value in params.items():
+        pattern = re.compile(rf"^(\.param\b.*\s){re.escape(key)}=\S+", re.I | re.M)
+        text, count = pattern.subn(lambda match: f"{match.group(1)}{key}={value}", text)
+        if count != 1:
+            raise SimulationError(f"{deck.name}: parameter {key} declared {count} times")
+    return text
+
+
+def run(name, deck, params=None, minutes=30):
+    """Simulate benches/DECK.sp as NAME in the sign-off folder and return the 'name = value' lines
+    it printed."""
     header, netlist, folder = environment()
-    lines = [f"* {name}", header.read_text(), f".include {netlist}", f".include {ROOT}/netlists/notch_top.spice"]
-    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
-    lines += [body.replace("$ROOT", str(ROOT)), ".end", ""]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines))
+    title, body = deck_text(ROOT / "benches" / f"{deck}.sp", params or {}).split("\n", 1)
+    lines = [f"{title} ({name})", header.read_text(), f".include {netlist}",
+             f".include {ROOT}/netlists/notch_top.spice", body]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines))
     log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                                 timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: no result after {minutes} min") from None

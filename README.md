@@ -93,6 +93,10 @@ Main job, the null depth at typical with the whole circuit on transistors:
 
     make notch
 
+It runs the notch bench at tt through `signoff sim`, which takes about 40 CPU-min, prints every
+row that the bench feeds with its figure and limit, and exits non-zero while one of them misses.
+Make then ends with its own error line, so read the rows printed above it.
+
 Tests of the measurement code and the logic benches:
 
     make test
@@ -107,7 +111,7 @@ then `signoff run` on every configuration in `signoff/`.
 |---|---|
 | netlists/ | one leaf subcircuit a file, notch_top.spice above them, estimated wire loads in wire_loads.spice |
 | rtl/, flow/ | sequencer in SystemVerilog, its synthesis script and SPICE writer |
-| benches/ | plain ngspice decks and the bench sources |
+| benches/ | plain ngspice decks, the whole-circuit ones included |
 | scripts/ | measurement code and the whole-circuit benches that signoff runs |
 | tests/ | pytest cases of the measurement code, Icarus benches of the sequencer |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
