@@ -27,10 +27,6 @@ SERVO_CONTROL = "xnotch.xservo.vctl"
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 
-def log(message):
-    print(message, file=sys.stderr)
-
-
 def lock(code, mode):
     """Servo's locked control and the realised delay, channel 2 minus channel 1, of both phases."""
     stop = LOCK_TIME + 40e-9
@@ -85,7 +81,6 @@ def step_figures(delays):
 
 def whole(name, params, stop):
     values, folder = spicerun.run(name, "whole", {**params, "stop": stop}, minutes=60)
-    log(f"{name}: {values.get('points', 0):.0f} time points, {values.get('cpu_seconds', math.nan):.0f} CPU s")
     path = folder / f"{name}.txt"
     (folder / "whole.txt").replace(path)
     return values, path

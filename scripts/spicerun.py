@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,4 +61,6 @@ def run(name, deck, params=None, minutes=30):
     if result.returncode != 0 or errors:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}: " + "; ".join(errors[:3]))
     values = {key.lower(): float(value) for key, value in VALUE.findall(text)}
+    points = f", {values['points']:.0f} time points" if "points" in values else ""
+    print(f"{name}: {cpu:.0f} CPU s{points}", file=sys.stderr)
     return values, folder
