@@ -4,10 +4,12 @@ BUILD := build
 PYTHON ?= python3
 IVERILOG ?= iverilog -g2012 -Wall -Wno-timescale
 VVP ?= vvp -n
+# the kit's PCells need the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PDK_ROOT
 
-.PHONY: all test logic-reset logic-bench logic-figures notch clean
+.PHONY: all test logic-reset logic-bench logic-figures notch layout core clean
 
 all: $(BUILD)/sequencer.spice
 
@@ -22,8 +24,21 @@ logic-figures: logic-reset logic-bench
 notch: all
 	signoff sim signoff/notch.toml notch --corner tt --samples 0
 
+# drawn core at slow_cold, extracted
+core: layout
+	signoff sim signoff/core.toml core --corner slow_cold --samples 0
+
 $(BUILD):
 	mkdir -p $@
+
+# matched core
+layout: $(BUILD)/gds/vtc_array.gds
+
+$(BUILD)/gds/vtc_array.gds: layout/vtc_array.py netlists/vtc_array.spice
+	$(KLAYOUT_PYTHON) layout/vtc_array.py netlists/vtc_array.spice $@
+
+doc/vtc_array.png: $(BUILD)/gds/vtc_array.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
 $(BUILD)/sequencer.json: rtl/sequencer.sv flow/synth.tcl | $(BUILD)
 	BUILD=$(BUILD) yosys -q -l $(BUILD)/synth.log -c flow/synth.tcl

@@ -44,4 +44,43 @@ xdump_2n vdd dump_2n mid_2n vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56
 xsource_2n mid_2n gate_2n deg_2n vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xdeg_2n deg_2n vss vss rsil w=1u l=60u
 
+* dummies, every terminal on vss: the capacitor ring, the row ends and gaps of the transistors and resistors
+xdummy_cap_00 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_01 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_02 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_03 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_04 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_05 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_06 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_07 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_08 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_09 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_10 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_11 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_12 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_13 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_14 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_15 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_16 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_17 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_18 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cap_19 vss vss cap_cmim w=8.11u l=8.11u
+xdummy_cascode_0 vss vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_cascode_1 vss vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_cascode_2 vss vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_source_0 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_source_1 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_source_2 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_source_3 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_source_4 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_source_5 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_source_6 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_deg_0 vss vss vss rsil w=1u l=60u
+xdummy_deg_1 vss vss vss rsil w=1u l=60u
+xdummy_deg_2 vss vss vss rsil w=1u l=60u
+xdummy_deg_3 vss vss vss rsil w=1u l=60u
+xdummy_deg_4 vss vss vss rsil w=1u l=60u
+xdummy_deg_5 vss vss vss rsil w=1u l=60u
+xdummy_deg_6 vss vss vss rsil w=1u l=60u
+
 .ends vtc_array

@@ -132,9 +132,52 @@ def supply(folder):
     print(f"resonance_ghz = {frequency / 1e9:.3f}")
 
 
+HELD_NODES = ["s1p", "s1n", "s2p", "s2n"]
+DETECTOR_ONSET = 0.1
+
+
+def held_window(time, node, detector, boost_edge, vdd):
+    """Peak of a held node after the boost edge, and the node's value when its detector starts to
+    switch: the last rise through a tenth of vdd before the first rise through half of vdd. The
+    onset, not the mid-point, is taken because the node keeps ramping through the detector's delay."""
+    after = time >= boost_edge
+    switched = timecode.rising_edges(time[after], detector[after], vdd / 2)
+    if not len(switched):
+        raise timecode.MeasurementError("a detector never switches after the boost")
+    onsets = timecode.rising_edges(time[after], detector[after], DETECTOR_ONSET * vdd)
+    onset = onsets[onsets <= switched[0]][-1]
+    ramp = after & (time <= onset)
+    return float(np.max(node[ramp])), float(np.interp(onset, time, node))
+
+
+def core_window(time, nodes, detectors, boost, vdd):
+    """Headroom (lowest peak above its own threshold) and rail margin (vdd above the highest peak)."""
+    edges = timecode.rising_edges(time, boost, vdd / 2)
+    if not len(edges):
+        raise timecode.MeasurementError("no boost edge")
+    windows = {name: held_window(time, nodes[name], detectors[name], edges[0], vdd) for name in nodes}
+    headroom = min(peak - threshold for peak, threshold in windows.values())
+    rail = vdd - max(peak for peak, _ in windows.values())
+    return headroom, rail, windows
+
+
+def core(folder):
+    vdd = deck_parameter(folder, "vdd")
+    detectors = [f"xcontrol.hit_{name[1:]}" for name in HELD_NODES]
+    wave = timecode.load_wrdata(Path(folder) / "core.txt", HELD_NODES + ["boost"] + detectors)
+    headroom, rail, windows = core_window(
+        wave["time"], {name: wave[name] for name in HELD_NODES},
+        {name: wave[detector] for name, detector in zip(HELD_NODES, detectors)}, wave["boost"], vdd)
+    for name, (peak, threshold) in windows.items():
+        print(f"peak_{name[1:]}_mv = {peak * 1e3:.1f}")
+        print(f"threshold_{name[1:]}_mv = {threshold * 1e3:.1f}")
+    print(f"headroom_mv = {headroom * 1e3:.1f}")
+    print(f"rail_margin_mv = {rail * 1e3:.1f}")
+
+
 if __name__ == "__main__":
     try:
-        {"startup": startup, "noise": noise, "supply": supply}[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
+        {"startup": startup, "noise": noise, "supply": supply, "core": core}[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
     except (timecode.MeasurementError, KeyError, IndexError, OSError) as error:
         print(f"post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -129,3 +129,77 @@ def test_log_without_poles_fails():
 def test_garbled_pole_fails():
     with pytest.raises(timecode.MeasurementError, match="unreadable"):
         post.poles_from_log((CASES / "supply_poles_garbled.log").read_text())
+
+
+def held_node(time, held, lift, slope, boost_at=1e-9):
+    """A node held at held, lifted by lift at the boost, ramping down at slope V/s after it."""
+    after = np.clip(time - boost_at, 0.0, None)
+    return held + lift * (time >= boost_at) - slope * np.clip(after - 50e-12, 0.0, None)
+
+
+def detector(node, threshold, vdd, time, boost_at=1e-9):
+    """An inverter output that switches over 50 mV of input below its threshold, alive only after the boost."""
+    return vdd * np.clip((threshold - node) / 0.05, 0.0, 1.0) * (time >= boost_at)
+
+
+def core_case(peaks_and_thresholds, vdd=1.2):
+    time = np.linspace(0, 3e-9, 30001)
+    boost = vdd * (time >= 1e-9)
+    nodes, detectors = {}, {}
+    for index, (held, lift, threshold) in enumerate(peaks_and_thresholds):
+        name = f"s{index}"
+        nodes[name] = held_node(time, held, lift, 1e9)
+        detectors[name] = detector(nodes[name], threshold, vdd, time)
+    return post.core_window(time, nodes, detectors, boost, vdd)
+
+
+def test_core_window_of_a_known_node():
+    headroom, rail, windows = core_case([(0.5, 0.25, 0.55)])
+    # the detector is at a tenth of vdd when the node is 5 mV below the threshold
+    assert headroom == pytest.approx(0.75 - 0.545, abs=1e-3)
+    assert rail == pytest.approx(1.2 - 0.75, abs=1e-3)
+    assert windows["s0"][0] == pytest.approx(0.75, abs=1e-3)
+
+
+def test_core_window_picks_the_worst_nodes_in_both_orders():
+    low, high = (0.475, 0.25, 0.56), (0.725, 0.25, 0.50)
+    for case in ([low, high], [high, low]):
+        headroom, rail, _ = core_case(case)
+        assert headroom == pytest.approx(0.725 - 0.555, abs=1e-3)
+        assert rail == pytest.approx(1.2 - 0.975, abs=1e-3)
+
+
+def test_core_window_skips_a_glitch_at_the_boost():
+    time = np.linspace(0, 3e-9, 30001)
+    node = held_node(time, 0.5, 0.25, 1e9)
+    glitch = 0.3 * ((time >= 1e-9) & (time < 1.02e-9))
+    alive = detector(node, 0.55, 1.2, time) + glitch
+    headroom, _, _ = post.core_window(time, {"s1p": node}, {"s1p": alive}, 1.2 * (time >= 1e-9), 1.2)
+    assert headroom == pytest.approx(0.205, abs=1e-3)
+
+
+def test_core_window_without_boost_fails():
+    time = np.linspace(0, 3e-9, 3001)
+    node = held_node(time, 0.5, 0.25, 1e9)
+    with pytest.raises(timecode.MeasurementError, match="no boost"):
+        post.core_window(time, {"s1p": node}, {"s1p": detector(node, 0.55, 1.2, time)}, 0 * time, 1.2)
+
+
+def test_core_window_with_a_silent_detector_fails():
+    time = np.linspace(0, 3e-9, 3001)
+    node = held_node(time, 0.5, 0.25, 1e9)
+    with pytest.raises(timecode.MeasurementError, match="never switches"):
+        post.core_window(time, {"s1p": node}, {"s1p": 0 * time}, 1.2 * (time >= 1e-9), 1.2)
+
+
+def test_missing_core_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    with pytest.raises(timecode.MeasurementError, match="no such file"):
+        post.core(tmp_path)
+
+
+def test_garbled_core_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    (tmp_path / "core.txt").write_text((CASES / "core_garbled.txt").read_text())
+    with pytest.raises(timecode.MeasurementError, match="unreadable"):
+        post.core(tmp_path)

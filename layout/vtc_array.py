@@ -1,0 +1,313 @@
+"""Draws the matched core of one phase (netlists/vtc_array.spice) from the kit's PCells.
+
+Usage: python3 layout/vtc_array.py NETLIST GDS
+"""
+
+import os
+import sys
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+LAYERS = {
+    "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "tv2": (133, 0), "tm2": (134, 0), "mim": (36, 0),
+}
+PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
+
+# rows and grids, um
+SLOT = 6.0
+CAP_PITCH = 10.5
+RES_Y = 1.0
+SOURCE_Y = 66.0
+TAP_Y = 71.5
+CASCODE_Y = 76.0
+VDD_Y = 82.0
+BAR_Y = 85.0
+BAR_PITCH = 3.7
+ARRAY_Y = 101.0
+
+# slot of each node's cascode, source and resistor, and of its dump cascode
+NODES = {"1p": (1, 2), "2p": (3, 4), "2n": (7, 6), "1n": (9, 8)}
+CASCODE_DUMMIES = [0, 5, 10]
+SOURCE_DUMMIES = [0, 2, 4, 5, 6, 8, 10]
+
+# inner 4 x 4 of the 6 x 6 capacitor grid, columns left to right, rows bottom to top;
+# every node's units and the four lift units share the centre, and the p and n nodes mirror
+COLUMNS = [["1p", "1n", "1n", "1p"], ["2p", "2n", "2n", "2p"],
+           ["2n", "2p", "2p", "2n"], ["1n", "1p", "1p", "1n"]]
+LIFTS = {(1, 3), (1, 0), (2, 2), (2, 1)}
+BARS = ["1p", "1n", "2p", "2n"]
+
+
+def device_sizes(netlist):
+    """Sizes of the real devices as the schematic gives them."""
+    sizes = {}
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("xsource_1p", "xcascode_1p", "xsample_1pa", "xdeg_1p"):
+            sizes[fields[0]] = dict(field.split("=") for field in fields if "=" in field)
+    if len(sizes) != 4:
+        raise SystemExit(f"{netlist}: missing devices, found {sorted(sizes)}")
+    return sizes
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("vtc_array")
+        self.cells = {}
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, name, x1, y1, x2, y2):
+        self.top.shapes(self.layer(LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, name, x, y, half):
+        self.box(name, x - half, y - half, x + half, y + half)
+
+    def label(self, name, text, x1, y1, x2, y2):
+        self.top.shapes(self.layer(PINS[name])).insert(db.DBox(x1, y1, x2, y2))
+        self.top.shapes(self.layer(PINS[name])).insert(db.DText(text, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def shapes_of(self, cell, name):
+        found = []
+        iterator = cell.begin_shapes_rec(self.layer(LAYERS[name]))
+        while not iterator.at_end():
+            found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+            iterator.next()
+        return found
+
+    def via(self, x, y, lower, upper):
+        """Stack of vias from metal level lower to upper (1 to 5 are Metal1 to Metal5, 6 is TopMetal1)."""
+        for level in range(lower, upper):
+            if level < 5:
+                self.square(f"m{level}", x, y, 0.2)
+                self.square(f"m{level + 1}", x, y, 0.2)
+                self.square(f"v{level}", x, y, 0.095)
+            else:
+                self.square("m5", x, y, 0.4)
+                self.square("tv1", x, y, 0.21)
+                self.box("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
+def slot_x(slot):
+    return SLOT * (slot - 5)
+
+
+def draw_mos(drawing, cell, x_center, y, dummy):
+    """One transistor with its gate strap, drain bar (top) and source bar (bottom).
+    Returns the x of its source and drain strips and the y of its gate strap."""
+    active = max(drawing.shapes_of(cell, "activ"), key=lambda box: box.width())
+    strips = sorted((box.center().x for box in drawing.shapes_of(cell, "m1")))
+    strips = sorted(set(round(x, 3) for x in strips))
+    fingers = sorted(drawing.shapes_of(cell, "poly"), key=lambda box: box.left)
+    x0 = x_center - active.center().x
+    drawing.place(cell, x0, y)
+    strips = [x0 + x for x in strips]
+    poly_bottom = y + min(box.bottom for box in fingers)
+    left, right = x0 + fingers[0].left - 0.12, x0 + fingers[-1].right + 0.12
+
+    # gate strap
+    drawing.box("poly", left, poly_bottom - 0.54, right, poly_bottom)
+    for finger in fingers:
+        drawing.square("cont", x0 + finger.center().x, poly_bottom - 0.35, 0.08)
+    gate_y = poly_bottom - 0.35
+    drawing.box("m1", left, gate_y - 0.13, right, gate_y + 0.13)
+
+    if dummy:
+        drawing.box("m1", x0 + active.left, gate_y - 0.13, x0 + active.right, y + active.top)
+        return strips, gate_y
+
+    # source and drain bars
+    for index, x in enumerate(strips):
+        bar_y = y + 0.5 if index % 2 == 0 else y + active.top - 0.5
+        drawing.square("m1", x, bar_y, 0.145)
+        drawing.square("v1", x, bar_y, 0.095)
+    drawing.box("m2", strips[0] - 0.145, y + 0.35, strips[-1] + 0.145, y + 0.65)
+    drawing.box("m2", strips[1] - 0.145, y + active.top - 0.65, strips[-2] + 0.145, y + active.top - 0.35)
+    return strips, gate_y
+
+
+def vertical(drawing, layer, x, y1, y2, half=0.15):
+    drawing.box(layer, x - half, y1, x + half, y2)
+
+
+def main(netlist, gds):
+    sizes = device_sizes(netlist)
+    drawing = Drawing()
+    source = drawing.pcell("nmos", w=sizes["xsource_1p"]["w"], l=sizes["xsource_1p"]["l"], ng=sizes["xsource_1p"]["ng"])
+    cascode = drawing.pcell("nmos", w=sizes["xcascode_1p"]["w"], l=sizes["xcascode_1p"]["l"], ng=sizes["xcascode_1p"]["ng"])
+    cap = drawing.pcell("cmim", w=sizes["xsample_1pa"]["w"], l=sizes["xsample_1pa"]["l"])
+    resistor = drawing.pcell("rsil", w=sizes["xdeg_1p"]["w"], l=sizes["xdeg_1p"]["l"])
+    resistor_length = float(sizes["xdeg_1p"]["l"].rstrip("u"))
+    resistor_width = float(sizes["xdeg_1p"]["w"].rstrip("u"))
+    edge = slot_x(10) + SLOT / 2
+
+    # substrate tie between the transistor rows
+    tap = drawing.pcell("ptap1", w=f"{2 * edge:.2f}u", l="1u")
+    drawing.place(tap, -edge, TAP_Y)
+
+    # resistors, bottom ends on the vss bar
+    for slot in range(11):
+        drawing.place(resistor, slot_x(slot) - resistor_width / 2, RES_Y)
+    drawing.box("m1", -edge, RES_Y - 0.6, edge, RES_Y - 0.07)
+    drawing.label("m1", "vss", -edge, RES_Y - 0.6, -edge + 1, RES_Y - 0.07)
+    resistor_top = RES_Y + resistor_length + 0.2
+
+    # dummies, every terminal on the substrate tie
+    for slot in SOURCE_DUMMIES:
+        _, gate_y = draw_mos(drawing, source, slot_x(slot), SOURCE_Y, dummy=True)
+        drawing.box("m1", slot_x(slot) - 0.48, resistor_top - 0.13, slot_x(slot) + 0.48, gate_y)
+        drawing.box("m1", slot_x(slot) - 0.48, SOURCE_Y + 3, slot_x(slot) + 0.48, TAP_Y + 0.5)
+    for slot in CASCODE_DUMMIES:
+        draw_mos(drawing, cascode, slot_x(slot), CASCODE_Y, dummy=True)
+        drawing.box("m1", slot_x(slot) - 0.48, TAP_Y + 0.5, slot_x(slot) + 0.48, CASCODE_Y + 1)
+
+    # the four converters; the n half mirrors the p half about x = 0
+    for node, (slot, dump_slot) in NODES.items():
+        side = 1 if node.endswith("p") else -1
+        x = slot_x(slot)
+        dump_x = slot_x(dump_slot)
+        strips, source_gate = draw_mos(drawing, source, x, SOURCE_Y, dummy=False)
+        cascode_strips, cascode_gate = draw_mos(drawing, cascode, x, CASCODE_Y, dummy=False)
+        dump_strips, dump_gate = draw_mos(drawing, cascode, dump_x, CASCODE_Y, dummy=False)
+
+        # mid: both cascode sources to the source's drain
+        drawing.box("m2", min(cascode_strips[0], dump_strips[0]) - 0.145, CASCODE_Y + 0.35,
+                    max(cascode_strips[-1], dump_strips[-1]) + 0.145, CASCODE_Y + 0.65)
+        drawing.via(x + 0.5 * side, CASCODE_Y + 0.5, 2, 3)
+        drawing.via(x + 0.5 * side, SOURCE_Y + 3.5, 2, 3)
+        vertical(drawing, "m3", x + 0.5 * side, SOURCE_Y + 3.5, CASCODE_Y + 0.5)
+
+        # degeneration: source bar down to the resistor's top end
+        vertical(drawing, "m2", x, resistor_top - 0.15, SOURCE_Y + 0.65)
+        drawing.square("v1", x, resistor_top, 0.095)
+
+        # gates down to the bottom edge
+        for name, gate_x, gate_y in ((f"gate_{node}", x + 1.5 * side, source_gate),
+                                     (f"en_{node}", x - 1.5 * side, cascode_gate),
+                                     (f"dump_{node}", dump_x, dump_gate)):
+            drawing.via(gate_x, gate_y, 1, 3)
+            vertical(drawing, "m3", gate_x, 0, gate_y)
+            drawing.label("m3", name, gate_x - 0.15, 0, gate_x + 0.15, 1)
+
+        # dump drain to the vdd bus
+        drawing.via(dump_x, CASCODE_Y + 3.5, 2, 3)
+        vertical(drawing, "m3", dump_x, CASCODE_Y + 3.5, VDD_Y + 0.5)
+        drawing.via(dump_x, VDD_Y + 0.5, 3, 4)
+
+        # held node up to its bar
+        bar_y = BAR_Y + BAR_PITCH * BARS.index(node) + 1.0
+        node_x = x - 0.5 * side
+        drawing.via(node_x, CASCODE_Y + 3.5, 2, 3)
+        vertical(drawing, "m3", node_x, CASCODE_Y + 3.5, bar_y)
+        drawing.via(node_x, bar_y, 3, 6)
+
+    drawing.box("m4", slot_x(2) - 1, VDD_Y, slot_x(8) + 1, VDD_Y + 1)
+    drawing.label("m4", "vdd", -1, VDD_Y, 1, VDD_Y + 1)
+
+    # node bars on TopMetal1
+    bar_edge = CAP_PITCH * 2 + 4
+    for index, node in enumerate(BARS):
+        y = BAR_Y + BAR_PITCH * index
+        drawing.box("tm1", -max(bar_edge, edge - 3), y, max(bar_edge, edge - 3), y + 2)
+        drawing.label("tm1", f"s{node}", -2, y, 2, y + 2)
+
+    # capacitor array
+    mim = max(drawing.shapes_of(cap, "mim"), key=lambda box: box.area())
+    bottom_plate = max(drawing.shapes_of(cap, "m5"), key=lambda box: box.area())
+    plate = max(drawing.shapes_of(cap, "tm1"), key=lambda box: box.area())
+    margin = (CAP_PITCH - mim.width()) / 2
+
+    def unit_origin(row, column):
+        return CAP_PITCH * (column - 3) + margin, ARRAY_Y + CAP_PITCH * row + margin
+
+    low, high = unit_origin(0, 0), unit_origin(5, 5)
+    sheet = db.Region(db.DBox(low[0] + bottom_plate.left, low[1] + bottom_plate.bottom,
+                              high[0] + bottom_plate.right, high[1] + bottom_plate.top).to_itype(0.001))
+    for row in range(6):
+        for column in range(6):
+            x, y = unit_origin(row, column)
+            drawing.place(cap, x, y)
+            if (row - 1, column - 1) in LIFTS:
+                hole = bottom_plate.moved(db.DVector(x, y)).enlarged(0.7, 0.7)
+                sheet -= db.Region(hole.to_itype(0.001))
+                drawing.box("m5", x + bottom_plate.left, y + bottom_plate.bottom, x + bottom_plate.right, y + bottom_plate.top)
+                for offset in (-2.0, 0.0, 2.0):
+                    drawing.square("v4", x + plate.center().x + offset, y - 0.3, 0.095)
+    drawing.top.shapes(drawing.layer(LAYERS["m5"])).insert(sheet)
+
+    # boost: lift plates to Metal4
+    boost_rows = sorted({row + 1 for row, _ in LIFTS})
+    boost_edge = high[0] + bottom_plate.right - 1.5
+    for row in boost_rows:
+        y = unit_origin(row, 0)[1] - 0.3
+        drawing.box("m4", -boost_edge, y - 0.2, boost_edge, y + 0.2)
+    for side in (-1, 1):
+        vertical(drawing, "m4", side * boost_edge, unit_origin(boost_rows[0], 0)[1] - 0.5,
+                 unit_origin(boost_rows[-1], 0)[1] - 0.1, half=0.2)
+    boost_y = unit_origin(boost_rows[0], 0)[1] - 0.3
+    drawing.label("m4", "boost", -1, boost_y - 0.2, 1, boost_y + 0.2)
+
+    # dummy ring plates joined on TopMetal1 and taken to the vss sheet
+    ring = [(row, column) for row in range(6) for column in range(6) if row in (0, 5) or column in (0, 5)]
+    for row, column in ring:
+        x, y = unit_origin(row, column)
+        if (row, column + 1) in ring:
+            bridge = (x + plate.right - 0.5, y + plate.center().y - 1, x + CAP_PITCH + plate.left + 0.5, y + plate.center().y + 1)
+            drawing.box("tm1", *bridge)
+            drawing.square("tv1", x + plate.right + (CAP_PITCH - plate.width()) / 2, y + plate.center().y, 0.21)
+        if (row + 1, column) in ring:
+            bridge = (x + plate.center().x - 1, y + plate.top - 0.5, x + plate.center().x + 1, y + CAP_PITCH + plate.bottom + 0.5)
+            drawing.box("tm1", *bridge)
+            drawing.square("tv1", x + plate.center().x, y + plate.top + (CAP_PITCH - plate.height()) / 2, 0.21)
+
+    # node tracks on TopMetal2, the p node left and the n node right over each column
+    top_y = unit_origin(4, 0)[1] + plate.top
+    for column, nodes in enumerate(COLUMNS):
+        x, _ = unit_origin(1, column + 1)
+        for side, half in ((-2.0, "p"), (2.0, "n")):
+            node = next(unit for unit in nodes if unit.endswith(half))
+            track_x = x + plate.center().x + side
+            bar_y = BAR_Y + BAR_PITCH * BARS.index(node) + 1.0
+            drawing.box("tm2", track_x - 1, bar_y - 1, track_x + 1, top_y)
+            drawing.square("tv2", track_x, bar_y, 0.45)
+            for row, unit in enumerate(nodes):
+                if unit == node:
+                    drawing.square("tv2", track_x, unit_origin(row + 1, 0)[1] + plate.center().y, 0.45)
+
+    # vss: bottom bar, substrate tie and the capacitor sheet joined at both edges
+    sheet_bottom = low[1] + bottom_plate.bottom
+    for side in (-1, 1):
+        x = side * (high[0] + bottom_plate.right - 0.6)
+        drawing.via(x, RES_Y - 0.35, 1, 3)
+        drawing.via(x, TAP_Y + 0.5, 1, 3)
+        vertical(drawing, "m3", x, RES_Y - 0.35, sheet_bottom + 0.5)
+        drawing.via(x, sheet_bottom + 0.5, 3, 5)
+
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(gds))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    main(sys.argv[1], sys.argv[2])
