@@ -30,8 +30,8 @@ TAP_Y = 71.5
 CASCODE_Y = 76.0
 VDD_Y = 82.0
 BAR_Y = 85.0
-BAR_PITCH = 3.7
-ARRAY_Y = 101.0
+BAR_PITCH = 7.4
+ARRAY_Y = 113.0
 
 # slot of each node's cascode, source and resistor, and of its dump cascode
 NODES = {"1p": (1, 2), "2p": (3, 4), "2n": (7, 6), "1n": (9, 8)}
@@ -39,10 +39,12 @@ CASCODE_DUMMIES = [0, 5, 10]
 SOURCE_DUMMIES = [0, 2, 4, 5, 6, 8, 10]
 
 # inner 4 x 4 of the 6 x 6 capacitor grid, columns left to right, rows bottom to top;
-# every node's units and the four lift units share the centre, and the p and n nodes mirror
-COLUMNS = [["1p", "1n", "1n", "1p"], ["2p", "2n", "2n", "2p"],
-           ["2n", "2p", "2p", "2n"], ["1n", "1p", "1p", "1n"]]
-LIFTS = {(1, 3), (1, 0), (2, 2), (2, 1)}
+# every node's units and the four lift units share the centre, and the p and n nodes mirror.
+# Each column holds one node in its lower half and one in its upper half, so that the two
+# tracks of a column run side by side only below the lower pair.
+COLUMNS = [["1p", "1p", "1n", "1n"], ["2p", "2p", "2n", "2n"],
+           ["2n", "2n", "2p", "2p"], ["1n", "1n", "1p", "1p"]]
+LIFTS = {(1, 0), (1, 3), (2, 1), (2, 2)}
 BARS = ["1p", "1n", "2p", "2n"]
 
 
@@ -224,12 +226,17 @@ def main(netlist, gds):
     drawing.box("m4", slot_x(2) - 1, VDD_Y, slot_x(8) + 1, VDD_Y + 1)
     drawing.label("m4", "vdd", -1, VDD_Y, 1, VDD_Y + 1)
 
-    # node bars on TopMetal1
-    bar_edge = CAP_PITCH * 2 + 4
+    # node bars on TopMetal1, vss shields between them
+    shield_x = slot_x(10) + 0.3
     for index, node in enumerate(BARS):
         y = BAR_Y + BAR_PITCH * index
-        drawing.box("tm1", -max(bar_edge, edge - 3), y, max(bar_edge, edge - 3), y + 2)
+        drawing.box("tm1", -edge + 6, y, edge - 6, y + 2)
         drawing.label("tm1", f"s{node}", -2, y, 2, y + 2)
+        if index:
+            shield_y = y - BAR_PITCH / 2 + 1
+            drawing.box("tm1", -shield_x - 0.82, shield_y - 0.82, shield_x + 0.82, shield_y + 0.82)
+            for side in (-1, 1):
+                drawing.via(side * shield_x, shield_y, 3, 6)
 
     # capacitor array
     mim = max(drawing.shapes_of(cap, "mim"), key=lambda box: box.area())
@@ -281,13 +288,13 @@ def main(netlist, gds):
             drawing.square("tv1", x + plate.center().x, y + plate.top + (CAP_PITCH - plate.height()) / 2, 0.21)
 
     # node tracks on TopMetal2, the p node left and the n node right over each column
-    top_y = unit_origin(4, 0)[1] + plate.top
     for column, nodes in enumerate(COLUMNS):
         x, _ = unit_origin(1, column + 1)
-        for side, half in ((-2.0, "p"), (2.0, "n")):
+        for side, half in ((-1, "p"), (1, "n")):
             node = next(unit for unit in nodes if unit.endswith(half))
-            track_x = x + plate.center().x + side
+            track_x = x + plate.center().x + side * (plate.width() / 2 - 0.95)
             bar_y = BAR_Y + BAR_PITCH * BARS.index(node) + 1.0
+            top_y = unit_origin(max(row for row, unit in enumerate(nodes) if unit == node) + 1, 0)[1] + plate.center().y + 1
             drawing.box("tm2", track_x - 1, bar_y - 1, track_x + 1, top_y)
             drawing.square("tv2", track_x, bar_y, 0.45)
             for row, unit in enumerate(nodes):
