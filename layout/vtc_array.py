@@ -14,24 +14,18 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 LAYERS = {
-    "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
     "tv2": (133, 0), "tm2": (134, 0), "mim": (36, 0),
 }
 PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
 
-# rows and grids, um
-SLOT = 6.0
+# pitches and clearances, um
+SLOT_GAP = 1.92
 CAP_PITCH = 10.5
-RES_Y = 1.0
-SOURCE_Y = 66.0
-TAP_Y = 71.5
-CASCODE_Y = 76.0
-VDD_Y = 82.0
-BAR_Y = 85.0
 BAR_PITCH = 7.4
-ARRAY_Y = 113.0
+RES_Y = 1.0
 
 # slot of each node's cascode, source and resistor, and of its dump cascode
 NODES = {"1p": (1, 2), "2p": (3, 4), "2n": (7, 6), "1n": (9, 8)}
@@ -110,10 +104,6 @@ class Drawing:
                 self.box("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
-def slot_x(slot):
-    return SLOT * (slot - 5)
-
-
 def draw_mos(drawing, cell, x_center, y, dummy):
     """One transistor with its gate strap, drain bar (top) and source bar (bottom).
     Returns the x of its source and drain strips and the y of its gate strap."""
@@ -152,6 +142,10 @@ def vertical(drawing, layer, x, y1, y2, half=0.15):
     drawing.box(layer, x - half, y1, x + half, y2)
 
 
+def active_box(drawing, cell):
+    return max(drawing.shapes_of(cell, "activ"), key=lambda box: box.area())
+
+
 def main(netlist, gds):
     sizes = device_sizes(netlist)
     drawing = Drawing()
@@ -161,11 +155,26 @@ def main(netlist, gds):
     resistor = drawing.pcell("rsil", w=sizes["xdeg_1p"]["w"], l=sizes["xdeg_1p"]["l"])
     resistor_length = float(sizes["xdeg_1p"]["l"].rstrip("u"))
     resistor_width = float(sizes["xdeg_1p"]["w"].rstrip("u"))
-    edge = slot_x(10) + SLOT / 2
+    source_box, cascode_box = active_box(drawing, source), active_box(drawing, cascode)
+    source_height, cascode_height = source_box.height(), cascode_box.height()
+    slot_pitch = max(source_box.width(), cascode_box.width()) + SLOT_GAP
+
+    def slot_x(index):
+        return slot_pitch * (index - 5)
+
+    edge = slot_x(10) + slot_pitch / 2
+
+    # rows from the bottom: resistors, sources, substrate tie, cascodes, vdd, node bars, capacitors
+    source_y = RES_Y + resistor_length + 5
+    tap_y = source_y + source_height + 1.5
+    cascode_y = tap_y + 4.5
+    vdd_y = cascode_y + cascode_height + 2
+    bar_base = vdd_y + 3
+    array_y = bar_base + len(BARS) * BAR_PITCH - 1.6
 
     # substrate tie between the transistor rows
     tap = drawing.pcell("ptap1", w=f"{2 * edge:.2f}u", l="1u")
-    drawing.place(tap, -edge, TAP_Y)
+    drawing.place(tap, -edge, tap_y)
 
     # resistors, bottom ends on the vss bar
     for slot in range(11):
@@ -176,31 +185,31 @@ def main(netlist, gds):
 
     # dummies, every terminal on the substrate tie
     for slot in SOURCE_DUMMIES:
-        _, gate_y = draw_mos(drawing, source, slot_x(slot), SOURCE_Y, dummy=True)
+        _, gate_y = draw_mos(drawing, source, slot_x(slot), source_y, dummy=True)
         drawing.box("m1", slot_x(slot) - 0.48, resistor_top - 0.13, slot_x(slot) + 0.48, gate_y)
-        drawing.box("m1", slot_x(slot) - 0.48, SOURCE_Y + 3, slot_x(slot) + 0.48, TAP_Y + 0.5)
+        drawing.box("m1", slot_x(slot) - 0.48, source_y + source_height - 1, slot_x(slot) + 0.48, tap_y + 0.5)
     for slot in CASCODE_DUMMIES:
-        draw_mos(drawing, cascode, slot_x(slot), CASCODE_Y, dummy=True)
-        drawing.box("m1", slot_x(slot) - 0.48, TAP_Y + 0.5, slot_x(slot) + 0.48, CASCODE_Y + 1)
+        draw_mos(drawing, cascode, slot_x(slot), cascode_y, dummy=True)
+        drawing.box("m1", slot_x(slot) - 0.48, tap_y + 0.5, slot_x(slot) + 0.48, cascode_y + 1)
 
     # the four converters; the n half mirrors the p half about x = 0
     for node, (slot, dump_slot) in NODES.items():
         side = 1 if node.endswith("p") else -1
         x = slot_x(slot)
         dump_x = slot_x(dump_slot)
-        strips, source_gate = draw_mos(drawing, source, x, SOURCE_Y, dummy=False)
-        cascode_strips, cascode_gate = draw_mos(drawing, cascode, x, CASCODE_Y, dummy=False)
-        dump_strips, dump_gate = draw_mos(drawing, cascode, dump_x, CASCODE_Y, dummy=False)
+        _, source_gate = draw_mos(drawing, source, x, source_y, dummy=False)
+        cascode_strips, cascode_gate = draw_mos(drawing, cascode, x, cascode_y, dummy=False)
+        dump_strips, dump_gate = draw_mos(drawing, cascode, dump_x, cascode_y, dummy=False)
 
         # mid: both cascode sources to the source's drain
-        drawing.box("m2", min(cascode_strips[0], dump_strips[0]) - 0.145, CASCODE_Y + 0.35,
-                    max(cascode_strips[-1], dump_strips[-1]) + 0.145, CASCODE_Y + 0.65)
-        drawing.via(x + 0.5 * side, CASCODE_Y + 0.5, 2, 3)
-        drawing.via(x + 0.5 * side, SOURCE_Y + 3.5, 2, 3)
-        vertical(drawing, "m3", x + 0.5 * side, SOURCE_Y + 3.5, CASCODE_Y + 0.5)
+        drawing.box("m2", min(cascode_strips[0], dump_strips[0]) - 0.145, cascode_y + 0.35,
+                    max(cascode_strips[-1], dump_strips[-1]) + 0.145, cascode_y + 0.65)
+        drawing.via(x + 0.5 * side, cascode_y + 0.5, 2, 3)
+        drawing.via(x + 0.5 * side, source_y + source_height - 0.5, 2, 3)
+        vertical(drawing, "m3", x + 0.5 * side, source_y + source_height - 0.5, cascode_y + 0.5)
 
         # degeneration: source bar down to the resistor's top end
-        vertical(drawing, "m2", x, resistor_top - 0.15, SOURCE_Y + 0.65)
+        vertical(drawing, "m2", x, resistor_top - 0.15, source_y + 0.65)
         drawing.square("v1", x, resistor_top, 0.095)
 
         # gates down to the bottom edge
@@ -212,40 +221,39 @@ def main(netlist, gds):
             drawing.label("m3", name, gate_x - 0.15, 0, gate_x + 0.15, 1)
 
         # dump drain to the vdd bus
-        drawing.via(dump_x, CASCODE_Y + 3.5, 2, 3)
-        vertical(drawing, "m3", dump_x, CASCODE_Y + 3.5, VDD_Y + 0.5)
-        drawing.via(dump_x, VDD_Y + 0.5, 3, 4)
+        drawing.via(dump_x, cascode_y + cascode_height - 0.5, 2, 3)
+        vertical(drawing, "m3", dump_x, cascode_y + cascode_height - 0.5, vdd_y + 0.5)
+        drawing.via(dump_x, vdd_y + 0.5, 3, 4)
 
         # held node up to its bar
-        bar_y = BAR_Y + BAR_PITCH * BARS.index(node) + 1.0
+        bar_y = bar_base + BAR_PITCH * BARS.index(node) + 1.0
         node_x = x - 0.5 * side
-        drawing.via(node_x, CASCODE_Y + 3.5, 2, 3)
-        vertical(drawing, "m3", node_x, CASCODE_Y + 3.5, bar_y)
+        drawing.via(node_x, cascode_y + cascode_height - 0.5, 2, 3)
+        vertical(drawing, "m3", node_x, cascode_y + cascode_height - 0.5, bar_y)
         drawing.via(node_x, bar_y, 3, 6)
 
-    drawing.box("m4", slot_x(2) - 1, VDD_Y, slot_x(8) + 1, VDD_Y + 1)
-    drawing.label("m4", "vdd", -1, VDD_Y, 1, VDD_Y + 1)
+    drawing.box("m4", slot_x(2) - 1, vdd_y, slot_x(8) + 1, vdd_y + 1)
+    drawing.label("m4", "vdd", -1, vdd_y, 1, vdd_y + 1)
 
     # node bars on TopMetal1, vss shields between them
-    shield_x = slot_x(10) + 0.3
-    for index, node in enumerate(BARS):
-        y = BAR_Y + BAR_PITCH * index
-        drawing.box("tm1", -edge + 6, y, edge - 6, y + 2)
-        drawing.label("tm1", f"s{node}", -2, y, 2, y + 2)
-        if index:
-            shield_y = y - BAR_PITCH / 2 + 1
-            drawing.box("tm1", -shield_x - 0.82, shield_y - 0.82, shield_x + 0.82, shield_y + 0.82)
-            for side in (-1, 1):
-                drawing.via(side * shield_x, shield_y, 3, 6)
-
-    # capacitor array
     mim = max(drawing.shapes_of(cap, "mim"), key=lambda box: box.area())
     bottom_plate = max(drawing.shapes_of(cap, "m5"), key=lambda box: box.area())
     plate = max(drawing.shapes_of(cap, "tm1"), key=lambda box: box.area())
     margin = (CAP_PITCH - mim.width()) / 2
+    vss_x = CAP_PITCH * 2 + margin + bottom_plate.right - 0.6
+    for index, node in enumerate(BARS):
+        y = bar_base + BAR_PITCH * index
+        drawing.box("tm1", -edge + 6, y, edge - 6, y + 2)
+        drawing.label("tm1", f"s{node}", -2, y, 2, y + 2)
+        if index:
+            shield_y = y - BAR_PITCH / 2 + 1
+            drawing.box("tm1", -vss_x - 0.82, shield_y - 0.82, vss_x + 0.82, shield_y + 0.82)
+            for side in (-1, 1):
+                drawing.via(side * vss_x, shield_y, 3, 6)
 
+    # capacitor array
     def unit_origin(row, column):
-        return CAP_PITCH * (column - 3) + margin, ARRAY_Y + CAP_PITCH * row + margin
+        return CAP_PITCH * (column - 3) + margin, array_y + CAP_PITCH * row + margin
 
     low, high = unit_origin(0, 0), unit_origin(5, 5)
     sheet = db.Region(db.DBox(low[0] + bottom_plate.left, low[1] + bottom_plate.bottom,
@@ -293,7 +301,7 @@ def main(netlist, gds):
         for side, half in ((-1, "p"), (1, "n")):
             node = next(unit for unit in nodes if unit.endswith(half))
             track_x = x + plate.center().x + side * (plate.width() / 2 - 0.95)
-            bar_y = BAR_Y + BAR_PITCH * BARS.index(node) + 1.0
+            bar_y = bar_base + BAR_PITCH * BARS.index(node) + 1.0
             top_y = unit_origin(max(row for row, unit in enumerate(nodes) if unit == node) + 1, 0)[1] + plate.center().y + 1
             drawing.box("tm2", track_x - 1, bar_y - 1, track_x + 1, top_y)
             drawing.square("tv2", track_x, bar_y, 0.45)
@@ -304,9 +312,9 @@ def main(netlist, gds):
     # vss: bottom bar, substrate tie and the capacitor sheet joined at both edges
     sheet_bottom = low[1] + bottom_plate.bottom
     for side in (-1, 1):
-        x = side * (high[0] + bottom_plate.right - 0.6)
+        x = side * vss_x
         drawing.via(x, RES_Y - 0.35, 1, 3)
-        drawing.via(x, TAP_Y + 0.5, 1, 3)
+        drawing.via(x, tap_y + 0.5, 1, 3)
         vertical(drawing, "m3", x, RES_Y - 0.35, sheet_bottom + 0.5)
         drawing.via(x, sheet_bottom + 0.5, 3, 5)
 

@@ -133,29 +133,35 @@ def supply(folder):
 
 
 HELD_NODES = ["s1p", "s1n", "s2p", "s2n"]
-DETECTOR_ONSET = 0.1
+DETECTORS = {name: f"xcontrol.hit_{name[1:]}" for name in HELD_NODES}
 
 
-def held_window(time, node, detector, boost_edge, vdd):
-    """Peak of a held node after the boost edge, and the node's value when its detector starts to
-    switch: the last rise through a tenth of vdd before the first rise through half of vdd. The
-    onset, not the mid-point, is taken because the node keeps ramping through the detector's delay."""
-    after = time >= boost_edge
-    switched = timecode.rising_edges(time[after], detector[after], vdd / 2)
-    if not len(switched):
-        raise timecode.MeasurementError("a detector never switches after the boost")
-    onsets = timecode.rising_edges(time[after], detector[after], DETECTOR_ONSET * vdd)
-    onset = onsets[onsets <= switched[0]][-1]
-    ramp = after & (time <= onset)
-    return float(np.max(node[ramp])), float(np.interp(onset, time, node))
-
-
-def core_window(time, nodes, detectors, boost, vdd):
-    """Headroom (lowest peak above its own threshold) and rail margin (vdd above the highest peak)."""
-    edges = timecode.rising_edges(time, boost, vdd / 2)
+def peak_after_boost(wave, name, vdd):
+    """Highest value of a held node from the boost edge to its detector's first rise through half
+    of vdd."""
+    time = wave["time"]
+    edges = timecode.rising_edges(time, wave["boost"], vdd / 2)
     if not len(edges):
         raise timecode.MeasurementError("no boost edge")
-    windows = {name: held_window(time, nodes[name], detectors[name], edges[0], vdd) for name in nodes}
+    after = time >= edges[0]
+    switched = timecode.rising_edges(time[after], wave[DETECTORS[name]][after], vdd / 2)
+    if not len(switched):
+        raise timecode.MeasurementError(f"the detector of {name} never switches after the boost")
+    return float(np.max(wave[name][after & (time <= switched[0])]))
+
+
+def static_threshold(sweep, name, vdd):
+    """Node voltage at which its detector's output falls through half of vdd in a rising sweep."""
+    falls = timecode.falling_edges(sweep["v-sweep"], sweep[DETECTORS[name]], vdd / 2)
+    if len(falls) != 1:
+        raise timecode.MeasurementError(f"the detector of {name} switches {len(falls)} times in the sweep")
+    return float(np.interp(falls[0], sweep["v-sweep"], sweep[name]))
+
+
+def core_window(wave, sweep, vdd):
+    """Headroom (lowest peak above its own detector's static threshold) and rail margin (vdd
+    above the highest peak)."""
+    windows = {name: (peak_after_boost(wave, name, vdd), static_threshold(sweep, name, vdd)) for name in HELD_NODES}
     headroom = min(peak - threshold for peak, threshold in windows.values())
     rail = vdd - max(peak for peak, _ in windows.values())
     return headroom, rail, windows
@@ -163,17 +169,15 @@ def core_window(time, nodes, detectors, boost, vdd):
 
 def core(folder):
     vdd = deck_parameter(folder, "vdd")
-    detectors = [f"xcontrol.hit_{name[1:]}" for name in HELD_NODES]
-    wave = timecode.load_wrdata(Path(folder) / "core.txt", HELD_NODES + ["boost"] + detectors)
-    headroom, rail, windows = core_window(
-        wave["time"], {name: wave[name] for name in HELD_NODES},
-        {name: wave[detector] for name, detector in zip(HELD_NODES, detectors)}, wave["boost"], vdd)
+    columns = HELD_NODES + ["boost"] + list(DETECTORS.values())
+    wave = timecode.load_wrdata(Path(folder) / "core.txt", columns)
+    sweep = timecode.load_wrdata(Path(folder) / "core_dc.txt", columns, scale="v-sweep")
+    headroom, rail, windows = core_window(wave, sweep, vdd)
     for name, (peak, threshold) in windows.items():
         print(f"peak_{name[1:]}_mv = {peak * 1e3:.1f}")
         print(f"threshold_{name[1:]}_mv = {threshold * 1e3:.1f}")
     print(f"headroom_mv = {headroom * 1e3:.1f}")
     print(f"rail_margin_mv = {rail * 1e3:.1f}")
-
 
 if __name__ == "__main__":
     try:

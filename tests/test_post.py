@@ -131,65 +131,74 @@ def test_garbled_pole_fails():
         post.poles_from_log((CASES / "supply_poles_garbled.log").read_text())
 
 
+
+
 def held_node(time, held, lift, slope, boost_at=1e-9):
-    """A node held at held, lifted by lift at the boost, ramping down at slope V/s after it."""
+    """A node held at held, lifted by lift at the boost, ramping down at slope V/s 50 ps after it."""
     after = np.clip(time - boost_at, 0.0, None)
     return held + lift * (time >= boost_at) - slope * np.clip(after - 50e-12, 0.0, None)
 
 
-def detector(node, threshold, vdd, time, boost_at=1e-9):
-    """An inverter output that switches over 50 mV of input below its threshold, alive only after the boost."""
-    return vdd * np.clip((threshold - node) / 0.05, 0.0, 1.0) * (time >= boost_at)
+def detector(node, threshold, vdd):
+    """An inverter output that is at vdd / 2 when its input is at threshold."""
+    return vdd * np.clip(0.5 + (threshold - node) / 0.05, 0.0, 1.0)
 
 
-def core_case(peaks_and_thresholds, vdd=1.2):
+def core_case(held_lift_threshold, vdd=1.2, lag=0.08):
+    """A transient whose detectors switch lag volts late, and a sweep that gives their thresholds."""
     time = np.linspace(0, 3e-9, 30001)
-    boost = vdd * (time >= 1e-9)
-    nodes, detectors = {}, {}
-    for index, (held, lift, threshold) in enumerate(peaks_and_thresholds):
-        name = f"s{index}"
-        nodes[name] = held_node(time, held, lift, 1e9)
-        detectors[name] = detector(nodes[name], threshold, vdd, time)
-    return post.core_window(time, nodes, detectors, boost, vdd)
+    wave = {"time": time, "boost": vdd * (time >= 1e-9)}
+    sweep = {"v-sweep": np.linspace(0.2, 0.9, 351)}
+    for name, (held, lift, threshold) in zip(post.HELD_NODES, held_lift_threshold):
+        wave[name] = held_node(time, held, lift, 1e9)
+        wave[post.DETECTORS[name]] = detector(wave[name], threshold - lag, vdd) * (time >= 1e-9)
+        sweep[name] = sweep["v-sweep"] - 0.001
+        sweep[post.DETECTORS[name]] = detector(sweep["v-sweep"], threshold, vdd)
+    return wave, sweep
 
 
-def test_core_window_of_a_known_node():
-    headroom, rail, windows = core_case([(0.5, 0.25, 0.55)])
-    # the detector is at a tenth of vdd when the node is 5 mV below the threshold
-    assert headroom == pytest.approx(0.75 - 0.545, abs=1e-3)
-    assert rail == pytest.approx(1.2 - 0.75, abs=1e-3)
-    assert windows["s0"][0] == pytest.approx(0.75, abs=1e-3)
+FULL_SCALE = [(0.725, 0.25, 0.55), (0.475, 0.25, 0.56), (0.475, 0.25, 0.57), (0.725, 0.25, 0.50)]
+
+
+def test_core_window_of_known_nodes():
+    headroom, rail, windows = post.core_window(*core_case(FULL_SCALE), 1.2)
+    assert headroom == pytest.approx(0.725 - 0.569, abs=1e-3)
+    assert rail == pytest.approx(1.2 - 0.975, abs=1e-3)
+    assert windows["s1n"] == pytest.approx((0.725, 0.559), abs=1e-3)
 
 
 def test_core_window_picks_the_worst_nodes_in_both_orders():
-    low, high = (0.475, 0.25, 0.56), (0.725, 0.25, 0.50)
-    for case in ([low, high], [high, low]):
-        headroom, rail, _ = core_case(case)
-        assert headroom == pytest.approx(0.725 - 0.555, abs=1e-3)
+    for case in (FULL_SCALE, FULL_SCALE[::-1]):
+        headroom, rail, _ = post.core_window(*core_case(case), 1.2)
+        assert headroom == pytest.approx(0.725 - 0.569, abs=1e-3)
         assert rail == pytest.approx(1.2 - 0.975, abs=1e-3)
 
 
-def test_core_window_skips_a_glitch_at_the_boost():
-    time = np.linspace(0, 3e-9, 30001)
-    node = held_node(time, 0.5, 0.25, 1e9)
-    glitch = 0.3 * ((time >= 1e-9) & (time < 1.02e-9))
-    alive = detector(node, 0.55, 1.2, time) + glitch
-    headroom, _, _ = post.core_window(time, {"s1p": node}, {"s1p": alive}, 1.2 * (time >= 1e-9), 1.2)
-    assert headroom == pytest.approx(0.205, abs=1e-3)
+def test_core_threshold_ignores_the_detector_lag():
+    for lag in (0.0, 0.1):
+        headroom, _, _ = post.core_window(*core_case(FULL_SCALE, lag=lag), 1.2)
+        assert headroom == pytest.approx(0.156, abs=1e-3)
 
 
 def test_core_window_without_boost_fails():
-    time = np.linspace(0, 3e-9, 3001)
-    node = held_node(time, 0.5, 0.25, 1e9)
+    wave, sweep = core_case(FULL_SCALE)
+    wave["boost"] = 0 * wave["time"]
     with pytest.raises(timecode.MeasurementError, match="no boost"):
-        post.core_window(time, {"s1p": node}, {"s1p": detector(node, 0.55, 1.2, time)}, 0 * time, 1.2)
+        post.core_window(wave, sweep, 1.2)
 
 
 def test_core_window_with_a_silent_detector_fails():
-    time = np.linspace(0, 3e-9, 3001)
-    node = held_node(time, 0.5, 0.25, 1e9)
-    with pytest.raises(timecode.MeasurementError, match="never switches"):
-        post.core_window(time, {"s1p": node}, {"s1p": 0 * time}, 1.2 * (time >= 1e-9), 1.2)
+    wave, sweep = core_case(FULL_SCALE)
+    wave["xcontrol.hit_2p"] = 0 * wave["time"]
+    with pytest.raises(timecode.MeasurementError, match="s2p never switches"):
+        post.core_window(wave, sweep, 1.2)
+
+
+def test_core_sweep_without_a_switch_fails():
+    wave, sweep = core_case(FULL_SCALE)
+    sweep["xcontrol.hit_1n"] = 0 * sweep["v-sweep"]
+    with pytest.raises(timecode.MeasurementError, match="1n switches 0 times"):
+        post.core_window(wave, sweep, 1.2)
 
 
 def test_missing_core_file_fails(tmp_path, monkeypatch):
