@@ -245,11 +245,11 @@ def main(netlist, gds):
         y = bar_base + BAR_PITCH * index
         drawing.box("tm1", -edge + 6, y, edge - 6, y + 2)
         drawing.label("tm1", f"s{node}", -2, y, 2, y + 2)
-        if index:
-            shield_y = y - BAR_PITCH / 2 + 1
-            drawing.box("tm1", -vss_x - 0.82, shield_y - 0.82, vss_x + 0.82, shield_y + 0.82)
-            for side in (-1, 1):
-                drawing.via(side * vss_x, shield_y, 3, 6)
+    for index in range(len(BARS) + 1):
+        shield_y = bar_base + BAR_PITCH * (index - 0.5) + 1
+        drawing.box("tm1", -vss_x - 0.82, shield_y - 0.82, vss_x + 0.82, shield_y + 0.82)
+        for side in (-1, 1):
+            drawing.via(side * vss_x, shield_y, 3, 6)
 
     # capacitor array
     def unit_origin(row, column):
