@@ -25,7 +25,7 @@ PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2)
 SLOT_GAP = 1.92
 CAP_PITCH = 10.5
 BAR_PITCH = 7.4
-RES_Y = 1.0
+SOURCE_Y = 2.0
 
 # slot of each node's cascode, source and resistor, and of its dump cascode
 NODES = {"1p": (1, 2), "2p": (3, 4), "2n": (7, 6), "1n": (9, 8)}
@@ -164,8 +164,9 @@ def main(netlist, gds):
 
     edge = slot_x(10) + slot_pitch / 2
 
-    # rows from the bottom: resistors, sources, substrate tie, cascodes, vdd, node bars, capacitors
-    source_y = RES_Y + resistor_length + 5
+    # rows from the bottom: sources, substrate tie, cascodes, vdd, node bars, capacitors over
+    # the resistors
+    source_y = SOURCE_Y
     tap_y = source_y + source_height + 1.5
     cascode_y = tap_y + 4.5
     vdd_y = cascode_y + cascode_height + 2
@@ -176,17 +177,21 @@ def main(netlist, gds):
     tap = drawing.pcell("ptap1", w=f"{2 * edge:.2f}u", l="1u")
     drawing.place(tap, -edge, tap_y)
 
-    # resistors, bottom ends on the vss bar
+    # resistors under the capacitors, top ends on the vss bar, dummies strapped end to end
+    resistor_y = array_y + 1
+    resistor_bottom, resistor_top = resistor_y - 0.2, resistor_y + resistor_length + 0.2
     for slot in range(11):
-        drawing.place(resistor, slot_x(slot) - resistor_width / 2, RES_Y)
-    drawing.box("m1", -edge, RES_Y - 0.6, edge, RES_Y - 0.07)
-    drawing.label("m1", "vss", -edge, RES_Y - 0.6, -edge + 1, RES_Y - 0.07)
-    resistor_top = RES_Y + resistor_length + 0.2
+        drawing.place(resistor, slot_x(slot) - resistor_width / 2, resistor_y)
+        if slot in SOURCE_DUMMIES:
+            x = slot_x(slot)
+            drawing.box("m1", x, resistor_bottom - 0.13, x + 1, resistor_bottom + 0.13)
+            drawing.box("m1", x + 0.7, resistor_bottom - 0.13, x + 1, resistor_top)
+    drawing.box("m1", -edge + 2, resistor_top - 0.13, edge - 2, resistor_top + 0.4)
+    drawing.label("m1", "vss", -1, resistor_top - 0.13, 1, resistor_top + 0.4)
 
     # dummies, every terminal on the substrate tie
     for slot in SOURCE_DUMMIES:
-        _, gate_y = draw_mos(drawing, source, slot_x(slot), source_y, dummy=True)
-        drawing.box("m1", slot_x(slot) - 0.48, resistor_top - 0.13, slot_x(slot) + 0.48, gate_y)
+        draw_mos(drawing, source, slot_x(slot), source_y, dummy=True)
         drawing.box("m1", slot_x(slot) - 0.48, source_y + source_height - 1, slot_x(slot) + 0.48, tap_y + 0.5)
     for slot in CASCODE_DUMMIES:
         draw_mos(drawing, cascode, slot_x(slot), cascode_y, dummy=True)
@@ -208,9 +213,13 @@ def main(netlist, gds):
         drawing.via(x + 0.5 * side, source_y + source_height - 0.5, 2, 3)
         vertical(drawing, "m3", x + 0.5 * side, source_y + source_height - 0.5, cascode_y + 0.5)
 
-        # degeneration: source bar down to the resistor's top end
-        vertical(drawing, "m2", x, resistor_top - 0.15, source_y + 0.65)
-        drawing.square("v1", x, resistor_top, 0.095)
+        # degeneration: source bar up to the resistor's bottom end
+        deg_x = x + 1.5 * side
+        drawing.via(deg_x, source_y + 0.5, 2, 3)
+        vertical(drawing, "m3", deg_x, source_y + 0.5, resistor_bottom)
+        drawing.via(deg_x, resistor_bottom, 2, 3)
+        drawing.box("m2", x - 0.15 * side, resistor_bottom - 0.15, deg_x, resistor_bottom + 0.15)
+        drawing.square("v1", x, resistor_bottom, 0.095)
 
         # gates down to the bottom edge
         for name, gate_x, gate_y in ((f"gate_{node}", x + 1.5 * side, source_gate),
@@ -309,14 +318,14 @@ def main(netlist, gds):
                 if unit == node:
                     drawing.square("tv2", track_x, unit_origin(row + 1, 0)[1] + plate.center().y, 0.45)
 
-    # vss: bottom bar, substrate tie and the capacitor sheet joined at both edges
+    # vss: substrate tie, capacitor sheet and resistor bar joined at both edges
     sheet_bottom = low[1] + bottom_plate.bottom
     for side in (-1, 1):
         x = side * vss_x
-        drawing.via(x, RES_Y - 0.35, 1, 3)
         drawing.via(x, tap_y + 0.5, 1, 3)
-        vertical(drawing, "m3", x, RES_Y - 0.35, sheet_bottom + 0.5)
+        vertical(drawing, "m3", x, tap_y + 0.5, resistor_top + 0.1)
         drawing.via(x, sheet_bottom + 0.5, 3, 5)
+        drawing.via(x, resistor_top + 0.1, 1, 3)
 
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(gds))
