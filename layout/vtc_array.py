@@ -244,7 +244,7 @@ def main(netlist, gds):
     drawing.box("m4", slot_x(2) - 1, vdd_y, slot_x(8) + 1, vdd_y + 1)
     drawing.label("m4", "vdd", -1, vdd_y, 1, vdd_y + 1)
 
-    # node bars on TopMetal1, vss shields between them
+    # node bars on TopMetal1, each between two vss shields
     mim = max(drawing.shapes_of(cap, "mim"), key=lambda box: box.area())
     bottom_plate = max(drawing.shapes_of(cap, "m5"), key=lambda box: box.area())
     plate = max(drawing.shapes_of(cap, "tm1"), key=lambda box: box.area())
