@@ -189,6 +189,11 @@ def main(netlist, gds):
     drawing.box("m1", -edge + 2, resistor_top - 0.13, edge - 2, resistor_top + 0.4)
     drawing.label("m1", "vss", -1, resistor_top - 0.13, 1, resistor_top + 0.4)
 
+    # every resistor's vss end straight up to the capacitors' vss sheet, because a shared Metal1
+    # return would lift the inner sources' degeneration by about a millivolt against the outer ones
+    for slot in range(11):
+        drawing.via(slot_x(slot), resistor_top + 0.1, 1, 5)
+
     # dummies, every terminal on the substrate tie
     for slot in SOURCE_DUMMIES:
         draw_mos(drawing, source, slot_x(slot), source_y, dummy=True)
@@ -318,14 +323,13 @@ def main(netlist, gds):
                 if unit == node:
                     drawing.square("tv2", track_x, unit_origin(row + 1, 0)[1] + plate.center().y, 0.45)
 
-    # vss: substrate tie, capacitor sheet and resistor bar joined at both edges
+    # vss: substrate tie and capacitor sheet joined at both edges
     sheet_bottom = low[1] + bottom_plate.bottom
     for side in (-1, 1):
         x = side * vss_x
         drawing.via(x, tap_y + 0.5, 1, 3)
-        vertical(drawing, "m3", x, tap_y + 0.5, resistor_top + 0.1)
+        vertical(drawing, "m3", x, tap_y + 0.5, sheet_bottom + 0.5)
         drawing.via(x, sheet_bottom + 0.5, 3, 5)
-        drawing.via(x, resistor_top + 0.1, 1, 3)
 
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(gds))
