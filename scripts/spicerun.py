@@ -43,7 +43,7 @@ def run(name, deck, params=None, minutes=30):
     header, netlist, folder = environment()
     title, body = deck_text(ROOT / "benches" / f"{deck}.sp", params or {}).split("\n", 1)
     lines = [f"{title} ({name})", header.read_text(), f".include {netlist}",
-             f".include {ROOT}/netlists/notch_top.spice", body]
+             f".include {ROOT}/netlists/vtc_core.spice", f".include {ROOT}/netlists/notch_top.spice", body]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines))
     log = folder / f"{name}.log"
