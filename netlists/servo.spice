@@ -26,12 +26,17 @@ xlat late_n late repd conv_d vdd vss sg13g2_a21oi_1
 xlatinv late late_n vdd vss sg13g2_inv_1
 xdn dn repd_n conv_d late vdd vss sg13g2_nor3_1
 xrst rst rst_n vdd vss sg13g2_inv_1
+* dn is armed once the replica has been seen low after reset. a line still starved at release holds the
+* replica high, which would otherwise read as early and pump the control down into a stall
+xarm arm_set rst_n armed repd_n vdd vss sg13g2_a21o_1
+xarmn armed_n arm_set rst_n vdd vdd vss sg13g2_nand3_1
+xarmi armed armed_n vdd vss sg13g2_inv_1
 
 * charge pump, about 3 uA, mirrored from the bias
 xpcs pu pbias vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpsw vctl up_n pu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnsw vctl dn ne vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnen ne rst_n nd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnen ne armed nd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xncs nd nbias vss vss sg13_lv_nmos w=2.45u l=1u as=0.833p ad=0.833p ps=5.58u pd=5.58u
 
 * loop filter, 0.5 pF through 60 kohm with 0.1 pF across
@@ -42,8 +47,9 @@ xrz vctl vzero vss rppd w=0.5u l=117u
 xc2 vctl vss cap_cmim w=8.2u l=8.2u
 
 * start value while rst_n is low
-xtn vctl rst preset vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtp vctl rst_n preset vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the switches charge the 0.5 pF side, because vctl would fall back to it through the 60 kohm after release
+xtn vzero rst preset vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp vzero rst_n preset vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * three more copies of the preset branch while rst_n is low, at the bias block's current density, so the loop
 * filter reaches the start value within the last few ns of a 100 ns supply ramp
 xpq pq pbias vdd vdd sg13_lv_pmos w=9.6u l=1u as=3.264p ad=3.264p ps=19.88u pd=19.88u
