@@ -47,9 +47,12 @@ xrz vctl vzero vss rppd w=0.5u l=117u
 xc2 vctl vss cap_cmim w=8.2u l=8.2u
 
 * start value while rst_n is low
-* the switches charge the 0.5 pF side, because vctl would fall back to it through the 60 kohm after release
-xtn vzero rst preset vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtp vzero rst_n preset vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a second pair shorts the 60 kohm, so the 0.5 pF side starts at the preset too and vctl does not fall back
+* to a lagging vzero after a fast supply ramp. vzero then also follows a value that a testbench sets on vctl
+xtn vctl rst preset vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp vctl rst_n preset vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xzn vzero rst vctl vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xzp vzero rst_n vctl vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * three more copies of the preset branch while rst_n is low, at the bias block's current density, so the loop
 * filter reaches the start value within the last few ns of a 100 ns supply ramp
 xpq pq pbias vdd vdd sg13_lv_pmos w=9.6u l=1u as=3.264p ad=3.264p ps=19.88u pd=19.88u
