@@ -26,35 +26,22 @@ xlat late_n late repd conv_d vdd vss sg13g2_a21oi_1
 xlatinv late late_n vdd vss sg13g2_inv_1
 xdn dn repd_n conv_d late vdd vss sg13g2_nor3_1
 xrst rst rst_n vdd vss sg13g2_inv_1
-* dn is armed once the replica has been seen low after reset. a line still starved at release holds the
-* replica high, which would otherwise read as early and pump the control down into a stall
-xarm arm_set rst_n armed repd_n vdd vss sg13g2_a21o_1
-xarmn armed_n arm_set rst_n vdd vdd vss sg13g2_nand3_1
-xarmi armed armed_n vdd vss sg13g2_inv_1
 
 * charge pump, about 3 uA, mirrored from the bias
 xpcs pu pbias vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpsw vctl up_n pu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnsw vctl dn ne vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnen ne armed nd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnen ne rst_n nd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xncs nd nbias vss vss sg13_lv_nmos w=2.45u l=1u as=0.833p ad=0.833p ps=5.58u pd=5.58u
 
-* loop filter, 0.5 pF through 60 kohm with 0.1 pF across
-* the zero near 30 ns gives the phase lost in the vsp and vsn poles, so the loop can be twice as fast as a bare
-* 1 pF cap allows without ringing. vctl carries the pump's frame kicks, vzero the smooth control
-xcl vzero vss cap_cmim w=18.2u l=18.2u
-xrz vctl vzero vss rppd w=0.5u l=117u
-xc2 vctl vss cap_cmim w=8.2u l=8.2u
+* loop capacitor, 1 pF
+xcl vctl vss cap_cmim w=25.8u l=25.8u
 
 * start value while rst_n is low
-* a second pair shorts the 60 kohm, so the 0.5 pF side starts at the preset too and vctl does not fall back
-* to a lagging vzero after a fast supply ramp. vzero then also follows a value that a testbench sets on vctl
 xtn vctl rst preset vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtp vctl rst_n preset vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xzn vzero rst vctl vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xzp vzero rst_n vctl vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * three more copies of the preset branch while rst_n is low, at the bias block's current density, so the loop
-* filter reaches the start value within the last few ns of a 100 ns supply ramp
+* capacitor reaches the start value within the last few ns of a 100 ns supply ramp
 xpq pq pbias vdd vdd sg13_lv_pmos w=9.6u l=1u as=3.264p ad=3.264p ps=19.88u pd=19.88u
 xpqs preset rst_n pq vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnq preset preset nq vss sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -78,9 +65,8 @@ xndq vsn vsn ndq vss sg13_lv_nmos w=3.5u l=0.5u as=1.19p ad=1.19p ps=7.68u pd=7.
 xndqs ndq rst vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * vtc currents from a second copy of the control
-* the lines kick vsp by about 25 mV each frame, and this copy keeps those kicks out of the vtc ramp current.
-* its gate takes vzero, so the pump's kicks on vctl, which fall on the conversion, stay out as well
-xnvt vspt vzero vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the lines kick vsp by about 25 mV each frame, and this copy keeps those kicks out of the vtc ramp current
+xnvt vspt vctl vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpdt vspt vspt vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpa ivtc_a vspt vdd vdd sg13_lv_pmos w=5.7u l=0.5u as=1.938p ad=1.938p ps=12.08u pd=12.08u
 xpb ivtc_b vspt vdd vdd sg13_lv_pmos w=5.7u l=0.5u as=1.938p ad=1.938p ps=12.08u pd=12.08u
