@@ -4,12 +4,8 @@ bias and servo start-up from a supply ramp
 * sources' breakpoints and the truncation error control
 .param lock_window=700n
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-* the phases reach edge_gen through about the sequencer's output resistance. driven straight from the
-* sources, the fast_hot run after the 10 us ramp stopped with 'timestep too small' at ph_n
-vph ph_src 0 pulse(0 {vdd} {ramp + 1n} 50p 50p 1.95n 4n)
-vphf ph_f_src 0 pulse(0 {vdd} {ramp + 2n} 50p 50p 1.95n 4n)
-rph ph_src ph 500
-rphf ph_f_src ph_f 500
+vph ph 0 pulse(0 {vdd} {ramp + 1n} 50p 50p 1.95n 4n)
+vphf ph_f 0 pulse(0 {vdd} {ramp + 2n} 50p 50p 1.95n 4n)
 vreset rst_n 0 pwl(0 0 {ramp} 0 {ramp + 50p} {vdd})
 vmode mode_q 0 0
 xedges ph ph_f mode_q rep_a dl_a rep_b dl_b vsn vsp go_a go_b
