@@ -21,7 +21,8 @@ RATE = 1 / PERIOD
 FRAME = 4e-9
 # reset ends at once, so the servo's preset switch barely moves the control that .ic sets
 RELEASE = 50e-12
-LOCK_TIME = 400e-9
+# vctl over 240 to 280 ns was within 0.25 % of its 400 to 440 ns mean at every corner
+LOCK_TIME = 240e-9
 SETTLE = 44e-9
 SERVO_CONTROL = "xnotch.xservo.vctl"
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
