@@ -1,6 +1,7 @@
 converter noise during a ramp, estimate from .noise and sampled kT/C
 * ngspice has no periodic noise analysis: the source's noise current is taken at a mid-ramp
 * operating point and integrated over the discharge time in the post script
+.include $ROOT/netlists/vtc_core.spice
 .param vnode=0.75 iref_typ=46.7u
 vsupply vdd 0 {vdd}
 vconv conv 0 {vdd}

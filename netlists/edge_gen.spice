@@ -55,34 +55,33 @@ xngob go_b go_b_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * reset delay for force, conv and busy
 xpphfn ph_f_n ph_f vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnphfn ph_f_n ph_f vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* reset: nmos starved stage, 1 cap units delay the rising edge
+* reset: nmos starved stage, a small cap unit delays the rising edge
 xpresetr reset_rise ph_f vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnresetr reset_rise ph_f reset_rise_src vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnresetrs reset_rise_src vsn vss vss sg13_lv_nmos w=1.9u l=0.5u as=0.646p ad=0.646p ps=4.48u pd=4.48u
 xnresetrb reset_rise_src reset_mid vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpresetri reset_mid reset_rise vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnresetri reset_mid reset_rise vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* reset: pmos starved stage, 6 cap units delay the falling edge
+* reset: pmos starved stage, 5 cap units delay the falling edge
 * the pmos stage is the stronger at the servo's biases, so it carries more units to put
-* both phases' force 1.2 ns after their boost
+* both phases' force near 1.15 ns and their reset near 1.25 ns after conv at tt
 xpresetfs reset_fall_src vsp vdd vdd sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xpresetfb reset_fall_src reset_0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpresetf reset_fall reset_mid reset_fall_src vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnresetf reset_fall reset_mid vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpresetfi reset_0 reset_fall vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnresetfi reset_0 reset_fall vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcreset_rise0 reset_rise vss cap_cmim w=1.8u l=1.8u
+xcreset_rise0 reset_rise vss cap_cmim w=1.3u l=1.3u
 xcreset_fall0 reset_fall vss cap_cmim w=1.8u l=1.8u
 xcreset_fall1 reset_fall vss cap_cmim w=1.8u l=1.8u
 xcreset_fall2 reset_fall vss cap_cmim w=1.8u l=1.8u
 xcreset_fall3 reset_fall vss cap_cmim w=1.8u l=1.8u
 xcreset_fall4 reset_fall vss cap_cmim w=1.8u l=1.8u
-xcreset_fall5 reset_fall vss cap_cmim w=1.8u l=1.8u
 * taps one inverter apart, alternating sense
-xptap1 reset_1 reset_0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xntap1 reset_1 reset_0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xptap2 reset_2 reset_1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xntap2 reset_2 reset_1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xptap1 reset_1 reset_0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xntap1 reset_1 reset_0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xptap2 reset_2 reset_1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xntap2 reset_2 reset_1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * force, 8 fF of latch set inputs, 0.5u series nmos
 xpforceaa force_a_n ph_comp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -98,36 +97,44 @@ xnforcebb forceb_mid reset_0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.1
 xpforceb force_b force_b_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnforceb force_b force_b_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* conv, 2u/4u drivers for 30 fF of vtc_core
+* conv, tapered to 12u/6u so that 40 fF of vtc_core sees an edge of 100 ps or less at slow
 * the long series nmos put the boost 2.15 ns after go, 0.1 ns behind the code 15 sample
 xpconvaa conv_a_n ph_comp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpconvab conv_a_n reset_2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnconvaa conv_a_n ph_comp conva_mid vss sg13_lv_nmos w=0.5u l=0.35u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnconvab conva_mid reset_2 vss vss sg13_lv_nmos w=0.5u l=0.35u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpconva conv_a conv_a_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnconva conv_a conv_a_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpconva1 conv_a_1 conv_a_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnconva1 conv_a_1 conv_a_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpconva2 conv_a_2 conv_a_1 vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xnconva2 conv_a_2 conv_a_1 vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xpconva conv_a conv_a_2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=3.24p ad=2.28p ps=19.62u pd=13.14u
+xnconva conv_a conv_a_2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.02u pd=6.57u
 xpconvba conv_b_n ph_true vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpconvbb conv_b_n reset_1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnconvba conv_b_n ph_true convb_mid vss sg13_lv_nmos w=0.5u l=0.35u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnconvbb convb_mid reset_1 vss vss sg13_lv_nmos w=0.5u l=0.35u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpconvb conv_b conv_b_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnconvb conv_b conv_b_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpconvb1 conv_b_1 conv_b_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnconvb1 conv_b_1 conv_b_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpconvb2 conv_b_2 conv_b_1 vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xnconvb2 conv_b_2 conv_b_1 vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xpconvb conv_b conv_b_2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=3.24p ad=2.28p ps=19.62u pd=13.14u
+xnconvb conv_b conv_b_2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.02u pd=6.57u
 
 * busy, 30 fF of track gate inputs
 * a copy of conv whose 0.8u series nmos keep its rise clear of the code 15 sample and
-* whose weak pull-down stretches its fall by 50 ps
+* whose weak pull-down puts its fall 20 to 40 ps after the tapered conv's
 xpbusyaa busy_a_n ph_comp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpbusyab busy_a_n reset_2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnbusyaa busy_a_n ph_comp busya_mid vss sg13_lv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnbusyab busya_mid reset_2 vss vss sg13_lv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpbusya busy_a busy_a_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xnbusya busy_a busy_a_n vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xnbusya busy_a busy_a_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpbusyba busy_b_n ph_true vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpbusybb busy_b_n reset_1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnbusyba busy_b_n ph_true busyb_mid vss sg13_lv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnbusybb busyb_mid reset_1 vss vss sg13_lv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpbusyb busy_b busy_b_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xnbusyb busy_b busy_b_n vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xnbusyb busy_b busy_b_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * clr while ph and ph_f differ, 1 ns after the next frame starts, 10 fF of latch inputs
 xpclraa clra_mid ph_comp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -2,46 +2,48 @@
 + dump_1p dump_1n dump_2p dump_2n vdd vss
 
 * every node carries the same devices, so channel 1 also has a dump cascode, held off by vtc_control,
-* and the four sources see equal drain parasitics
+* and the four sources see equal drain parasitics.
+* the 48u node cascode and the 45u rsil keep the source saturated at 0.6 mA at slow_hot, where
+* the enable at 1.08 V leaves about 0.45 V at the source's drain
 
 * node 1p
 xsample_1pa s1p vss cap_cmim w=8.11u l=8.11u
 xsample_1pb s1p vss cap_cmim w=8.11u l=8.11u
 xsample_1pc s1p vss cap_cmim w=8.11u l=8.11u
 xlift_1p s1p boost cap_cmim w=8.11u l=8.11u
-xcascode_1p s1p en_1p mid_1p vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xcascode_1p s1p en_1p mid_1p vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xdump_1p vdd dump_1p mid_1p vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xsource_1p mid_1p gate_1p deg_1p vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdeg_1p deg_1p vss vss rsil w=1u l=60u
+xdeg_1p deg_1p vss vss rsil w=1u l=45u
 
 * node 1n
 xsample_1na s1n vss cap_cmim w=8.11u l=8.11u
 xsample_1nb s1n vss cap_cmim w=8.11u l=8.11u
 xsample_1nc s1n vss cap_cmim w=8.11u l=8.11u
 xlift_1n s1n boost cap_cmim w=8.11u l=8.11u
-xcascode_1n s1n en_1n mid_1n vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xcascode_1n s1n en_1n mid_1n vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xdump_1n vdd dump_1n mid_1n vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xsource_1n mid_1n gate_1n deg_1n vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdeg_1n deg_1n vss vss rsil w=1u l=60u
+xdeg_1n deg_1n vss vss rsil w=1u l=45u
 
 * node 2p
 xsample_2pa s2p vss cap_cmim w=8.11u l=8.11u
 xsample_2pb s2p vss cap_cmim w=8.11u l=8.11u
 xsample_2pc s2p vss cap_cmim w=8.11u l=8.11u
 xlift_2p s2p boost cap_cmim w=8.11u l=8.11u
-xcascode_2p s2p en_2p mid_2p vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xcascode_2p s2p en_2p mid_2p vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xdump_2p vdd dump_2p mid_2p vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xsource_2p mid_2p gate_2p deg_2p vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdeg_2p deg_2p vss vss rsil w=1u l=60u
+xdeg_2p deg_2p vss vss rsil w=1u l=45u
 
 * node 2n
 xsample_2na s2n vss cap_cmim w=8.11u l=8.11u
 xsample_2nb s2n vss cap_cmim w=8.11u l=8.11u
 xsample_2nc s2n vss cap_cmim w=8.11u l=8.11u
 xlift_2n s2n boost cap_cmim w=8.11u l=8.11u
-xcascode_2n s2n en_2n mid_2n vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xcascode_2n s2n en_2n mid_2n vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xdump_2n vdd dump_2n mid_2n vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xsource_2n mid_2n gate_2n deg_2n vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdeg_2n deg_2n vss vss rsil w=1u l=60u
+xdeg_2n deg_2n vss vss rsil w=1u l=45u
 
 .ends vtc_array

@@ -298,8 +298,8 @@ def timing_probes():
     for phase in "ab":
         probes += [f"xnotch.conv_{phase}", f"xnotch.trk1_{phase}", f"xnotch.trk2s_{phase}"]
         probes += [f"xnotch.s{node}_{phase}" for node in NODES]
-        probes += [f"xnotch.xvtc_{phase}.hit_{node}" for node in NODES]
-        probes += [f"xnotch.xvtc_{phase}.cross_{node}" for node in ("1p", "1n")]
+        probes += [f"xnotch.xvtc_{phase}.xcontrol.hit_{node}" for node in NODES]
+        probes += [f"xnotch.xvtc_{phase}.xcontrol.cross_{node}" for node in ("1p", "1n")]
         probes += [f"xnotch.start_{phase}", f"xnotch.stop_{phase}"]
     return probes
 
@@ -344,7 +344,7 @@ def timing():
                 hits = []
                 for node in NODES:
                     time, held = window(wave, f"xnotch.s{node}_{phase}", boost, boost + 1.6e-9)
-                    _, hit = window(wave, f"xnotch.xvtc_{phase}.hit_{node}", boost, boost + 1.6e-9)
+                    _, hit = window(wave, f"xnotch.xvtc_{phase}.xcontrol.hit_{node}", boost, boost + 1.6e-9)
                     crossing = timecode.rising_edges(time, hit, VDD / 2)
                     if len(crossing):
                         hits.append(crossing[0])
@@ -356,7 +356,8 @@ def timing():
                         supply = float(np.interp(time[np.argmax(held)], wave["time"], wave["vdd"]))
                         rail.append(supply - float(np.max(held)))
                     # channel 2's armed crossing is its output latch
-                    armed = {"1p": "xvtc_{}.cross_1p", "1n": "xvtc_{}.cross_1n", "2p": "start_{}", "2n": "stop_{}"}[node]
+                    armed = {"1p": "xvtc_{}.xcontrol.cross_1p", "1n": "xvtc_{}.xcontrol.cross_1n", "2p": "start_{}",
+                             "2n": "stop_{}"}[node]
                     time, level = window(wave, "xnotch." + armed.format(phase), boost - 1.2e-9, boost + 0.05e-9)
                     early += int(np.max(level) > VDD / 2)
                 if wave is low:

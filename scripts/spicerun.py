@@ -27,7 +27,8 @@ def environment():
 def run(name, body, params=None, minutes=30):
     """Simulate one deck in the sign-off folder and return the 'name = value' lines it printed."""
     header, netlist, folder = environment()
-    lines = [f"* {name}", header.read_text(), f".include {netlist}", f".include {ROOT}/netlists/notch_top.spice"]
+    lines = [f"* {name}", header.read_text(), f".include {netlist}", f".include {ROOT}/netlists/vtc_core.spice",
+             f".include {ROOT}/netlists/notch_top.spice"]
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     lines += [body.replace("$ROOT", str(ROOT)), ".end", ""]
     deck = folder / f"{name}.sp"

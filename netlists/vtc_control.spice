@@ -1,0 +1,131 @@
+.subckt vtc_control s1p s1n s2p s2n conv force clr iref start stop boost gate_1p gate_1n gate_2p gate_2n
++ en_1p en_1n en_2p en_2n dump_1p dump_1n dump_2p dump_2n vdd vss
+
+* reference, a fifteenth of one source with its rsil in the same ratio
+* about 0.6 mA a source at slow_hot puts k near 0.8 ns/V at 1.08 V, where a tenth gave 1.08 ns/V
+xref iref iref ref_deg vss sg13_lv_nmos w=1.6u l=0.25u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xref_deg ref_deg vss vss rsil w=1u l=745u
+xref_cap iref vss cap_cmim w=18u l=18u
+
+* boost driver, a strong pull-down in the first stage because only the rising boost is timed
+xpre_p boost_b conv vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xpre_n boost_b conv vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdrv_p boost boost_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20 as=15.84p ad=15.2p ps=95.92u pd=87.6u
+xdrv_n boost boost_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.4p ad=3.8p ps=32.16u pd=21.52u
+
+* arm
+xarm_p arm boost_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xarm_n arm boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* clear
+xclr_p clr_b clr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclr_n clr_b clr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* gate filters
+* 40 kohm and 0.5 pF (20 ns) so each gate keeps its own turn-on kick for the whole ramp and
+* never sees the kicks of the other sources through the reference
+xfilt_1p iref gate_1p vss rsil w=0.5u l=2800u
+xhold_1p gate_1p vss cap_cmim w=18u l=18u
+xfilt_1n iref gate_1n vss rsil w=0.5u l=2800u
+xhold_1n gate_1n vss cap_cmim w=18u l=18u
+xfilt_2p iref gate_2p vss rsil w=0.5u l=2800u
+xhold_2p gate_2p vss cap_cmim w=18u l=18u
+xfilt_2n iref gate_2n vss rsil w=0.5u l=2800u
+xhold_2n gate_2n vss cap_cmim w=18u l=18u
+
+* threshold inverters, supplied by the boost so they cannot trip before the lift
+* the pmos is the stronger so that the output rises within about 80 ps of the trip point at slow_hot.
+* the small nmos holds each output low while the boost is released, where it would float
+xdet_p_1p hit_1p s1p boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
+xdet_n_1p hit_1p s1p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xidle_1p hit_1p boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdet_p_1n hit_1n s1n boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
+xdet_n_1n hit_1n s1n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xidle_1n hit_1n boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdet_p_2p hit_2p s2p boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
+xdet_n_2p hit_2p s2p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xidle_2p hit_2p boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdet_p_2n hit_2n s2n boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
+xdet_n_2n hit_2n s2n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xidle_2n hit_2n boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* 1p armed crossing, 8u series nmos to pull cross_b_1p down within one gate delay
+xcross_pa_1p cross_b_1p hit_1p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcross_pb_1p cross_b_1p arm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcross_na_1p cross_b_1p hit_1p cross_m_1p vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xcross_nb_1p cross_m_1p arm vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xcross_pi_1p cross_1p cross_b_1p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcross_ni_1p cross_1p cross_b_1p vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* 1p enable, on with the boost until the armed crossing
+xen_pa_1p en_1p boost_b en_m_1p vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xen_pb_1p en_m_1p cross_1p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xen_na_1p en_1p boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen_nb_1p en_1p cross_1p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_1p dump_1p vdd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* 1n armed crossing, 8u series nmos to pull cross_b_1n down within one gate delay
+xcross_pa_1n cross_b_1n hit_1n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcross_pb_1n cross_b_1n arm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcross_na_1n cross_b_1n hit_1n cross_m_1n vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xcross_nb_1n cross_m_1n arm vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xcross_pi_1n cross_1n cross_b_1n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcross_ni_1n cross_1n cross_b_1n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* 1n enable, on with the boost until the armed crossing
+xen_pa_1n en_1n boost_b en_m_1n vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xen_pb_1n en_m_1n cross_1n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xen_na_1n en_1n boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen_nb_1n en_1n cross_1n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_1n dump_1n vdd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* 2p steering
+* the enable is a single 12u pmos from a rail that the latch drops, so it rises one gate after
+* the armed crossing. the dump gate falls on hit and arm directly, one gate earlier, because
+* with both gates high the current splits and the node ramps at half rate
+xrail_p_2p rail_2p start vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xrail_n_2p rail_2p start vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen_p_2p en_2p cross_b_1p rail_2p vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=3.04p ps=17.44u pd=17.52u
+xen_na_2p en_2p cross_b_1p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen_nb_2p en_2p start vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump_pa_2p dump_2p boost_b dump_m_2p vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdump_pb_2p dump_m_2p hit_1p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdump_pc_2p dump_m_2p arm vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdump_na_2p dump_2p boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump_nb_2p dump_2p hit_1p dump_s_2p vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdump_nc_2p dump_s_2p arm vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* start latch, weak keeper
+xset_a_2p start_b hit_2p set_m_2p vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xset_b_2p set_m_2p arm vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xforce_2p start_b force vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclear_2p start_b clr_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xout_p_2p start start_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xout_n_2p start start_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkeep_p_2p start_b start vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkeep_n_2p start_b start vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* 2n steering
+xrail_p_2n rail_2n stop vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xrail_n_2n rail_2n stop vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen_p_2n en_2n cross_b_1n rail_2n vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=3.04p ps=17.44u pd=17.52u
+xen_na_2n en_2n cross_b_1n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen_nb_2n en_2n stop vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump_pa_2n dump_2n boost_b dump_m_2n vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdump_pb_2n dump_m_2n hit_1n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdump_pc_2n dump_m_2n arm vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdump_na_2n dump_2n boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump_nb_2n dump_2n hit_1n dump_s_2n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdump_nc_2n dump_s_2n arm vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* stop latch, weak keeper
+xset_a_2n stop_b hit_2n set_m_2n vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xset_b_2n set_m_2n arm vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xforce_2n stop_b force vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclear_2n stop_b clr_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xout_p_2n stop stop_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xout_n_2n stop stop_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkeep_p_2n stop_b stop vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkeep_n_2n stop_b stop vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+.ends vtc_control
