@@ -13,8 +13,8 @@ xpre_n boost_b conv vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps
 xdrv_p boost boost_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20 as=15.84p ad=15.2p ps=95.92u pd=87.6u
 xdrv_n boost boost_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.4p ad=3.8p ps=32.16u pd=21.52u
 
-* arm
-xarm_p arm boost_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* arm, about 80 ps after the boost into 40 fF of gates
+xarm_p arm boost_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xarm_n arm boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * clear
@@ -96,8 +96,8 @@ xdump_nb_2p dump_2p hit_1p dump_s_2p vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0
 xdump_nc_2p dump_s_2p arm vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * start latch, weak keeper
-xset_a_2p start_b hit_2p set_m_2p vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xset_b_2p set_m_2p arm vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xset_a_2p start_b hit_2p set_m_2p vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xset_b_2p set_m_2p arm vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xforce_2p start_b force vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclear_2p start_b clr_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xout_p_2p start start_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -119,8 +119,8 @@ xdump_nb_2n dump_2n hit_1n dump_s_2n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0
 xdump_nc_2n dump_s_2n arm vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * stop latch, weak keeper
-xset_a_2n stop_b hit_2n set_m_2n vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xset_b_2n set_m_2n arm vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xset_a_2n stop_b hit_2n set_m_2n vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xset_b_2n set_m_2n arm vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xforce_2n stop_b force vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclear_2n stop_b clr_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xout_p_2n stop stop_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
