@@ -55,7 +55,7 @@ xngob go_b go_b_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * reset delay for force, conv and busy
 xpphfn ph_f_n ph_f vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnphfn ph_f_n ph_f vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* reset: nmos starved stage, a small cap unit delays the rising edge
+* reset: nmos starved stage, 1 cap unit delays the rising edge
 xpresetr reset_rise ph_f vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnresetr reset_rise ph_f reset_rise_src vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnresetrs reset_rise_src vsn vss vss sg13_lv_nmos w=1.9u l=0.5u as=0.646p ad=0.646p ps=4.48u pd=4.48u
@@ -71,7 +71,7 @@ xpresetf reset_fall reset_mid reset_fall_src vdd sg13_lv_pmos w=2u l=0.13u as=0.
 xnresetf reset_fall reset_mid vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpresetfi reset_0 reset_fall vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnresetfi reset_0 reset_fall vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcreset_rise0 reset_rise vss cap_cmim w=1.3u l=1.3u
+xcreset_rise0 reset_rise vss cap_cmim w=1.8u l=1.8u
 xcreset_fall0 reset_fall vss cap_cmim w=1.8u l=1.8u
 xcreset_fall1 reset_fall vss cap_cmim w=1.8u l=1.8u
 xcreset_fall2 reset_fall vss cap_cmim w=1.8u l=1.8u
