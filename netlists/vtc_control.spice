@@ -1,7 +1,7 @@
 .subckt vtc_control s1p s1n s2p s2n conv force clr iref start stop boost gate_1p gate_1n gate_2p gate_2n
 + en_1p en_1n en_2p en_2n dump_1p dump_1n dump_2p dump_2n vdd vss
 
-* reference, a fifteenth of one source with its rsil in the same ratio
+* reference, a fifteenth of one source with its rsil scaled alike
 * about 0.6 mA a source at slow_hot puts k near 0.8 ns/V at 1.08 V, where a tenth gave 1.08 ns/V
 xref iref iref ref_deg vss sg13_lv_nmos w=1.6u l=0.25u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xref_deg ref_deg vss vss rsil w=1u l=745u
@@ -34,7 +34,7 @@ xfilt_2n iref gate_2n vss rsil w=0.5u l=2800u
 xhold_2n gate_2n vss cap_cmim w=18u l=18u
 
 * threshold inverters, supplied by the boost so they cannot trip before the lift
-* the pmos is the stronger so that the output rises within about 80 ps of the trip point at slow_hot.
+* the pmos is the stronger because the rising output times each crossing.
 * the small nmos holds each output low while the boost is released, where it would float
 xdet_p_1p hit_1p s1p boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
 xdet_n_1p hit_1p s1p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
@@ -81,8 +81,8 @@ xoff_1n dump_1n vdd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 
 * 2p steering
 * the enable is a single 12u pmos from a rail that the latch drops, so it rises one gate after
-* the armed crossing. the dump gate falls on hit and arm directly, one gate earlier, because
-* with both gates high the current splits and the node ramps at half rate
+* the armed crossing. the dump gate takes hit and arm directly and falls with it rather than
+* a gate later, because while both gates are high the node gets only part of the current
 xrail_p_2p rail_2p start vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xrail_n_2p rail_2p start vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xen_p_2p en_2p cross_b_1p rail_2p vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=3.04p ps=17.44u pd=17.52u
