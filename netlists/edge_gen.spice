@@ -64,7 +64,7 @@ xpresetri reset_mid reset_rise vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.3
 xnresetri reset_mid reset_rise vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * reset: pmos starved stage, 5 cap units delay the falling edge
 * the pmos stage is the stronger at the servo's biases, so it carries more units to put
-* both phases' force near 1.15 ns and their reset near 1.25 ns after conv at tt
+* both phases' reset 1.15 to 1.2 ns after conv at tt, with the force about 0.1 ns earlier
 xpresetfs reset_fall_src vsp vdd vdd sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xpresetfb reset_fall_src reset_0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpresetf reset_fall reset_mid reset_fall_src vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
