@@ -47,9 +47,9 @@ def device_sizes(netlist):
     sizes = {}
     for line in Path(netlist).read_text().splitlines():
         fields = line.split()
-        if fields and fields[0] in ("xsource_1p", "xcascode_1p", "xsample_1pa", "xdeg_1p"):
+        if fields and fields[0] in ("xsource_1p", "xcascode_1p", "xdump_1p", "xsample_1pa", "xdeg_1p"):
             sizes[fields[0]] = dict(field.split("=") for field in fields if "=" in field)
-    if len(sizes) != 4:
+    if len(sizes) != 5:
         raise SystemExit(f"{netlist}: missing devices, found {sorted(sizes)}")
     return sizes
 
@@ -151,6 +151,7 @@ def main(netlist, gds):
     drawing = Drawing()
     source = drawing.pcell("nmos", w=sizes["xsource_1p"]["w"], l=sizes["xsource_1p"]["l"], ng=sizes["xsource_1p"]["ng"])
     cascode = drawing.pcell("nmos", w=sizes["xcascode_1p"]["w"], l=sizes["xcascode_1p"]["l"], ng=sizes["xcascode_1p"]["ng"])
+    dump = drawing.pcell("nmos", w=sizes["xdump_1p"]["w"], l=sizes["xdump_1p"]["l"], ng=sizes["xdump_1p"]["ng"])
     cap = drawing.pcell("cmim", w=sizes["xsample_1pa"]["w"], l=sizes["xsample_1pa"]["l"])
     resistor = drawing.pcell("rsil", w=sizes["xdeg_1p"]["w"], l=sizes["xdeg_1p"]["l"])
     resistor_length = float(sizes["xdeg_1p"]["l"].rstrip("u"))
@@ -209,7 +210,7 @@ def main(netlist, gds):
         dump_x = slot_x(dump_slot)
         _, source_gate = draw_mos(drawing, source, x, source_y, dummy=False)
         cascode_strips, cascode_gate = draw_mos(drawing, cascode, x, cascode_y, dummy=False)
-        dump_strips, dump_gate = draw_mos(drawing, cascode, dump_x, cascode_y, dummy=False)
+        dump_strips, dump_gate = draw_mos(drawing, dump, dump_x, cascode_y, dummy=False)
 
         # mid: both cascode sources to the source's drain
         drawing.box("m2", min(cascode_strips[0], dump_strips[0]) - 0.145, cascode_y + 0.35,

@@ -67,9 +67,9 @@ xdummy_cap_16 vss vss cap_cmim w=8.11u l=8.11u
 xdummy_cap_17 vss vss cap_cmim w=8.11u l=8.11u
 xdummy_cap_18 vss vss cap_cmim w=8.11u l=8.11u
 xdummy_cap_19 vss vss cap_cmim w=8.11u l=8.11u
-xdummy_cascode_0 vss vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdummy_cascode_1 vss vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdummy_cascode_2 vss vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_cascode_0 vss vss vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
+xdummy_cascode_1 vss vss vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
+xdummy_cascode_2 vss vss vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xdummy_source_0 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xdummy_source_1 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xdummy_source_2 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
@@ -77,12 +77,12 @@ xdummy_source_3 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56
 xdummy_source_4 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xdummy_source_5 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xdummy_source_6 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdummy_deg_0 vss vss vss rsil w=1u l=60u
-xdummy_deg_1 vss vss vss rsil w=1u l=60u
-xdummy_deg_2 vss vss vss rsil w=1u l=60u
-xdummy_deg_3 vss vss vss rsil w=1u l=60u
-xdummy_deg_4 vss vss vss rsil w=1u l=60u
-xdummy_deg_5 vss vss vss rsil w=1u l=60u
-xdummy_deg_6 vss vss vss rsil w=1u l=60u
+xdummy_deg_0 vss vss vss rsil w=1u l=45u
+xdummy_deg_1 vss vss vss rsil w=1u l=45u
+xdummy_deg_2 vss vss vss rsil w=1u l=45u
+xdummy_deg_3 vss vss vss rsil w=1u l=45u
+xdummy_deg_4 vss vss vss rsil w=1u l=45u
+xdummy_deg_5 vss vss vss rsil w=1u l=45u
+xdummy_deg_6 vss vss vss rsil w=1u l=45u
 
 .ends vtc_array
