@@ -207,6 +207,60 @@ single-channel run, which has no external ripple. Both are from the CI run above
 The Q rises at slow_hot, where the rsil of the damping branch is at its highest. The swing at
 fast_hot is above the 10 mV aimed at, and its cause has not been examined.
 
+Matched core
+------------
+
+.. image:: vtc_array.png
+   :width: 40 %
+
+vtc_array holds one phase's four converter nodes: per node three 100 fF sampling units and one
+boost unit of cap_cmim, the current source (24u, 0.25 um, six fingers) on 45u of rsil, the 48u
+node cascode and the 24u dump cascode that share its drain. layout/vtc_array.py draws it from the
+kit's PCells and reads the sizes from the netlist. The 16 capacitor units sit in a 6 x 6 grid with
+a ring of 20 dummies, each node's units and the boost units centred on the array and the p and n
+halves mirrored about its axis. The transistors stand in interdigitated rows with dummies at the
+ends and in the gaps, and the resistors lie under the capacitors. The control (vtc_control) and
+the switches are not drawn.
+
+The figures below are from ``signoff run signoff/core.toml`` and ``signoff extract`` on
+2026-12-20, C-only extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - area
+     - 10227 um2
+   * - DRC (kit deck, no density or antenna rules)
+     - clean
+   * - LVS
+     - match
+   * - wiring capacitance, whole array
+     - 360 fF
+   * - wiring capacitance on s1p, s1n, s2p, s2n
+     - 44.5, 43.7, 43.7, 42.9 fF
+   * - coupling s1p to s1n, s2p to s2n
+     - 7.3, 10.1 fF
+
+The core bench samples the lowest and highest held inputs through the bootstrap switches onto the
+extracted array and compares each node's peak after the boost with its detector's static
+threshold. Its rows are judged on the schematics of vtc_control and the switches, which are not
+drawn, and are listed as open for that reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - core_headroom, slow_cold
+     - min 150 mV
+     - 180.7 mV
+   * - core_rail, fast_hot
+     - min 0 mV
+     - 291.1 mV
+
 Blocks
 ------
 
@@ -247,10 +301,10 @@ Power and device counts are from each block's own bench at tt (schematic, 2026-1
      - not measured alone
      - 300
      - 16 x 10
-   * - vtc_core, two instances
-     - 2 x 480
+   * - vtc_array and vtc_control, two instances
+     - not measured alone
      - 600
-     - 2 x 69
+     - 2 x (12 + 10 dummies) and 2 x 81
    * - output_stage
      - 329
      - 200

@@ -131,13 +131,17 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - At slow_cold channel 2's ramp starts about 0.3 ns after channel 1's crossing and each
        detector adds 0.15 to 0.2 ns, so full-scale conversions are forced.
      - high
-     - Open.
-     - pending (conversion_time, null_corners, bf_flatness)
+     - Channel 2's sources run into a dump path from the boost and are steered onto their nodes
+       by a second cascode at channel 1's armed crossing, about 65 ps later. Conversion takes
+       1.204 ns at slow_cold and 1.277 ns at slow_hot, because the detectors still take 140 to
+       175 ps there (timing bench, schematic, 2026-12-20).
+     - timing bench, conversion_time; pending (conversion_time)
    * - C4
      - track_time is 0.975 ns at slow_cold because the reset waits for late conversions.
      - medium
-     - Open, follows from C3.
-     - pending (track_time)
+     - Force and reset were moved earlier, but phase A's reset still comes up to 1.35 ns after
+       conv at slow_cold, and track_time is 0.939 ns there (timing bench, schematic, 2026-12-20).
+     - timing bench, track_time; pending (track_time)
    * - C5
      - The noise estimate leaves out the detectors, the gate filters and the reference, and no
        run shows that rsil makes noise in .noise.
@@ -152,31 +156,38 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
    * - C7
      - CI takes 65 to 70 min on 8 cores, and every bench repeats a 440 ns lock run.
      - high
-     - Open. Each run logs its time points and CPU time.
-     - pending (ci_time)
+     - Every ngspice run logs its CPU time. The lock run ends at 280 ns instead of 440 ns. The
+       servo locks by about 195 ns at fast_hot, so a 150 ns lock is still open.
+     - CI log; pending (ci_time)
    * - C8
      - bias_startup is 601 ns at slow_hot, and the fast_hot 10 us ramp stops with 'timestep too
        small'.
      - high
-     - Open.
-     - pending (bias_startup, servo_one_period)
+     - Switched copies of the preset branch and the control chain, on only in reset, give
+       bias_startup of 377 ns at slow_cold and 308 ns at slow_hot with the 100 ns ramp
+       (startup bench, schematic, 2026-12-20). The fast_hot 10 us ramp still stops.
+     - startup bench; pending (bias_startup, servo_one_period)
    * - C9
      - Detector outputs float between reset and boost, because the inverters are supplied from
        the boost node.
      - medium
-     - Open.
-     - pending (detector_idle)
+     - A small NMOS on boost_b holds each detector output low between reset and boost.
+       early_crossings is 0 at every corner (timing bench, schematic, 2026-12-20).
+     - timing bench, row armed_crossings
    * - C10
      - The whole-circuit decks are Python strings in scripts/notch_bench.py.
      - low
-     - Open.
-     - pending (bench_decks)
+     - The decks are benches/lock.sp, codes.sp and whole.sp, with their parameters on .param
+       lines. Python sets the parameters and measures.
+     - every whole-circuit bench
    * - D1
      - With k scaling as 1/vdd, the last crossing at 1.08 V and 125 C comes 1.09 to 1.13 ns after
        the boost.
      - high
-     - Open, with C3.
-     - pending (conversion_time)
+     - The reference is 1:15 of a source, with a 48u node cascode and 45u of rsil that keep
+       the source saturated. k is 0.78 to 0.96 ns/V at slow_hot, within 0.78 only at the top
+       of the node range (timing bench, schematic, 2026-12-20).
+     - timing bench; pending (conversion_time)
    * - D2
      - At 1.08 V and 125 C the current-source term grows and the noise total reaches 300 to
        320 uV.

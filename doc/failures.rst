@@ -99,5 +99,68 @@ Every whole-circuit bench first locks the servo in a 440 ns run of the timing bl
 control agreed with the window before it within 0.25 mV. At tt it stopped at 170 ns with the
 control still 1.1 mV from its settled value, because two windows on either side of a turning
 point of the servo's ringing approach agree. With three windows in a row it stopped at 410 ns at
-tt and found no lock by 440 ns at fast_hot (scratch copy, schematic, 2026-12-20). The saving is
-small until the servo itself locks faster, so the benches keep the fixed 440 ns run.
+tt and found no lock by 440 ns at fast_hot (scratch copy, schematic, 2026-12-20). The benches
+therefore run the lock for a fixed time. Over 240 to 280 ns the control came within 0.25 % of its
+400 to 440 ns mean at slow_cold, slow_hot and fast_hot (timing blocks alone, schematic), so the
+lock run now ends at 280 ns.
+
+Converter sources out of saturation at slow_hot
+-----------------------------------------------
+
+Lowering the reference from 1.7u to 1.2u moved k only from 0.91 to 0.85 ns/V at slow_hot. The
+source had 0.06 V from drain to source, because the 60u rsil dropped 0.34 V and the enable at
+1.08 V left only 0.40 V at the source's drain. The node cascode was doubled to 48u, the
+degeneration shortened to 45u and the reference set to 1.6u (1:15 of a source). A trial with
+50u of rsil and a 1.5u reference gave 300.4 uV of noise at slow_hot and 60u gave 309 uV, because
+more degeneration pushed the source out of saturation again. 45u gives 295.0 uV (noise bench,
+schematic, 2026-12-20).
+
+Converter control edges
+-----------------------
+
+Four faults were found while channel 2 was moved onto a dump path (timing bench and a converter
+block deck, schematic, 2026-12-20).
+
+- A 1:4 taper inside vtc_control delayed the boost from 247 to 327 ps at slow_hot. conv is now
+  tapered in edge_gen, and the boost driver's first stage has a strong NMOS.
+- Under the heavier gate load the arm came 190 ps after the boost. Its driver is now 2u and 1u.
+- Driving channel 2's dump gate from channel 1's crossing left both cascodes on for about 100 ps,
+  so only part of the source current reached the node. The dump gate is now an AOI of boost_b,
+  the detector output and arm, and falls about 35 ps after the enable rises.
+- busy fell 10 to 40 ps before conv, which opened the track window before the converter reset.
+  The busy pull-down is now 0.5u. A half-size reset unit for phase B then reset phase B too early
+  at slow_hot, so it was put back.
+
+Faster servo lock
+-----------------
+
+Three loop changes were tried for a lock within 150 ns of the preset, where fast_hot takes about
+195 ns (timing blocks alone and startup bench, schematic, 2026-12-20).
+
+- A 0.5 pF loop capacitor rang with a period near 90 ns at fast_hot, because of the lag of the
+  vsp and vsn poles. A 60 kohm rppd zero stopped the ringing and locked in 66 to 101 ns at every
+  corner.
+- With the zero at slow_hot and the 100 ns ramp, the control ran down to 0 V. At release vsp was
+  still near vdd, the lines stood still, and the detector read the stuck replica as early. Seven
+  switched copies of the control chain, on only in reset, bring vsp and vsn up with the control.
+- At slow_cold the zero loop then locked up with the control at 0.26 V, because the control fell
+  back through the 60 kohm to the lagging 0.5 pF node after release. Presetting that node and
+  shorting the zero in reset held it for 300 ns, after which it ran to 0 V again. The cause was
+  not found.
+
+The servo keeps the bare 1 pF capacitor, with the switched chain copies and three more copies of
+the preset branch in reset. These brought bias_startup with the 100 ns ramp from 430 to 377 ns at
+slow_cold and from 601 to 308 ns at slow_hot. A series resistance of 500 ohm on the start-up
+bench's phase sources moved the 'timestep too small' stop of the 10 us ramp later at fast_hot and
+added one at tt, so it was taken out again.
+
+Drawn core
+----------
+
+The first layout of the matched array failed DRC where the gate contacts of the outer 0.13 um
+fingers stood past the poly, and where a Via1 sat at the end of a Metal2 line. The poly and
+Metal1 straps were extended. With the first routing the held nodes of one converter coupled
+17.3 fF (1p to 1n) and 20.0 fF (2p to 2n). Vss shields on both sides of every node bar cut this to
+6.8 and 9.7 fF. The first core bench read each threshold at its detector's crossing during the
+ramp, which lags the node by 50 to 100 mV and read 450 mV at slow_cold against 521 mV from a
+static sweep. The threshold now comes from a .dc sweep of each detector after the transient.
