@@ -5,9 +5,9 @@ The notch samples two differential channels in two interleaved phases and adds t
 Each phase holds one sample of every single-ended input on 400 fF of cap_cmim, of which 100 fF is
 a boost capacitor. At the start of conversion the boost capacitors' bottom plates step to the
 supply, and a cascoded, rsil-degenerated current source ramps each node down through the
-threshold of an inverter. Channel 1's crossing starts channel 2's source, so the positive halves
-build the START edge and the negative halves the STOP edge, and STOP minus START is
-k(Vd1 +/- Vd2). Channel 2 is sampled code x step later than channel 1, which gives
+threshold of an inverter. Channel 2's sources run from the boost into a dump path and are
+steered onto their nodes at channel 1's crossing, so the positive halves build the START edge and
+the negative halves the STOP edge, and STOP minus START is k(Vd1 +/- Vd2). Channel 2 is sampled code x step later than channel 1, which gives
 [exp(-j w tau), 1] in beamforming mode and [exp(-j w tau), -1] in nulling mode.
 
 A servo locks a code-15 replica delay line, plus a margin stage, to the boost edge. It sets the
@@ -17,10 +17,11 @@ so that the delay step and the slope follow the clock period rather than the rsi
 Status
 ------
 
-This is a first cut on schematics. No block is drawn yet, so every figure below comes from the
-schematic netlists, with junction areas and estimated wire loads, simulated by ngspice through
-``signoff``. The behavioural model, the drawn core and the sequencer's place and route are not
-built. Rows that are not met are listed in ``signoff/pending``.
+The matched converter array (vtc_array) is drawn, passes DRC and LVS, and is simulated from its
+C-only extraction in every whole-circuit bench. Every other block is simulated from its schematic
+netlist, with junction areas and estimated wire loads, by ngspice through ``signoff``. The
+behavioural model and the sequencer's place and route are not built. Rows that are not met are
+listed in ``signoff/pending``.
 
 Performance
 -----------

@@ -102,8 +102,12 @@ Tests of the measurement code and the logic benches:
     make test
 
 `make` synthesises the sequencer to the kit's standard cells and writes its SPICE netlist into
-`build/`. CI runs `.ci/run`, which installs numpy, scipy and pytest, builds, runs the tests and
-then `signoff run` on every configuration in `signoff/`.
+`build/`. `make layout` draws the matched converter array into `build/gds/vtc_array.gds`, which
+every notch bench then simulates extracted, and `make core` runs the core bench on it at
+slow_cold. `make doc/vtc_array.png` redraws the layout picture in `doc/`.
+
+CI runs `.ci/run`, which installs numpy, scipy, pytest and klayout, builds, draws the core, runs
+the tests and then `signoff run` on every configuration in `signoff/`.
 
 ## Files
 
@@ -111,6 +115,7 @@ then `signoff run` on every configuration in `signoff/`.
 |---|---|
 | netlists/ | one leaf subcircuit a file, notch_top.spice above them, estimated wire loads in wire_loads.spice |
 | rtl/, flow/ | sequencer in SystemVerilog, its synthesis script and SPICE writer |
+| layout/ | KLayout script of the matched converter array and its picture |
 | benches/ | plain ngspice decks, the whole-circuit ones included |
 | scripts/ | measurement code and the whole-circuit benches that signoff runs |
 | tests/ | pytest cases of the measurement code, Icarus benches of the sequencer |
