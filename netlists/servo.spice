@@ -40,29 +40,12 @@ xcl vctl vss cap_cmim w=25.8u l=25.8u
 * start value while rst_n is low
 xtn vctl rst preset vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtp vctl rst_n preset vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* three more copies of the preset branch while rst_n is low, at the bias block's current density, so the loop
-* capacitor reaches the start value within the last few ns of a 100 ns supply ramp
-xpq pq pbias vdd vdd sg13_lv_pmos w=9.6u l=1u as=3.264p ad=3.264p ps=19.88u pd=19.88u
-xpqs preset rst_n pq vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnq preset preset nq vss sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xnqs nq rst vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * control to starve gates, diodes a quarter of the line starve devices
 xnvi vsp vctl vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpd vsp vsp vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpm vsn vsp vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd vsn vsn vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* seven more copies of this chain while rst_n is low, so vsp and vsn reach their start values with the
-* control. released at the end of a 100 ns supply ramp without them, the lines stood still and the detector
-* read the stuck replica as early
-xnvq vsp vctl nvq vss sg13_lv_nmos w=14u l=1u as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xnvqs nvq rst vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpdq vsp vsp pdq vdd sg13_lv_pmos w=7u l=0.5u as=2.38p ad=2.38p ps=14.68u pd=14.68u
-xpdqs pdq rst_n vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xpmq vsn vsp pmq vdd sg13_lv_pmos w=7u l=0.5u as=2.38p ad=2.38p ps=14.68u pd=14.68u
-xpmqs pmq rst_n vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xndq vsn vsn ndq vss sg13_lv_nmos w=3.5u l=0.5u as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xndqs ndq rst vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * vtc currents from a second copy of the control
 * the lines kick vsp by about 25 mV each frame, and this copy keeps those kicks out of the vtc ramp current
