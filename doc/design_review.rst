@@ -163,9 +163,9 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - bias_startup is 601 ns at slow_hot, and the fast_hot 10 us ramp stops with 'timestep too
        small'.
      - high
-     - Switched copies of the preset branch and the control chain, on only in reset, give
-       bias_startup of 377 ns at slow_cold and 308 ns at slow_hot with the 100 ns ramp
-       (startup bench, schematic, 2026-12-20). The fast_hot 10 us ramp still stops.
+     - Open. Switched copies of the preset branch and the control chain, on only in reset,
+       gave 377 ns at slow_cold and 308 ns at slow_hot with the 100 ns ramp, but kicked every
+       whole-circuit run off its lock and were taken out (see the design failures).
      - startup bench; pending (bias_startup, servo_one_period)
    * - C9
      - Detector outputs float between reset and boost, because the inverters are supplied from

@@ -148,9 +148,14 @@ Three loop changes were tried for a lock within 150 ns of the preset, where fast
   shorting the zero in reset held it for 300 ns, after which it ran to 0 V again. The cause was
   not found.
 
-The servo keeps the bare 1 pF capacitor, with the switched chain copies and three more copies of
-the preset branch in reset. These brought bias_startup with the 100 ns ramp from 430 to 377 ns at
-slow_cold and from 601 to 308 ns at slow_hot. A series resistance of 500 ohm on the start-up
+The loop went back to the bare 1 pF capacitor, with the switched chain copies and three more
+copies of the preset branch in reset. These brought bias_startup with the 100 ns ramp from 430 to
+377 ns at slow_cold and from 601 to 308 ns at slow_hot (startup bench). In the whole-circuit runs,
+which start from the locked control with a 50 ps reset, they kicked the control up by 14 mV within
+1 ns, and the servo still rang by 5 mV 200 ns later. The null at tt fell to 28.4 dB, with 2.4 % of
+gain error and -47 ps of timing error, and the other corners to 29.9 to 30.7 dB (notch bench,
+extracted array, CI run of 2026-12-20, stopped after the notch runs). The copies were taken out,
+so the servo is the first cut's again. A series resistance of 500 ohm on the start-up
 bench's phase sources moved the 'timestep too small' stop of the 10 us ramp later at fast_hot and
 added one at tt, so it was taken out again.
 
