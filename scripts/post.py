@@ -179,6 +179,7 @@ def core(folder):
     print(f"headroom_mv = {headroom * 1e3:.1f}")
     print(f"rail_margin_mv = {rail * 1e3:.1f}")
 
+
 if __name__ == "__main__":
     try:
         {"startup": startup, "noise": noise, "supply": supply, "core": core}[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
