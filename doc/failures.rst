@@ -169,3 +169,15 @@ Metal1 straps were extended. With the first routing the held nodes of one conver
 6.8 and 9.7 fF. The first core bench read each threshold at its detector's crossing during the
 ramp, which lags the node by 50 to 100 mV and read 450 mV at slow_cold against 521 mV from a
 static sweep. The threshold now comes from a .dc sweep of each detector after the transient.
+
+Channel gain error of the extracted array
+-----------------------------------------
+
+With the drawn array extracted in every notch bench, channel 2's gain sits 2.4 % above channel
+1's at tt and 1.6 to 2.7 % at the other corners and samples, against -0.08 % on the schematic
+with the same control. The null at tt fell from 46.9 to 32.2 dB (notch bench, extracted array,
+CI run of 2026-12-20). The likely cause is the wiring coupling between the nodes. Channel 1's
+nodes ramp while channel 2's are still held, and couple into s2p through 2.1 fF from s1p and
+2.9 fF from s1n, and into s2n through 2.1 fF from each. The couplings within a channel also
+differ (7.3 fF from s1p to s1n, 10.1 fF from s2p to s2n). No run has yet split the error among
+these couplings, and the layout has not been changed for it.
