@@ -27,48 +27,53 @@ mirror ratios.
 
 ## Results
 
-Figures from the schematic netlists, whole circuit on transistors, simulated by `signoff` in a
-run of `.ci/run` in a clean clone on 2026-12-20 (commit b5ad608). The tt column is the typical
-corner (or sample 1 for the mismatch row), and the worst column is taken over every corner, ramp
-or sample that the row asks for. Rows marked open are listed in `signoff/pending` with their
-reason.
+The whole circuit is simulated on transistors by `signoff`, with the matched converter array
+extracted from its layout and every other block from its schematic. Rows marked CI are from a run
+of `.ci/run` in a clean clone on 2026-12-20 (commit 2b6e9ac). Rows marked block are from runs of
+the same benches on the schematic array on 2026-12-20, made while the converters were repaired,
+and have not yet been repeated on the extracted array. The worst column is taken over every
+corner, ramp or sample that the row asks for. Rows marked open are listed in `signoff/pending`
+with their reason.
 
-| Row | Limit | tt | Worst (where) | Status |
-|---|---|---|---|---|
-| null_typ | min 30 dB | 43.3 | 43.3 (tt) | met |
-| null_corners | min 26 dB | 43.3 | -3.91 (slow_hot) | open |
-| null_mismatch | min 26 dB | 36.6 | 30.0 (tt, sample 2) | met |
-| model_agreement | max 3 dB | not measured |  | open |
-| bf_flatness | max 1 dB | 0.245 | 3.57 (slow_hot) | open |
-| ripple_spur | max -40 dBc | -239 | -180 (slow_hot) | met, see note |
-| noise | max 300 uV rms | 273 | 294 (slow_hot) | met |
-| bias_startup | max 500 ns | 166 | 601 (slow_hot, 100 ns ramp) | open |
-| power | max 4 mW | 2.63 | 2.63 (tt) | met |
-| headroom | min 150 mV |  | 342 (slow_cold) | met |
-| rail | min 0 mV |  | 282 (fast_hot) | met |
-| conversion_time | max 1.2 ns | 1.07 | no complete conversion (slow_cold, slow_hot) | open |
-| track_time | min 1.0 ns | 1.11 | 0.948 (slow_cold) | open |
-| start_margin | min 0 ps | 128 | 44.1 (slow_cold) | met |
-| null_typ_stretch | min 40 dB | 43.3 | 43.3 (tt) | stretch, met |
-| sfdr_model_stretch | min 45 dB | not measured |  | stretch, no model yet |
-| logic_bench | max 0 | 0 | 0 (tt) | met |
-| logic_reset | max 0 | 0 | 0 (tt) | met |
-| flow_setup | min 0 ns | not measured |  | open |
-| flow_hold | min 0 ns | not measured |  | open |
-| flow_violations | max 0 | not measured |  | open |
-| delay_step | min 80 max 120 ps | 89.7 | 85.0 (slow_cold) | met |
-| delay_step_uniform | max 30 % | 8.15 | 10.5 (slow_cold) | met |
-| delay_order | max 0 | 0 | 0 (every corner) | met |
-| servo_one_period | min 1.0 max 2.2 ns | 1.85 | no value (fast_hot, 10 us ramp) | open |
-| edge_pairs | max 0 | 0 | 0 (every corner) | met |
-| armed_crossings | max 0 | 0 | 0 (every corner) | met |
-| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | met |
+| Row | Limit | tt | Worst (where) | Source | Status |
+|---|---|---|---|---|---|
+| null_typ | min 30 dB | 32.2 | 32.2 (tt) | CI | met |
+| null_corners | min 26 dB | 32.2 | 30.8 (slow_hot) | CI | met |
+| null_mismatch | min 26 dB | 31.6 (sample 1) | 28.1 (tt, sample 6) | CI | met |
+| model_agreement | max 3 dB | not measured | | | open |
+| bf_flatness | max 1 dB | 0.20 | 1.18 (slow_hot) | CI | open |
+| ripple_spur | max -40 dBc | | -51.6 (slow_hot) | CI | met |
+| noise | max 300 uV rms | 263 | 295 (slow_hot) | CI | met |
+| bias_startup | max 500 ns | 166 | 601 (slow_hot, 100 ns ramp) | first-cut servo, CI of commit b5ad608 | open |
+| power | max 4 mW | 3.36 | 3.36 (tt) | block | met |
+| headroom | min 150 mV | | 339 (slow_cold) | block | met |
+| rail | min 0 mV | | 252 (fast_hot) | block | met |
+| conversion_time | max 1.2 ns | 0.77 | 1.28 (slow_hot) | block | open |
+| track_time | min 1.0 ns | 1.12 | 0.939 (slow_cold) | block | open |
+| start_margin | min 0 ps | 147 | 82.5 (slow_cold) | block | met |
+| null_typ_stretch | min 40 dB | 32.2 | 32.2 (tt) | CI | stretch, missed |
+| sfdr_model_stretch | min 45 dB | not measured | | | stretch, no model yet |
+| logic_bench | max 0 | 0 | 0 (tt) | CI of commit b5ad608 | met |
+| logic_reset | max 0 | 0 | 0 (tt) | CI of commit b5ad608 | met |
+| flow_setup | min 0 ns | not measured | | | open |
+| flow_hold | min 0 ns | not measured | | | open |
+| flow_violations | max 0 | not measured | | | open |
+| delay_step | min 80 max 120 ps | 89.3 | 84.1 (slow_cold) | CI | met |
+| delay_step_uniform | max 30 % | 8.10 | 10.5 (slow_cold) | CI | met |
+| delay_order | max 0 | 0 | 0 (every corner) | CI | met |
+| servo_one_period | min 1.0 max 2.2 ns | 1.85 | no value (fast_hot, 10 us ramp) | first-cut servo, CI of commit b5ad608 | open |
+| edge_pairs | max 0 | 0 | 0 (every corner) | block | met |
+| armed_crossings | max 0 | 0 | 0 (every corner) | block | met |
+| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI of commit b5ad608 | met |
+| core_headroom | min 150 mV | | 180.7 (slow_cold) | core bench, extracted array | open, see below |
+| core_rail | min 0 mV | | 291.1 (fast_hot) | core bench, extracted array | open, see below |
 
-The null misses its 26 dB only at slow_hot, where no conversion finishes before the overrange
-force and every output is forced. At tt the residue is 0.62 % of gain and 4.7 ps of timing
-between the channels. The ripple spur reads the simulator's zero, because START and STOP are
-exactly symmetric in the schematic, and is to be judged on the extracted core. No block is drawn
-yet. The datasheet, the design review and the notes on design failures are in `doc/`.
+With the array extracted, channel 2's gain sits 2.4 % above channel 1's at tt, against -0.08 % on
+the schematic, and the null fell from 46.9 to 32.2 dB. The likely cause is the unequal wiring
+coupling between the channels' nodes in the drawn array. The core rows are met with the array
+extracted, but their bench also holds the converter control and the sampling switches, which are
+not drawn, so signoff judges them on those schematics. The datasheet, the design review and the
+notes on design failures are in `doc/`.
 
 ## Ports
 
