@@ -26,52 +26,57 @@ listed in ``signoff/pending``.
 Performance
 -----------
 
-Schematic netlists, whole circuit on transistors, from a run of ``.ci/run`` in a clean clone on
-2026-12-20 (commit b5ad608).
+The matched array is simulated from its extraction and every other block from its schematic.
+Rows with the source CI are from a run of ``.ci/run`` in a clean clone on 2026-12-20 (commit
+2b6e9ac). Rows with the source block are from the same benches on the schematic array on
+2026-12-20, before the array was extracted into the notch benches.
 
 .. csv-table::
-   :header: "Row", "Limit", "tt", "Worst (where)", "Status"
+   :header: "Row", "Limit", "tt", "Worst (where)", "Source", "Status"
 
-   "null_typ", "min 30 dB", "43.3", "43.3 (tt)", "met"
-   "null_corners", "min 26 dB", "43.3", "-3.91 (slow_hot)", "open"
-   "null_mismatch", "min 26 dB", "36.6", "30.0 (tt, sample 2)", "met"
-   "model_agreement", "max 3 dB", "not measured", "", "open"
-   "bf_flatness", "max 1 dB", "0.245", "3.57 (slow_hot)", "open"
-   "ripple_spur", "max -40 dBc", "-239", "-180 (slow_hot)", "met, see note"
-   "noise", "max 300 uV rms", "273", "294 (slow_hot)", "met"
-   "bias_startup", "max 500 ns", "166", "601 (slow_hot, 100 ns ramp)", "open"
-   "power", "max 4 mW", "2.63", "2.63 (tt)", "met"
-   "headroom", "min 150 mV", "", "342 (slow_cold)", "met"
-   "rail", "min 0 mV", "", "282 (fast_hot)", "met"
-   "conversion_time", "max 1.2 ns", "1.07", "no complete conversion (slow_cold, slow_hot)", "open"
-   "track_time", "min 1.0 ns", "1.11", "0.948 (slow_cold)", "open"
-   "start_margin", "min 0 ps", "128", "44.1 (slow_cold)", "met"
-   "null_typ_stretch", "min 40 dB", "43.3", "43.3 (tt)", "stretch, met"
-   "sfdr_model_stretch", "min 45 dB", "not measured", "", "stretch, no model yet"
-   "logic_bench", "max 0", "0", "0 (tt)", "met"
-   "logic_reset", "max 0", "0", "0 (tt)", "met"
-   "flow_setup", "min 0 ns", "not measured", "", "open"
-   "flow_hold", "min 0 ns", "not measured", "", "open"
-   "flow_violations", "max 0", "not measured", "", "open"
-   "delay_step", "min 80 max 120 ps", "89.7", "85.0 (slow_cold)", "met"
-   "delay_step_uniform", "max 30 %", "8.15", "10.5 (slow_cold)", "met"
-   "delay_order", "max 0", "0", "0 (every corner)", "met"
-   "servo_one_period", "min 1.0 max 2.2 ns", "1.85", "no value (fast_hot, 10 us ramp)", "open"
-   "edge_pairs", "max 0", "0", "0 (every corner)", "met"
-   "armed_crossings", "max 0", "0", "0 (every corner)", "met"
-   "supply_q", "max 1.5", "0.869", "1.16 (slow_hot)", "met"
+   "null_typ", "min 30 dB", "32.2", "32.2 (tt)", "CI", "met"
+   "null_corners", "min 26 dB", "32.2", "30.8 (slow_hot)", "CI", "met"
+   "null_mismatch", "min 26 dB", "31.6 (sample 1)", "28.1 (tt, sample 6)", "CI", "met"
+   "model_agreement", "max 3 dB", "not measured", "", "", "open"
+   "bf_flatness", "max 1 dB", "0.20", "1.18 (slow_hot)", "CI", "open"
+   "ripple_spur", "max -40 dBc", "", "-51.6 (slow_hot)", "CI", "met"
+   "noise", "max 300 uV rms", "263", "295 (slow_hot)", "CI", "met"
+   "bias_startup", "max 500 ns", "166", "601 (slow_hot, 100 ns ramp)", "first-cut servo, CI of commit b5ad608", "open"
+   "power", "max 4 mW", "3.36", "3.36 (tt)", "block", "met"
+   "headroom", "min 150 mV", "", "339 (slow_cold)", "block", "met"
+   "rail", "min 0 mV", "", "252 (fast_hot)", "block", "met"
+   "conversion_time", "max 1.2 ns", "0.77", "1.28 (slow_hot)", "block", "open"
+   "track_time", "min 1.0 ns", "1.12", "0.939 (slow_cold)", "block", "open"
+   "start_margin", "min 0 ps", "147", "82.5 (slow_cold)", "block", "met"
+   "null_typ_stretch", "min 40 dB", "32.2", "32.2 (tt)", "CI", "stretch, missed"
+   "sfdr_model_stretch", "min 45 dB", "not measured", "", "", "stretch, no model yet"
+   "logic_bench", "max 0", "0", "0 (tt)", "CI of commit b5ad608", "met"
+   "logic_reset", "max 0", "0", "0 (tt)", "CI of commit b5ad608", "met"
+   "flow_setup", "min 0 ns", "not measured", "", "", "open"
+   "flow_hold", "min 0 ns", "not measured", "", "", "open"
+   "flow_violations", "max 0", "not measured", "", "", "open"
+   "delay_step", "min 80 max 120 ps", "89.3", "84.1 (slow_cold)", "CI", "met"
+   "delay_step_uniform", "max 30 %", "8.10", "10.5 (slow_cold)", "CI", "met"
+   "delay_order", "max 0", "0", "0 (every corner)", "CI", "met"
+   "servo_one_period", "min 1.0 max 2.2 ns", "1.85", "no value (fast_hot, 10 us ramp)", "first-cut servo, CI of commit b5ad608", "open"
+   "edge_pairs", "max 0", "0", "0 (every corner)", "block", "met"
+   "armed_crossings", "max 0", "0", "0 (every corner)", "block", "met"
+   "supply_q", "max 1.5", "0.869", "1.16 (slow_hot)", "CI of commit b5ad608", "met"
+   "core_headroom", "min 150 mV", "", "180.7 (slow_cold)", "core bench, extracted array", "open, see below"
+   "core_rail", "min 0 mV", "", "291.1 (fast_hot)", "core bench, extracted array", "open, see below"
 
-The ripple spur reads the simulator's zero. With no mismatch in the schematic, START and STOP are
-exactly symmetric and the ripple cancels between them, so the figure says nothing of the design.
-The row is to be judged on the extracted core.
+The ripple spur is now a measurement. With the schematic array START and STOP were exactly
+symmetric and the row read the simulator's zero. The extracted array breaks that symmetry, and
+the spur reads -55.2 dBc at slow_cold and -51.6 dBc at slow_hot. No mismatch run of the spur
+bench has been made.
 
 The realised delay step, from the 16-code sweep at the servo's locked biases in the same run,
-is 89.7 ps at tt, 85.0 ps at slow_cold, 88.6 ps at slow_hot and 89.7 ps at fast_hot. k is about
-0.69 ns/V at tt (172 ps of output for a 0.25 V differential peak).
+is 89.3 ps at tt, 84.1 ps at slow_cold, 86.7 ps at slow_hot and 89.4 ps at fast_hot.
 
 The null residue is split into channel 2's gain error against channel 1 (in phase) and its
 sampling error against the arrival delay (in quadrature). The sidebands are those of the
-interferer at 100 MHz less and plus the 96 MHz ripple, relative to one channel alone.
+interferer at 100 MHz less and plus the 96 MHz ripple, relative to one channel alone. All are
+from the CI run above.
 
 .. list-table::
    :header-rows: 1
@@ -84,61 +89,36 @@ interferer at 100 MHz less and plus the 96 MHz ripple, relative to one channel a
      - Sideband 4 MHz (dBc)
      - Sideband 196 MHz (dBc)
    * - tt
-     - 43.3
-     - 0.62
-     - 4.7
-     - 148
-     - -33.3
-     - -36.1
+     - 32.2
+     - 2.38
+     - 9.3
+     - 146
+     - -33.7
+     - -34.9
    * - slow_cold
-     - 30.4
-     - -2.68
-     - -22.0
-     - 164
-     - -28.7
-     - -39.7
+     - 34.9
+     - 1.57
+     - -14.2
+     - 163
+     - -30.9
+     - -34.8
+   * - slow_hot
+     - 30.8
+     - 2.26
+     - -28.6
+     - 156
+     - -32.5
+     - -32.9
    * - fast_hot
-     - 42.2
-     - 0.08
-     - -12.3
-     - 131
-     - -33.3
-     - -37.9
+     - 33.6
+     - 1.96
+     - -11.7
+     - 125
+     - -33.6
+     - -37.3
 
-At slow_hot every output is forced, so the split has no meaning there. Over the eight mismatch
-samples at tt the null is 30.0 to 46.8 dB, the gain error -0.10 to 1.17 % and the timing error
--9.8 to 48.8 ps.
-
-The run of ``.ci/run`` that made these figures took 6869 s (114 min) on 8 cores, against the
-30 min aimed at. CPU time per run at tt, with all 8 cores loaded, is listed below. Every bench
-that runs the whole circuit first locks the servo in a 440 ns run of the timing blocks.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs a corner
-     - CPU at tt (s)
-   * - notch
-     - lock 455, codes 21, single channel 476, null 1426
-     - 2378
-   * - bf
-     - lock 453, record 712
-     - 1165
-   * - spur
-     - lock 444, quiet 673, full scale 461
-     - 1578
-   * - timing
-     - lock 422, full scale 267, overrange 293
-     - 982
-   * - power
-     - lock 463, record 283
-     - 746
-
-The startup runs, which log no CPU time, took 8 to 21 min each by their folders' times. A null
-run at tt, repeated beside three to five other runs, took 1109 CPU s, and the same run with the
-first cut's undamped decoupling took 1088 CPU s, so the damped decoupling costs no simulation
-time.
+Over mismatch samples 1 to 7 at tt the null is 28.1 to 32.1 dB. Sample 8 had not finished when
+these tables were written.
 
 Frame timing
 ------------
@@ -178,8 +158,9 @@ every frame. The ringing then moves channel 2's conversion gain against channel 
 the null.
 
 The supply bench takes the poles of the supply impedance seen from the IP's pins and reports the
-highest pole Q between 0.2 and 3 GHz. The notch bench reports the IP's own vdd swing in its
-single-channel run, which has no external ripple. Both are from the CI run above.
+highest pole Q between 0.2 and 3 GHz (CI run of commit b5ad608). The notch bench reports the
+IP's own vdd swing in its single-channel run, which has no external ripple (CI run of commit
+2b6e9ac, with the steered converters).
 
 .. list-table::
    :header-rows: 1
@@ -191,22 +172,23 @@ single-channel run, which has no external ripple. Both are from the CI run above
    * - tt
      - 0.87
      - 0.56
-     - 12.1
+     - 19.4
    * - slow_cold
      - 0.85
      - 0.50
-     - 7.7
+     - 12.3
    * - slow_hot
      - 1.16
      - 0.64
-     - 8.7
+     - 14.7
    * - fast_hot
      - 0.92
      - 0.62
-     - 18.8
+     - 30.4
 
-The Q rises at slow_hot, where the rsil of the damping branch is at its highest. The swing at
-fast_hot is above the 10 mV aimed at, and its cause has not been examined.
+The Q rises at slow_hot, where the rsil of the damping branch is at its highest. The swing is
+above the 10 mV aimed at, most at fast_hot, and rose with the steered converters, whose channel 2
+sources now draw from the supply from the boost on. Its cause has not been examined further.
 
 Matched core
 ------------
