@@ -41,7 +41,7 @@ Rows with the source CI are from a run of ``.ci/run`` in a clean clone on 2026-1
    "bf_flatness", "max 1 dB", "0.20", "1.18 (slow_hot)", "CI", "open"
    "ripple_spur", "max -40 dBc", "", "-51.6 (slow_hot)", "CI", "met"
    "noise", "max 300 uV rms", "263", "295 (slow_hot)", "CI", "met"
-   "bias_startup", "max 500 ns", "166", "601 (slow_hot, 100 ns ramp)", "first-cut servo, CI of commit b5ad608", "open"
+   "bias_startup", "max 500 ns", "166", "no value (fast_hot, 100 ns ramp); 584 (slow_hot)", "CI", "open"
    "power", "max 4 mW", "3.36", "3.36 (tt)", "block", "met"
    "headroom", "min 150 mV", "", "339 (slow_cold)", "block", "met"
    "rail", "min 0 mV", "", "252 (fast_hot)", "block", "met"
@@ -58,7 +58,7 @@ Rows with the source CI are from a run of ``.ci/run`` in a clean clone on 2026-1
    "delay_step", "min 80 max 120 ps", "89.3", "84.1 (slow_cold)", "CI", "met"
    "delay_step_uniform", "max 30 %", "8.10", "10.5 (slow_cold)", "CI", "met"
    "delay_order", "max 0", "0", "0 (every corner)", "CI", "met"
-   "servo_one_period", "min 1.0 max 2.2 ns", "1.85", "no value (fast_hot, 10 us ramp)", "first-cut servo, CI of commit b5ad608", "open"
+   "servo_one_period", "min 1.0 max 2.2 ns", "1.88", "no value (fast_hot)", "CI", "open"
    "edge_pairs", "max 0", "0", "0 (every corner)", "block", "met"
    "armed_crossings", "max 0", "0", "0 (every corner)", "block", "met"
    "supply_q", "max 1.5", "0.869", "1.16 (slow_hot)", "CI of commit b5ad608", "met"
