@@ -165,7 +165,9 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - high
      - Open. Switched copies of the preset branch and the control chain, on only in reset,
        gave 377 ns at slow_cold and 308 ns at slow_hot with the 100 ns ramp, but kicked every
-       whole-circuit run off its lock and were taken out (see the design failures).
+       whole-circuit run off its lock and were taken out (see the design failures). With the
+       repaired edge_gen the fast_hot run with the 100 ns ramp also stops with 'timestep too
+       small' (CI run of 2026-12-20).
      - startup bench; pending (bias_startup, servo_one_period)
    * - C9
      - Detector outputs float between reset and boost, because the inverters are supplied from
