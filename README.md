@@ -45,7 +45,7 @@ with their reason.
 | ripple_spur | max -40 dBc | | -51.6 (slow_hot) | CI | met |
 | noise | max 300 uV rms | 263 | 295 (slow_hot) | CI | met |
 | bias_startup | max 500 ns | 166 | no value (fast_hot, 100 ns ramp); 584 (slow_hot) | CI | open |
-| power | max 4 mW | 3.36 | 3.36 (tt) | block | met |
+| power | max 4 mW | 3.43 | 3.43 (tt) | CI | met |
 | headroom | min 150 mV | | 339 (slow_cold) | block | met |
 | rail | min 0 mV | | 252 (fast_hot) | block | met |
 | conversion_time | max 1.2 ns | 0.77 | 1.28 (slow_hot) | block | open |
@@ -64,7 +64,7 @@ with their reason.
 | servo_one_period | min 1.0 max 2.2 ns | 1.88 | no value (fast_hot) | CI | open |
 | edge_pairs | max 0 | 0 | 0 (every corner) | block | met |
 | armed_crossings | max 0 | 0 | 0 (every corner) | block | met |
-| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI of commit b5ad608 | met |
+| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI | met |
 | core_headroom | min 150 mV | | 180.7 (slow_cold) | core bench, extracted array | open, see below |
 | core_rail | min 0 mV | | 291.1 (fast_hot) | core bench, extracted array | open, see below |
 
