@@ -46,8 +46,8 @@ with their reason.
 | noise | max 300 uV rms | 263 | 295 (slow_hot) | CI | met |
 | bias_startup | max 500 ns | 166 | no value (fast_hot, 100 ns ramp); 584 (slow_hot) | CI | open |
 | power | max 4 mW | 3.43 | 3.43 (tt) | CI | met |
-| headroom | min 150 mV | | 339 (slow_cold) | block | met |
-| rail | min 0 mV | | 252 (fast_hot) | block | met |
+| headroom | min 150 mV | | 323 (slow_cold) | CI | met |
+| rail | min 0 mV | | 266 (fast_hot) | CI | met |
 | conversion_time | max 1.2 ns | 0.77 | 1.28 (slow_hot) | block | open |
 | track_time | min 1.0 ns | 1.12 | 0.939 (slow_cold) | block | open |
 | start_margin | min 0 ps | 147 | 82.5 (slow_cold) | block | met |
