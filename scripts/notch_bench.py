@@ -2,8 +2,9 @@
 
 The decks are benches/lock.sp, codes.sp and whole.sp. Every bench first runs the timing blocks
 alone (servo, bias, lines and edge_gen, with the sequencer's phases from bench sources and kit
-devices as the switches' loads) until the servo has locked. That run gives the servo's locked control, which presets the whole circuit, and the
-realised delay between the channels' sampling instants. The whole-circuit runs then start locked.
+devices as the switches' loads) until the servo has locked. That run gives the servo's locked
+control, which presets the whole circuit, and the realised delay between the channels' sampling
+instants. The whole-circuit runs then start locked.
 """
 
 import math
