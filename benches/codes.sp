@@ -41,6 +41,7 @@ xline15 go out15 vdd vdd vdd vdd vsn vsp vdd 0 delay_line
 xload15 out15 0 cap_cmim w=4u l=4u
 
 .save v(go) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15)
+.option klu
 .tran 10p 10n
 .control
 run

@@ -37,6 +37,7 @@ xra ivtc_a ivtc_a 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.
 xrb ivtc_b ivtc_b 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .save v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(xservo.vctl) v(go_a) v(rep15) v(vsn) v(vsp)
+.option klu
 .tran 20p {stop}
 .control
 run
