@@ -50,8 +50,7 @@ cstop stop 0 100f
 + v(xnotch.xvtc_b.xcontrol.hit_1p) v(xnotch.xvtc_b.xcontrol.hit_1n) v(xnotch.xvtc_b.xcontrol.hit_2p)
 + v(xnotch.xvtc_b.xcontrol.hit_2n) v(xnotch.xvtc_b.xcontrol.cross_1p)
 + v(xnotch.xvtc_b.xcontrol.cross_1n) v(xnotch.start_b) v(xnotch.stop_b) i(vsupply)
-* trapezoidal steps with KLU take about a fifth less CPU here than gear; the lock run stalls on
-* trap at the slow corners, so the block decks keep gear
+* trapezoidal steps with KLU take about a fifth less CPU than gear on the whole circuit
 .option klu method=trap
 .tran 20p {stop}
 .control

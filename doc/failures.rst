@@ -32,6 +32,19 @@ puts one null record near 40 CPU-min. Relaxing reltol to 1e-3 cut the time point
 times. The converter core was cut from 114 to 69 MOS. The sequencer, at 426 MOS, is now the
 largest block in the run.
 
+With the drawn array extracted, CI ran past its 120 min limit. Magic extracts every finger of a
+multi-finger device as a transistor of its own, so each array came to 174 MOS, and 78 of them were
+dummies with every terminal on vss. A notch run took 43 CPU-min at tt (251 s lock, 567 s single
+channel, 1764 s null), and the device models took 92 % of it. Each transistor dummy slot now
+holds only its two outer fingers, which keeps every real device's neighbours where they were and
+brings the array to 116 MOS. The whole-circuit deck integrates with the trapezoidal rule and KLU.
+This cut the single-channel and null runs by 21 and 23 % at tt and by 31 and 29 % at fast_hot,
+and the null moved from 32.2 to 32.5 dB at tt and from 33.6 to 32.5 dB at fast_hot (scratch
+clone, extracted array with full dummies, 2026-12-20). With trap, the lock run at both slow
+corners and the null run at slow_hot took about ten steps after a breakpoint that the printed
+time did not resolve, and the measurement refused the repeated times. Of the rows that print the
+same time, the last one now stands. The block decks were left on gear.
+
 Sampling margin at code 15
 --------------------------
 

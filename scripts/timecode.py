@@ -31,9 +31,14 @@ def load_wrdata(path, names, scale="time"):
         if name.lower() not in header:
             raise MeasurementError(f"{path}: no column {name}")
         columns[name] = rows[:, header.index(name.lower())]
-    if np.any(np.diff(columns[scale]) <= 0):
-        raise MeasurementError(f"{path}: {scale} does not increase")
-    return columns
+    steps = np.diff(columns[scale])
+    if np.any(steps < 0):
+        raise MeasurementError(f"{path}: {scale} goes back")
+
+    # steps just after a breakpoint can be shorter than the printed digits resolve; of the rows
+    # that print the same time, the last one stands
+    kept = np.append(steps > 0, True)
+    return {name: column[kept] for name, column in columns.items()}
 
 
 def rising_edges(time, value, level):

@@ -99,6 +99,18 @@ def test_missing_column_fails():
         timecode.load_wrdata(CASES / "no_stop_column.txt", ["start", "stop"])
 
 
+def test_time_going_back_fails():
+    with pytest.raises(timecode.MeasurementError, match="goes back"):
+        timecode.load_wrdata(CASES / "time_goes_back.txt", ["start", "stop"])
+
+
+def test_rows_of_one_printed_time_keep_the_last():
+    wave = timecode.load_wrdata(CASES / "repeated_time.txt", ["start", "stop"])
+    assert list(wave["time"]) == [0.0, 1.475e-7, 1.5e-7]
+    assert list(wave["start"]) == [0.0, 0.5, 0.7]
+    assert list(wave["stop"]) == [0.0, 0.6, 0.8]
+
+
 
 
 def test_slot_origin_centres_the_edges():
