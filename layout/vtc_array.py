@@ -23,7 +23,11 @@ PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2)
 
 # pitches and clearances, um
 SLOT_GAP = 1.92
-CAP_PITCH = 10.5
+ROW_PITCH = 10.5
+# the grid still fits within the transistor rows at this column pitch
+COLUMN_PITCH = 16
+# node tracks beside the plates, clear of every unit
+TRACK_OFFSET = 5
 BAR_PITCH = 7.4
 SOURCE_Y = 2.0
 
@@ -33,13 +37,18 @@ CASCODE_DUMMIES = [0, 5, 10]
 SOURCE_DUMMIES = [0, 2, 4, 5, 6, 8, 10]
 
 # inner 4 x 4 of the 6 x 6 capacitor grid, columns left to right, rows bottom to top;
-# every node's units and the four lift units share the centre, and the p and n nodes mirror.
-# Each column holds one node in its lower half and one in its upper half, so that the two
-# tracks of a column run side by side only below the lower pair.
-COLUMNS = [["1p", "1p", "1n", "1n"], ["2p", "2p", "2n", "2n"],
-           ["2n", "2n", "2p", "2p"], ["1n", "1n", "1p", "1p"]]
+# every node's units and the four lift units share the centre.
+# The p and n units of one channel never touch, because a coupling between them slows the
+# later node of the pair once the first has crossed, and channel 2 starts its pair at channel
+# 1's two crossings. Each column pairs two nodes of one polarity.
+COLUMNS = [["1p", "1p", "2p", "2p"], ["2n", "2n", "1n", "1n"],
+           ["1n", "1n", "2n", "2n"], ["2p", "2p", "1p", "1p"]]
 LIFTS = {(1, 0), (1, 3), (2, 1), (2, 2)}
 BARS = ["1p", "1n", "2p", "2n"]
+
+# left and right track of each column; the couplings across a column and across its two
+# borders then load the two channels' nodes alike
+TRACKS = [["1p", "2p"], ["1n", "2n"], ["1n", "2n"], ["1p", "2p"]]
 
 
 def device_sizes(netlist):
@@ -240,11 +249,11 @@ def main(netlist, gds):
         vertical(drawing, "m3", dump_x, cascode_y + cascode_height - 0.5, vdd_y + 0.5)
         drawing.via(dump_x, vdd_y + 0.5, 3, 4)
 
-        # held node up to its bar
+        # held node up to its bar, the Metal3 through the whole bar field as the tracks above
         bar_y = bar_base + BAR_PITCH * BARS.index(node) + 1.0
         node_x = x - 0.5 * side
         drawing.via(node_x, cascode_y + cascode_height - 0.5, 2, 3)
-        vertical(drawing, "m3", node_x, cascode_y + cascode_height - 0.5, bar_y)
+        vertical(drawing, "m3", node_x, cascode_y + cascode_height - 0.5, bar_base + BAR_PITCH * (len(BARS) - 1) + 1.2)
         drawing.via(node_x, bar_y, 3, 6)
 
     drawing.box("m4", slot_x(2) - 1, vdd_y, slot_x(8) + 1, vdd_y + 1)
@@ -254,8 +263,9 @@ def main(netlist, gds):
     mim = max(drawing.shapes_of(cap, "mim"), key=lambda box: box.area())
     bottom_plate = max(drawing.shapes_of(cap, "m5"), key=lambda box: box.area())
     plate = max(drawing.shapes_of(cap, "tm1"), key=lambda box: box.area())
-    margin = (CAP_PITCH - mim.width()) / 2
-    vss_x = CAP_PITCH * 2 + margin + bottom_plate.right - 0.6
+    margin = (ROW_PITCH - mim.width()) / 2
+    margin_x = (COLUMN_PITCH - mim.width()) / 2
+    vss_x = COLUMN_PITCH * 2 + margin_x + bottom_plate.right - 0.6
     for index, node in enumerate(BARS):
         y = bar_base + BAR_PITCH * index
         drawing.box("tm1", -edge + 6, y, edge - 6, y + 2)
@@ -268,7 +278,7 @@ def main(netlist, gds):
 
     # capacitor array
     def unit_origin(row, column):
-        return CAP_PITCH * (column - 3) + margin, array_y + CAP_PITCH * row + margin
+        return COLUMN_PITCH * (column - 3) + margin_x, array_y + ROW_PITCH * row + margin
 
     low, high = unit_origin(0, 0), unit_origin(5, 5)
     sheet = db.Region(db.DBox(low[0] + bottom_plate.left, low[1] + bottom_plate.bottom,
@@ -302,27 +312,29 @@ def main(netlist, gds):
     for row, column in ring:
         x, y = unit_origin(row, column)
         if (row, column + 1) in ring:
-            bridge = (x + plate.right - 0.5, y + plate.center().y - 1, x + CAP_PITCH + plate.left + 0.5, y + plate.center().y + 1)
+            bridge = (x + plate.right - 0.5, y + plate.center().y - 1, x + COLUMN_PITCH + plate.left + 0.5, y + plate.center().y + 1)
             drawing.box("tm1", *bridge)
-            drawing.square("tv1", x + plate.right + (CAP_PITCH - plate.width()) / 2, y + plate.center().y, 0.21)
+            drawing.square("tv1", x + plate.right + (COLUMN_PITCH - plate.width()) / 2, y + plate.center().y, 0.21)
         if (row + 1, column) in ring:
-            bridge = (x + plate.center().x - 1, y + plate.top - 0.5, x + plate.center().x + 1, y + CAP_PITCH + plate.bottom + 0.5)
+            bridge = (x + plate.center().x - 1, y + plate.top - 0.5, x + plate.center().x + 1, y + ROW_PITCH + plate.bottom + 0.5)
             drawing.box("tm1", *bridge)
-            drawing.square("tv1", x + plate.center().x, y + plate.top + (CAP_PITCH - plate.height()) / 2, 0.21)
+            drawing.square("tv1", x + plate.center().x, y + plate.top + (ROW_PITCH - plate.height()) / 2, 0.21)
 
-    # node tracks on TopMetal2, the p node left and the n node right over each column
+    # node tracks on TopMetal2, each reaching its own units through TopMetal1 tabs
+    # every track runs down to the lowest bar, so that the four nodes see the same bar field
     for column, nodes in enumerate(COLUMNS):
-        x, _ = unit_origin(1, column + 1)
-        for side, half in ((-1, "p"), (1, "n")):
-            node = next(unit for unit in nodes if unit.endswith(half))
-            track_x = x + plate.center().x + side * (plate.width() / 2 - 0.95)
+        x = unit_origin(1, column + 1)[0] + plate.center().x
+        for side, node in zip((-1, 1), TRACKS[column]):
+            track_x = x + side * TRACK_OFFSET
             bar_y = bar_base + BAR_PITCH * BARS.index(node) + 1.0
             top_y = unit_origin(max(row for row, unit in enumerate(nodes) if unit == node) + 1, 0)[1] + plate.center().y + 1
-            drawing.box("tm2", track_x - 1, bar_y - 1, track_x + 1, top_y)
+            drawing.box("tm2", track_x - 1, bar_base, track_x + 1, top_y)
             drawing.square("tv2", track_x, bar_y, 0.45)
             for row, unit in enumerate(nodes):
                 if unit == node:
-                    drawing.square("tv2", track_x, unit_origin(row + 1, 0)[1] + plate.center().y, 0.45)
+                    unit_y = unit_origin(row + 1, 0)[1] + plate.center().y
+                    drawing.box("tm1", x + side * (plate.width() / 2 - 0.5), unit_y - 1, track_x + side, unit_y + 1)
+                    drawing.square("tv2", track_x, unit_y, 0.45)
 
     # vss: substrate tie and capacitor sheet joined at both edges
     sheet_bottom = low[1] + bottom_plate.bottom
