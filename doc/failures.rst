@@ -173,11 +173,36 @@ static sweep. The threshold now comes from a .dc sweep of each detector after th
 Channel gain error of the extracted array
 -----------------------------------------
 
-With the drawn array extracted in every notch bench, channel 2's gain sits 2.4 % above channel
+With the drawn array extracted in every notch bench, channel 2's gain sat 2.4 % above channel
 1's at tt and 1.6 to 2.7 % at the other corners and samples, against -0.08 % on the schematic
 with the same control. The null at tt fell from 46.9 to 32.2 dB (notch bench, extracted array,
-CI run of 2026-12-20). The likely cause is the wiring coupling between the nodes. Channel 1's
-nodes ramp while channel 2's are still held, and couple into s2p through 2.1 fF from s1p and
-2.9 fF from s1n, and into s2n through 2.1 fF from each. The couplings within a channel also
-differ (7.3 fF from s1p to s1n, 10.1 fF from s2p to s2n). No run has yet split the error among
-these couplings, and the layout has not been changed for it.
+CI run of 2026-12-20).
+
+The cause was the coupling between the p and n nodes of one channel, 7.3 fF in channel 1 and
+10.1 fF in channel 2, which the grid made by placing the two nodes of a channel side by side and
+running their tracks in pairs. Channel 1's nodes start together at the boost. Once the first has
+crossed, the later one also charges the coupling to its stopped partner, which stretches the
+channel's time difference by about Cc/C. Channel 2's nodes start at channel 1's two crossings,
+and in the time between them the node that started first drags its held partner down. This
+takes about twice its coupling off channel 1's difference before channel 2's own crossings
+stretch it again. The gain ratio therefore moves by about (2 Cc2 - Cc1)/C, close to 3 %. The
+remaining -0.7 % came from channel 1's nodes, whose bars were the lowest and whose tracks were
+the longest in the bar field, carrying 3.6 fF more to vss than channel 2's. A converter deck
+with equal held inputs on both channels read the ratio at +2.56 % on the extraction, -0.26 % on
+the schematic and -1.08 % with only the two p-to-n couplings taken out of the extraction (tt,
+2026-12-20).
+
+Couplings between the channels matter less. Those between nodes of one polarity (1p to 2p, 1n
+to 2n) lower channel 1's gain and those of opposite polarity raise it, each by about half its
+value over the node capacitance, so only the difference of the two sums counts.
+
+Every column of the grid now pairs two nodes of one polarity (1p with 2p, 1n with 2n), so no p
+unit of a channel touches its n unit. The columns are 16 um apart, which still fits within the
+transistor rows, and the area stays at 10227 um2. The tracks run beside the plates, 5 um off
+each column's centre, and reach their own units through TopMetal1 tabs. Every track and every
+held-node Metal3 runs through the whole bar field, so the four nodes see the same wiring there.
+The couplings are now 0.95 fF (1p to 1n) and 0.97 fF (2p to 2n), the sums of one and of opposite
+polarity 8.0 and 8.1 fF, and the wiring 48.9, 49.3, 48.8 and 49.6 fF on s1p, s1n, s2p and s2n.
+The converter deck reads +0.15 % at tt. Before the Metal3 was run through the bar field, a vss
+shield on TopMetal2 along the middle of each column moved the ratio only from +0.32 to +0.27 %
+and added about 4 fF to every node, so it was left out.

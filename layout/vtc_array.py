@@ -38,9 +38,9 @@ SOURCE_DUMMIES = [0, 2, 4, 5, 6, 8, 10]
 
 # inner 4 x 4 of the 6 x 6 capacitor grid, columns left to right, rows bottom to top;
 # every node's units and the four lift units share the centre.
-# The p and n units of one channel never touch, because a coupling between them slows the
-# later node of the pair once the first has crossed, and channel 2 starts its pair at channel
-# 1's two crossings. Each column pairs two nodes of one polarity.
+# Each column pairs two nodes of one polarity, so the p and n units of a channel never touch.
+# A coupling between them stretches the channel's time difference, and channel 2's more,
+# because its nodes start at channel 1's two crossings.
 COLUMNS = [["1p", "1p", "2p", "2p"], ["2n", "2n", "1n", "1n"],
            ["1n", "1n", "2n", "2n"], ["2p", "2p", "1p", "1p"]]
 LIFTS = {(1, 0), (1, 3), (2, 1), (2, 2)}
