@@ -142,6 +142,17 @@ def vertical(drawing, layer, x, y1, y2, half=0.15):
     drawing.box(layer, x - half, y1, x + half, y2)
 
 
+def finger_width(size):
+    return f"{float(size['w'].rstrip('u')) / int(size['ng']):g}u"
+
+
+def outer_fingers(drawing, cell, x_center):
+    """x of the outer two gate fingers of cell when centred on x_center."""
+    active = max(drawing.shapes_of(cell, "activ"), key=lambda box: box.width())
+    fingers = sorted(box.center().x for box in drawing.shapes_of(cell, "poly"))
+    return [x_center - active.center().x + fingers[0], x_center - active.center().x + fingers[-1]]
+
+
 def active_box(drawing, cell):
     return max(drawing.shapes_of(cell, "activ"), key=lambda box: box.area())
 
@@ -152,6 +163,8 @@ def main(netlist, gds):
     source = drawing.pcell("nmos", w=sizes["xsource_1p"]["w"], l=sizes["xsource_1p"]["l"], ng=sizes["xsource_1p"]["ng"])
     cascode = drawing.pcell("nmos", w=sizes["xcascode_1p"]["w"], l=sizes["xcascode_1p"]["l"], ng=sizes["xcascode_1p"]["ng"])
     dump = drawing.pcell("nmos", w=sizes["xdump_1p"]["w"], l=sizes["xdump_1p"]["l"], ng=sizes["xdump_1p"]["ng"])
+    source_finger = drawing.pcell("nmos", w=finger_width(sizes["xsource_1p"]), l=sizes["xsource_1p"]["l"], ng="1")
+    cascode_finger = drawing.pcell("nmos", w=finger_width(sizes["xcascode_1p"]), l=sizes["xcascode_1p"]["l"], ng="1")
     cap = drawing.pcell("cmim", w=sizes["xsample_1pa"]["w"], l=sizes["xsample_1pa"]["l"])
     resistor = drawing.pcell("rsil", w=sizes["xdeg_1p"]["w"], l=sizes["xdeg_1p"]["l"])
     resistor_length = float(sizes["xdeg_1p"]["l"].rstrip("u"))
@@ -196,12 +209,16 @@ def main(netlist, gds):
         drawing.via(slot_x(slot), resistor_top + 0.1, 1, 5)
 
     # dummies, every terminal on the substrate tie
+    # only the two outer fingers of a dummy slot are drawn, where a full dummy's outer fingers
+    # would stand, so every real device keeps its neighbours and the run simulates fewer devices
     for slot in SOURCE_DUMMIES:
-        draw_mos(drawing, source, slot_x(slot), source_y, dummy=True)
-        drawing.box("m1", slot_x(slot) - 0.48, source_y + source_height - 1, slot_x(slot) + 0.48, tap_y + 0.5)
+        for x in outer_fingers(drawing, source, slot_x(slot)):
+            draw_mos(drawing, source_finger, x, source_y, dummy=True)
+            drawing.box("m1", x - 0.48, source_y + source_height - 1, x + 0.48, tap_y + 0.5)
     for slot in CASCODE_DUMMIES:
-        draw_mos(drawing, cascode, slot_x(slot), cascode_y, dummy=True)
-        drawing.box("m1", slot_x(slot) - 0.48, tap_y + 0.5, slot_x(slot) + 0.48, cascode_y + 1)
+        for x in outer_fingers(drawing, cascode, slot_x(slot)):
+            draw_mos(drawing, cascode_finger, x, cascode_y, dummy=True)
+            drawing.box("m1", x - 0.48, tap_y + 0.5, x + 0.48, cascode_y + 1)
 
     # the four converters; the n half mirrors the p half about x = 0
     for node, (slot, dump_slot) in NODES.items():

@@ -46,7 +46,8 @@ xdump_2n vdd dump_2n mid_2n vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56
 xsource_2n mid_2n gate_2n deg_2n vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xdeg_2n deg_2n vss vss rsil w=1u l=45u
 
-* dummies, every terminal on vss: the capacitor ring, the row ends and gaps of the transistors and resistors
+* dummies, every terminal on vss: the capacitor ring, the row ends and gaps of the resistors, and
+* the outer two fingers of each transistor dummy slot
 xdummy_cap_00 vss vss cap_cmim w=8.11u l=8.11u
 xdummy_cap_01 vss vss cap_cmim w=8.11u l=8.11u
 xdummy_cap_02 vss vss cap_cmim w=8.11u l=8.11u
@@ -67,16 +68,26 @@ xdummy_cap_16 vss vss cap_cmim w=8.11u l=8.11u
 xdummy_cap_17 vss vss cap_cmim w=8.11u l=8.11u
 xdummy_cap_18 vss vss cap_cmim w=8.11u l=8.11u
 xdummy_cap_19 vss vss cap_cmim w=8.11u l=8.11u
-xdummy_cascode_0 vss vss vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
-xdummy_cascode_1 vss vss vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
-xdummy_cascode_2 vss vss vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
-xdummy_source_0 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdummy_source_1 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdummy_source_2 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdummy_source_3 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdummy_source_4 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdummy_source_5 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdummy_source_6 vss vss vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xdummy_cascode_0a vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_cascode_0b vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_cascode_1a vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_cascode_1b vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_cascode_2a vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_cascode_2b vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_0a vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_0b vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_1a vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_1b vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_2a vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_2b vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_3a vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_3b vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_4a vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_4b vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_5a vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_5b vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_6a vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_source_6b vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdummy_deg_0 vss vss vss rsil w=1u l=45u
 xdummy_deg_1 vss vss vss rsil w=1u l=45u
 xdummy_deg_2 vss vss vss rsil w=1u l=45u
