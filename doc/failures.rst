@@ -203,6 +203,7 @@ each column's centre, and reach their own units through TopMetal1 tabs. Every tr
 held-node Metal3 runs through the whole bar field, so the four nodes see the same wiring there.
 The couplings are now 0.95 fF (1p to 1n) and 0.97 fF (2p to 2n), the sums of one and of opposite
 polarity 8.0 and 8.1 fF, and the wiring 48.9, 49.3, 48.8 and 49.6 fF on s1p, s1n, s2p and s2n.
-The converter deck reads +0.15 % at tt. Before the Metal3 was run through the bar field, a vss
-shield on TopMetal2 along the middle of each column moved the ratio only from +0.32 to +0.27 %
-and added about 4 fF to every node, so it was left out.
+The converter deck reads +0.15 % at tt, and the notch bench at tt gives 0.13 % of gain error,
+8.9 ps of timing error and a null of 44.8 dB (extracted array, 2026-12-21). Before the Metal3
+was run through the bar field, a vss shield on TopMetal2 along the middle of each column moved
+the ratio only from +0.32 to +0.27 % and added about 4 fF to every node, so it was left out.
