@@ -200,13 +200,15 @@ vtc_array holds one phase's four converter nodes: per node three 100 fF sampling
 boost unit of cap_cmim, the current source (24u, 0.25 um, six fingers) on 45u of rsil, the 48u
 node cascode and the 24u dump cascode that share its drain. layout/vtc_array.py draws it from the
 kit's PCells and reads the sizes from the netlist. The 16 capacitor units sit in a 6 x 6 grid with
-a ring of 20 dummies, each node's units and the boost units centred on the array and the p and n
-halves mirrored about its axis. The transistors stand in interdigitated rows with dummies at the
-ends and in the gaps, and the resistors lie under the capacitors. The control (vtc_control) and
-the switches are not drawn.
+a ring of 20 dummies, each node's units and the boost units centred on the array. Every column
+pairs two nodes of one polarity (1p with 2p, 1n with 2n), so the p and n units of one channel
+never touch, because their coupling stretches one channel's time difference more than the
+other's. The node tracks run beside the plates and through the whole bar field, so that the four
+nodes see the same wiring. The transistors stand in rows mirrored about the axis, with dummy
+fingers at the row ends and in the gaps, and the resistors lie under the capacitors. The control
+(vtc_control) and the switches are not drawn.
 
-The figures below are from ``signoff run signoff/core.toml`` and ``signoff extract`` on
-2026-12-20, C-only extraction.
+The figures below are from ``signoff run signoff/core.toml`` on 2026-12-21, C-only extraction.
 
 .. list-table::
    :header-rows: 1
@@ -220,11 +222,11 @@ The figures below are from ``signoff run signoff/core.toml`` and ``signoff extra
    * - LVS
      - match
    * - wiring capacitance, whole array
-     - 360 fF
+     - 401 fF
    * - wiring capacitance on s1p, s1n, s2p, s2n
-     - 44.5, 43.7, 43.7, 42.9 fF
+     - 48.9, 49.3, 48.8, 49.6 fF
    * - coupling s1p to s1n, s2p to s2n
-     - 7.3, 10.1 fF
+     - 0.95, 0.97 fF
 
 The core bench samples the lowest and highest held inputs through the bootstrap switches onto the
 extracted array and compares each node's peak after the boost with its detector's static
@@ -239,10 +241,10 @@ drawn, and are listed as open for that reason.
      - Figure
    * - core_headroom, slow_cold
      - min 150 mV
-     - 180.7 mV
+     - 176.4 mV
    * - core_rail, fast_hot
      - min 0 mV
-     - 291.1 mV
+     - 301.1 mV
 
 Blocks
 ------

@@ -68,9 +68,10 @@ with their reason.
 | core_headroom | min 150 mV | | 180.7 (slow_cold) | core bench, extracted array | open, see below |
 | core_rail | min 0 mV | | 291.1 (fast_hot) | core bench, extracted array | open, see below |
 
-With the array extracted, channel 2's gain sits 2.4 % above channel 1's at tt, against -0.08 % on
-the schematic, and the null fell from 46.9 to 32.2 dB. The likely cause is the unequal wiring
-coupling between the channels' nodes in the drawn array. The core rows are met with the array
+The first drawing of the array put channel 2's gain 2.4 % above channel 1's at tt, through the
+coupling between the p and n nodes of each channel, and held the null to 32.2 dB. With each
+capacitor column now pairing two nodes of one polarity, the gain error is 0.13 % and the null
+44.8 dB at tt (notch bench, extracted array, 2026-12-21). The core rows are met with the array
 extracted, but their bench also holds the converter control and the sampling switches, which are
 not drawn, so signoff judges them on those schematics. The datasheet, the design review and the
 notes on design failures are in `doc/`.
