@@ -27,48 +27,51 @@ Performance
 -----------
 
 The matched array is simulated from its extraction and every other block from its schematic.
-Rows with the source CI are from a run of ``.ci/run`` in a clean clone on 2026-12-20 (commit
-2b6e9ac). Rows with the source block are from the same benches on the schematic array on
-2026-12-20, before the array was extracted into the notch benches.
+Rows with the source CI 12-21 are from a run of ``.ci/run`` in a clean clone on 2026-12-21 (commit
+fd24640), with the regrouped array. Rows with the source CI 12-20 are from the run of 2026-12-20
+(commit 2b6e9ac) on the first drawing of the array, because the start-up, timing and power benches
+of the later run had not finished when these figures were written. Rows with the source block are
+from the same benches on the schematic array on 2026-12-20, before the array was extracted into
+the notch benches.
 
 .. csv-table::
    :header: "Row", "Limit", "tt", "Worst (where)", "Source", "Status"
 
-   "null_typ", "min 30 dB", "32.2", "32.2 (tt)", "CI", "met"
-   "null_corners", "min 26 dB", "32.2", "30.8 (slow_hot)", "CI", "met"
-   "null_mismatch", "min 26 dB", "31.6 (sample 1)", "28.1 (tt, sample 6)", "CI", "met"
+   "null_typ", "min 30 dB", "43.2", "43.2 (tt)", "CI 12-21", "met"
+   "null_corners", "min 26 dB", "43.2", "34.7 (slow_hot)", "CI 12-21", "met"
+   "null_mismatch", "min 26 dB", "44.7 (sample 1)", "30.7 (tt, sample 2), samples 1 to 4", "CI 12-21", "see below"
    "model_agreement", "max 3 dB", "not measured", "", "", "open"
-   "bf_flatness", "max 1 dB", "0.20", "1.18 (slow_hot)", "CI", "open"
-   "ripple_spur", "max -40 dBc", "", "-51.6 (slow_hot)", "CI", "met"
-   "noise", "max 300 uV rms", "263", "295 (slow_hot)", "CI", "met"
-   "bias_startup", "max 500 ns", "166", "no value (fast_hot, 100 ns ramp); 584 (slow_hot)", "CI", "open"
-   "power", "max 4 mW", "3.43", "3.43 (tt)", "CI", "met"
-   "headroom", "min 150 mV", "", "323 (slow_cold)", "CI", "met"
-   "rail", "min 0 mV", "", "266 (fast_hot)", "CI", "met"
+   "bf_flatness", "max 1 dB", "0.21", "1.21 (slow_hot)", "CI 12-21", "open"
+   "ripple_spur", "max -40 dBc", "-57.6", "-49.8 (slow_hot)", "CI 12-21", "met"
+   "noise", "max 300 uV rms", "263", "295 (slow_hot)", "CI 12-20", "met"
+   "bias_startup", "max 500 ns", "166", "no value (fast_hot, 100 ns ramp); 584 (slow_hot)", "CI 12-20", "open"
+   "power", "max 4 mW", "3.43", "3.43 (tt)", "CI 12-20", "met"
+   "headroom", "min 150 mV", "", "323 (slow_cold)", "CI 12-20", "met"
+   "rail", "min 0 mV", "", "266 (fast_hot)", "CI 12-20", "met"
    "conversion_time", "max 1.2 ns", "0.77", "1.28 (slow_hot)", "block", "open"
    "track_time", "min 1.0 ns", "1.12", "0.939 (slow_cold)", "block", "open"
    "start_margin", "min 0 ps", "147", "82.5 (slow_cold)", "block", "met"
-   "null_typ_stretch", "min 40 dB", "32.2", "32.2 (tt)", "CI", "stretch, missed"
+   "null_typ_stretch", "min 40 dB", "43.2", "43.2 (tt)", "CI 12-21", "stretch, met"
    "sfdr_model_stretch", "min 45 dB", "not measured", "", "", "stretch, no model yet"
    "logic_bench", "max 0", "0", "0 (tt)", "CI of commit b5ad608", "met"
    "logic_reset", "max 0", "0", "0 (tt)", "CI of commit b5ad608", "met"
    "flow_setup", "min 0 ns", "not measured", "", "", "open"
    "flow_hold", "min 0 ns", "not measured", "", "", "open"
    "flow_violations", "max 0", "not measured", "", "", "open"
-   "delay_step", "min 80 max 120 ps", "89.3", "84.1 (slow_cold)", "CI", "met"
-   "delay_step_uniform", "max 30 %", "8.10", "10.5 (slow_cold)", "CI", "met"
-   "delay_order", "max 0", "0", "0 (every corner)", "CI", "met"
-   "servo_one_period", "min 1.0 max 2.2 ns", "1.88", "no value (fast_hot)", "CI", "open"
+   "delay_step", "min 80 max 120 ps", "89.3", "84.1 (slow_cold)", "CI 12-21", "met"
+   "delay_step_uniform", "max 30 %", "8.10", "10.5 (slow_cold)", "CI 12-21", "met"
+   "delay_order", "max 0", "0", "0 (every corner)", "CI 12-21", "met"
+   "servo_one_period", "min 1.0 max 2.2 ns", "1.88", "no value (fast_hot)", "CI 12-20", "open"
    "edge_pairs", "max 0", "0", "0 (every corner)", "block", "met"
    "armed_crossings", "max 0", "0", "0 (every corner)", "block", "met"
-   "supply_q", "max 1.5", "0.869", "1.16 (slow_hot)", "CI", "met"
-   "core_headroom", "min 150 mV", "", "180.7 (slow_cold)", "core bench, extracted array", "open, see below"
-   "core_rail", "min 0 mV", "", "291.1 (fast_hot)", "core bench, extracted array", "open, see below"
+   "supply_q", "max 1.5", "0.869", "1.16 (slow_hot)", "CI 12-20", "met"
+   "core_headroom", "min 150 mV", "", "176.4 (slow_cold)", "core bench, extracted array", "open, see below"
+   "core_rail", "min 0 mV", "", "301.1 (fast_hot)", "core bench, extracted array", "open, see below"
 
-The ripple spur is now a measurement. With the schematic array START and STOP were exactly
-symmetric and the row read the simulator's zero. The extracted array breaks that symmetry, and
-the spur reads -55.2 dBc at slow_cold and -51.6 dBc at slow_hot. No mismatch run of the spur
-bench has been made.
+The ripple spur is a measurement since the array was drawn. With the schematic array START and
+STOP were exactly symmetric and the row read the simulator's zero. The extracted array breaks that
+symmetry, and the spur reads -57.6 dBc at tt, -51.0 dBc at slow_cold, -49.8 dBc at slow_hot and
+-63.3 dBc at fast_hot. No mismatch run of the spur bench has been made.
 
 The realised delay step, from the 16-code sweep at the servo's locked biases in the same run,
 is 89.3 ps at tt, 84.1 ps at slow_cold, 86.7 ps at slow_hot and 89.4 ps at fast_hot.
@@ -76,7 +79,8 @@ is 89.3 ps at tt, 84.1 ps at slow_cold, 86.7 ps at slow_hot and 89.4 ps at fast_
 The null residue is split into channel 2's gain error against channel 1 (in phase) and its
 sampling error against the arrival delay (in quadrature). The sidebands are those of the
 interferer at 100 MHz less and plus the 96 MHz ripple, relative to one channel alone. All are
-from the CI run above.
+from the CI run of 2026-12-21. With the regrouped array the timing error, which comes from the
+servo still moving between the single-channel run and the null run, now limits the null.
 
 .. list-table::
    :header-rows: 1
@@ -89,36 +93,37 @@ from the CI run above.
      - Sideband 4 MHz (dBc)
      - Sideband 196 MHz (dBc)
    * - tt
-     - 32.2
-     - 2.38
-     - 9.3
-     - 146
-     - -33.7
-     - -34.9
+     - 43.2
+     - 0.17
+     - 10.6
+     - 148
+     - -34.3
+     - -36.1
    * - slow_cold
-     - 34.9
-     - 1.57
-     - -14.2
-     - 163
+     - 41.8
+     - -0.48
+     - -10.5
+     - 165
      - -30.9
-     - -34.8
+     - -36.4
    * - slow_hot
-     - 30.8
-     - 2.26
-     - -28.6
-     - 156
-     - -32.5
-     - -32.9
+     - 34.7
+     - 0.27
+     - -28.9
+     - 155
+     - -31.8
+     - -35.3
    * - fast_hot
-     - 33.6
-     - 1.96
-     - -11.7
-     - 125
-     - -33.6
+     - 44.6
+     - -0.10
+     - -9.3
+     - 129
+     - -34.0
      - -37.3
 
-Over mismatch samples 1 to 7 at tt the null is 28.1 to 32.1 dB. Sample 8 had not finished when
-these tables were written.
+Over mismatch samples 1 to 4 at tt the null is 30.7 to 47.6 dB. Sample 2 reads 30.7 dB with a
+timing error of 46.6 ps. In the same run the null runs of samples 5 to 8 were stopped by the
+notch bench's 60 min limit, because other simulations were loading the machine.
 
 Frame timing
 ------------

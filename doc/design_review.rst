@@ -157,7 +157,10 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - CI takes 65 to 70 min on 8 cores, and every bench repeats a 440 ns lock run.
      - high
      - Every ngspice run logs its CPU time. The lock run ends at 280 ns instead of 440 ns. The
-       servo locks by about 195 ns at fast_hot, so a 150 ns lock is still open.
+       whole-circuit deck runs on trap with KLU, and each dummy slot of the drawn array holds only
+       its two outer fingers (116 MOS an array instead of 174). A notch run at tt takes 33
+       CPU-min instead of 43 with the array extracted (CI run of 2026-12-21). The servo locks by
+       about 195 ns at fast_hot, so a 150 ns lock is still open, and CI is still above 60 min.
      - CI log; pending (ci_time)
    * - C8
      - bias_startup is 601 ns at slow_hot, and the fast_hot 10 us ramp stops with 'timestep too

@@ -28,50 +28,55 @@ mirror ratios.
 ## Results
 
 The whole circuit is simulated on transistors by `signoff`, with the matched converter array
-extracted from its layout and every other block from its schematic. Rows marked CI are from a run
-of `.ci/run` in a clean clone on 2026-12-20 (commit 2b6e9ac). Rows marked block are from runs of
-the same benches on the schematic array on 2026-12-20, made while the converters were repaired,
-and have not yet been repeated on the extracted array. The worst column is taken over every
+extracted from its layout and every other block from its schematic. Rows marked CI 12-21 are from
+a run of `.ci/run` in a clean clone on 2026-12-21 (commit fd24640), with the regrouped array.
+Rows marked CI 12-20 are from the run of 2026-12-20 (commit 2b6e9ac) on the first drawing of the
+array, because the later run's start-up, timing and power benches had not finished when these
+figures were written. Rows marked block are from runs of the same benches on the schematic array
+on 2026-12-20, made while the converters were repaired. The worst column is taken over every
 corner, ramp or sample that the row asks for. Rows marked open are listed in `signoff/pending`
 with their reason.
 
 | Row | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
-| null_typ | min 30 dB | 32.2 | 32.2 (tt) | CI | met |
-| null_corners | min 26 dB | 32.2 | 30.8 (slow_hot) | CI | met |
-| null_mismatch | min 26 dB | 31.6 (sample 1) | 28.1 (tt, sample 6) | CI | met |
+| null_typ | min 30 dB | 43.2 | 43.2 (tt) | CI 12-21 | met |
+| null_corners | min 26 dB | 43.2 | 34.7 (slow_hot) | CI 12-21 | met |
+| null_mismatch | min 26 dB | 44.7 (sample 1) | 30.7 (tt, sample 2), samples 1 to 4 | CI 12-21 | see below |
 | model_agreement | max 3 dB | not measured | | | open |
-| bf_flatness | max 1 dB | 0.20 | 1.18 (slow_hot) | CI | open |
-| ripple_spur | max -40 dBc | | -51.6 (slow_hot) | CI | met |
-| noise | max 300 uV rms | 263 | 295 (slow_hot) | CI | met |
-| bias_startup | max 500 ns | 166 | no value (fast_hot, 100 ns ramp); 584 (slow_hot) | CI | open |
-| power | max 4 mW | 3.43 | 3.43 (tt) | CI | met |
-| headroom | min 150 mV | | 323 (slow_cold) | CI | met |
-| rail | min 0 mV | | 266 (fast_hot) | CI | met |
+| bf_flatness | max 1 dB | 0.21 | 1.21 (slow_hot) | CI 12-21 | open |
+| ripple_spur | max -40 dBc | -57.6 | -49.8 (slow_hot) | CI 12-21 | met |
+| noise | max 300 uV rms | 263 | 295 (slow_hot) | CI 12-20 | met |
+| bias_startup | max 500 ns | 166 | no value (fast_hot, 100 ns ramp); 584 (slow_hot) | CI 12-20 | open |
+| power | max 4 mW | 3.43 | 3.43 (tt) | CI 12-20 | met |
+| headroom | min 150 mV | | 323 (slow_cold) | CI 12-20 | met |
+| rail | min 0 mV | | 266 (fast_hot) | CI 12-20 | met |
 | conversion_time | max 1.2 ns | 0.77 | 1.28 (slow_hot) | block | open |
 | track_time | min 1.0 ns | 1.12 | 0.939 (slow_cold) | block | open |
 | start_margin | min 0 ps | 147 | 82.5 (slow_cold) | block | met |
-| null_typ_stretch | min 40 dB | 32.2 | 32.2 (tt) | CI | stretch, missed |
+| null_typ_stretch | min 40 dB | 43.2 | 43.2 (tt) | CI 12-21 | stretch, met |
 | sfdr_model_stretch | min 45 dB | not measured | | | stretch, no model yet |
 | logic_bench | max 0 | 0 | 0 (tt) | CI of commit b5ad608 | met |
 | logic_reset | max 0 | 0 | 0 (tt) | CI of commit b5ad608 | met |
 | flow_setup | min 0 ns | not measured | | | open |
 | flow_hold | min 0 ns | not measured | | | open |
 | flow_violations | max 0 | not measured | | | open |
-| delay_step | min 80 max 120 ps | 89.3 | 84.1 (slow_cold) | CI | met |
-| delay_step_uniform | max 30 % | 8.10 | 10.5 (slow_cold) | CI | met |
-| delay_order | max 0 | 0 | 0 (every corner) | CI | met |
-| servo_one_period | min 1.0 max 2.2 ns | 1.88 | no value (fast_hot) | CI | open |
+| delay_step | min 80 max 120 ps | 89.3 | 84.1 (slow_cold) | CI 12-21 | met |
+| delay_step_uniform | max 30 % | 8.10 | 10.5 (slow_cold) | CI 12-21 | met |
+| delay_order | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
+| servo_one_period | min 1.0 max 2.2 ns | 1.88 | no value (fast_hot) | CI 12-20 | open |
 | edge_pairs | max 0 | 0 | 0 (every corner) | block | met |
 | armed_crossings | max 0 | 0 | 0 (every corner) | block | met |
-| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI | met |
-| core_headroom | min 150 mV | | 180.7 (slow_cold) | core bench, extracted array | open, see below |
-| core_rail | min 0 mV | | 291.1 (fast_hot) | core bench, extracted array | open, see below |
+| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI 12-20 | met |
+| core_headroom | min 150 mV |  | 176.4 (slow_cold) | core bench, extracted array | open, see below |
+| core_rail | min 0 mV |  | 301.1 (fast_hot) | core bench, extracted array | open, see below |
 
 The first drawing of the array put channel 2's gain 2.4 % above channel 1's at tt, through the
 coupling between the p and n nodes of each channel, and held the null to 32.2 dB. With each
 capacitor column now pairing two nodes of one polarity, the gain error is 0.13 % and the null
-44.8 dB at tt (notch bench, extracted array, 2026-12-21). The core rows are met with the array
+44.8 dB at tt (notch bench, extracted array, 2026-12-21), and 43.2 dB in the CI run. Over mismatch
+samples 1 to 4 the null is 30.7 to 47.6 dB. In that run the null runs of samples 5 to 8 were
+stopped by the notch bench's 60 min limit, because other simulations were loading the machine,
+so the row has no CI figure for them. The core rows are met with the array
 extracted, but their bench also holds the converter control and the sampling switches, which are
 not drawn, so signoff judges them on those schematics. The datasheet, the design review and the
 notes on design failures are in `doc/`.
