@@ -30,10 +30,7 @@ mirror ratios.
 The whole circuit is simulated on transistors by `signoff`, with the matched converter array
 extracted from its layout and every other block from its schematic. Rows marked CI 12-21 are from
 a run of `.ci/run` in a clean clone on 2026-12-21 (commit fd24640), with the regrouped array.
-Rows marked CI 12-20 are from the run of 2026-12-20 (commit 2b6e9ac) on the first drawing of the
-array, because the later run's start-up, timing and power benches had not finished when these
-figures were written. Rows marked block are from runs of the same benches on the schematic array
-on 2026-12-20, made while the converters were repaired. The worst column is taken over every
+The worst column is taken over every
 corner, ramp or sample that the row asks for. Rows marked open are listed in `signoff/pending`
 with their reason.
 
@@ -45,14 +42,14 @@ with their reason.
 | model_agreement | max 3 dB | not measured | | | open |
 | bf_flatness | max 1 dB | 0.21 | 1.21 (slow_hot) | CI 12-21 | open |
 | ripple_spur | max -40 dBc | -57.6 | -49.8 (slow_hot) | CI 12-21 | met |
-| noise | max 300 uV rms | 263 | 295 (slow_hot) | CI 12-20 | met |
-| bias_startup | max 500 ns | 166 | no value (fast_hot, 100 ns ramp); 584 (slow_hot) | CI 12-20 | open |
-| power | max 4 mW | 3.43 | 3.43 (tt) | CI 12-20 | met |
-| headroom | min 150 mV | | 323 (slow_cold) | CI 12-20 | met |
-| rail | min 0 mV | | 266 (fast_hot) | CI 12-20 | met |
-| conversion_time | max 1.2 ns | 0.77 | 1.28 (slow_hot) | block | open |
-| track_time | min 1.0 ns | 1.12 | 0.939 (slow_cold) | block | open |
-| start_margin | min 0 ps | 147 | 82.5 (slow_cold) | block | met |
+| noise | max 300 uV rms | 263 | 295 (slow_hot) | CI 12-21 | met |
+| bias_startup | max 500 ns | 166 | no value (fast_hot, 100 ns ramp); 584 (slow_hot) | CI 12-21 | open |
+| power | max 4 mW | 3.43 | 3.43 (tt) | CI 12-21 | met |
+| headroom | min 150 mV |  | 315 (slow_cold) | CI 12-21 | met |
+| rail | min 0 mV |  | 275 (fast_hot) | CI 12-21 | met |
+| conversion_time | max 1.2 ns | 0.81 | 1.35 (slow_hot) | CI 12-21 | open |
+| track_time | min 1.0 ns | 1.12 | 0.943 (slow_cold) | CI 12-21 | open |
+| start_margin | min 0 ps | 145 | 82.7 (slow_cold) | CI 12-21 | met |
 | null_typ_stretch | min 40 dB | 43.2 | 43.2 (tt) | CI 12-21 | stretch, met |
 | sfdr_model_stretch | min 45 dB | not measured | | | stretch, no model yet |
 | logic_bench | max 0 | 0 | 0 (tt) | CI of commit b5ad608 | met |
@@ -63,10 +60,10 @@ with their reason.
 | delay_step | min 80 max 120 ps | 89.3 | 84.1 (slow_cold) | CI 12-21 | met |
 | delay_step_uniform | max 30 % | 8.10 | 10.5 (slow_cold) | CI 12-21 | met |
 | delay_order | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
-| servo_one_period | min 1.0 max 2.2 ns | 1.88 | no value (fast_hot) | CI 12-20 | open |
-| edge_pairs | max 0 | 0 | 0 (every corner) | block | met |
-| armed_crossings | max 0 | 0 | 0 (every corner) | block | met |
-| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI 12-20 | met |
+| servo_one_period | min 1.0 max 2.2 ns | 1.88 | no value (fast_hot) | CI 12-21 | open |
+| edge_pairs | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
+| armed_crossings | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
+| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI 12-21 | met |
 | core_headroom | min 150 mV |  | 176.4 (slow_cold) | core bench, extracted array | open, see below |
 | core_rail | min 0 mV |  | 301.1 (fast_hot) | core bench, extracted array | open, see below |
 
