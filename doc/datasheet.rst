@@ -119,7 +119,9 @@ servo still moving between the single-channel run and the null run, now limits t
 
 Over mismatch samples 1 to 4 at tt the null is 30.7 to 47.6 dB. Sample 2 reads 30.7 dB with a
 timing error of 46.6 ps. In the same run the null runs of samples 5 to 8 were stopped by the
-notch bench's 60 min limit, because other simulations were loading the machine.
+notch bench's 60 min limit, because other simulations were loading the machine. The same null
+decks, rerun by hand after the run and measured with the bench's own code, gave 33.0, 30.2, 44.8
+and 31.0 dB for samples 5 to 8, with timing errors of 36, 49, -9 and 45 ps.
 
 Frame timing
 ------------

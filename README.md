@@ -73,7 +73,8 @@ capacitor column now pairing two nodes of one polarity, the gain error is 0.13 %
 44.8 dB at tt (notch bench, extracted array, 2026-12-21), and 43.2 dB in the CI run. Over mismatch
 samples 1 to 4 the null is 30.7 to 47.6 dB. In that run the null runs of samples 5 to 8 were
 stopped by the notch bench's 60 min limit, because other simulations were loading the machine,
-so the row has no CI figure for them. The core rows are met with the array
+so the row has no CI figure for them. The same null decks, rerun by hand after the run and measured
+with the bench's own code, gave 33.0, 30.2, 44.8 and 31.0 dB for samples 5 to 8. The core rows are met with the array
 extracted, but their bench also holds the converter control and the sampling switches, which are
 not drawn, so signoff judges them on those schematics. The datasheet, the design review and the
 notes on design failures are in `doc/`.
