@@ -172,6 +172,58 @@ so the servo is the first cut's again. A series resistance of 500 ohm on the sta
 bench's phase sources moved the 'timestep too small' stop of the 10 us ramp later at fast_hot and
 added one at tt, so it was taken out again.
 
+Slow start-up and lock of the servo
+-----------------------------------
+
+Two causes made bias_startup 584 ns at slow_hot with the 100 ns ramp (startup bench, schematic,
+2026-12-20). First, the servo was released at the end of the ramp while its start values were
+still coming up: the bias only starts near 0.7 V of supply, 65 ns into the ramp, the 16 uA preset
+branch had brought the 1 pF control only to 0.29 V of its 0.48 V preset, and with the control that
+low vsp was still at 1.03 V, so the lines stood still and the loop first ran the wrong way. Second,
+the loop itself is slow: from the preset it reached 1 mV of its final control (4 ns frame average)
+173 ns after reset at slow_hot, 204 ns at tt and 217 ns at fast_hot (lock runs of the timing
+blocks). Its speed was set by the pump against the lag of vsp and vsn, whose diodes run at only a
+few uA at fast_hot; at slow_hot the control overshot by 3.5 mV and crept back.
+
+The servo now holds its own reset until about 70 ns after the bias comes up, with a power-on timer
+of 1.3 uA from pbias into 0.12 pF. While that timer runs, three more copies of the preset branch
+and four more fingers of the control chain, the chain copies gated from the preset, bring the
+control, vsp and vsn to their start values. The timer's node sits at vdd at any steady supply, so
+all of this is off in the whole-circuit runs, which start with the supply up, and their 50 ps
+reset acts as before: no device that switches with the reset has its gate on the control, which
+the earlier switched chain had (see Faster servo lock). The control chain now has two fingers of
+each device and the pump twice the current, which keeps the loop's shape and halves its time:
+1 mV of the final control is reached 83 ns after reset at tt, 111 ns at fast_hot, 92 ns at
+slow_hot and 50 ns at slow_cold (lock runs, schematic). A pump boost that acted only on pulses
+longer than a delay gate was tried first and dropped: the locked loop itself makes up and down
+pulses of about 0.3 ns every frame, so with a 0.15 ns gate the boost ran at lock and the loop
+cycled by 50 mV at fast_hot, and with a 0.4 ns gate it moved the slow_hot lock by 11 mV.
+
+bias_startup is now 98 ns at slow_hot and 103 ns at slow_cold with the 100 ns ramp, and 56, 40,
+72 and 99 ns at tt, slow_cold, slow_hot and fast_hot with the 10 us ramp (startup bench,
+schematic, 2026-12-21); the settled replica reads 1.80 to 1.87 ns. The tt and fast_hot runs with
+the 100 ns ramp stop in ngspice (below); up to the stop they read 86 ns at tt and 103 ns at
+fast_hot. In the whole-circuit runs the control moves 0.2 mV at the 50 ps reset release. At tt the
+block lock is 0.4309 V against 0.4282 V before, the whole-circuit control 0.4360 V against
+0.4345 V, and the null 32.6 dB with 2.34 % of gain error against 32.2 dB and 2.38 % (notch bench,
+extracted array). The doubled chain adds about 23 uA of supply current at tt.
+
+Solver stop at edge_gen's ph_n
+------------------------------
+
+The start-up runs can stop with 'timestep too small', trouble with node xedges.ph_n: at 310.3 ns
+at fast_hot with the first cut's servo, and with the new servo at 198.3 ns at fast_hot and 548.4 ns
+at tt (100 ns ramp). At each stop ph had been steady for 1.3 ns and ph_n, held at a rail by its
+inverter, was settling back onto that rail from the few mV that the ph_f edge had coupled in
+0.26 to 0.37 ns before, so its driving device and the transmission gate to ph_comp passed through
+zero drain-source voltage, where the PSP model swaps drain and source. Nothing switches at ph_n then, and it had crossed zero 345 times earlier in the
+same run without a stop, so no circuit fault shows there. The step fell to 2.5e-22 s and 100
+Newton iterations a step changed nothing. Every numerical change tried only moved the stop: a
+10 uV node tolerance carried the first-cut run past 310 ns but stopped the new servo's fast_hot
+run at 580.3 ns, with ph_n then 0.3 mV under vdd; 5 fF of wire on ph_n let the tt and fast_hot
+runs with the 100 ns ramp and the first cut's fast_hot run complete, but stopped the fast_hot run
+with the 10 us ramp at 10.38 us, which completes without it. None of these was kept.
+
 Drawn core
 ----------
 
