@@ -116,11 +116,8 @@ class Drawing:
 def draw_mos(drawing, cell, x_center, y, dummy):
     """One transistor with its gate strap, drain bar (top) and source bar (bottom).
     Returns the x of its source and drain strips and the y of its gate strap."""
-    active = max(drawing.shapes_of(cell, "activ"), key=lambda box: box.width())
-    strips = sorted((box.center().x for box in drawing.shapes_of(cell, "m1")))
-    strips = sorted(set(round(x, 3) for x in strips))
-    fingers = sorted(drawing.shapes_of(cell, "poly"), key=lambda box: box.left)
-    x0 = x_center - active.center().x
+    x0, active, fingers = centred(drawing, cell, x_center)
+    strips = sorted(set(round(box.center().x, 3) for box in drawing.shapes_of(cell, "m1")))
     drawing.place(cell, x0, y)
     strips = [x0 + x for x in strips]
     poly_bottom = y + min(box.bottom for box in fingers)
@@ -157,9 +154,16 @@ def finger_width(size):
 
 def outer_fingers(drawing, cell, x_center):
     """x of the outer two gate fingers of cell when centred on x_center."""
-    active = max(drawing.shapes_of(cell, "activ"), key=lambda box: box.width())
-    fingers = sorted(box.center().x for box in drawing.shapes_of(cell, "poly"))
-    return [x_center - active.center().x + fingers[0], x_center - active.center().x + fingers[-1]]
+    x0, _, fingers = centred(drawing, cell, x_center)
+    return [x0 + fingers[0].center().x, x0 + fingers[-1].center().x]
+
+
+def centred(drawing, cell, x_center):
+    """Offset that centres cell's active area on x_center, its active box and its gate fingers
+    from left to right."""
+    active = active_box(drawing, cell)
+    fingers = sorted(drawing.shapes_of(cell, "poly"), key=lambda box: box.left)
+    return x_center - active.center().x, active, fingers
 
 
 def active_box(drawing, cell):
