@@ -1,7 +1,7 @@
 timing blocks alone until the servo locks, sequencer phases from the bench
 * the switches' window inputs and the converters' reference mirrors stand in as their own
 * kit devices, so the servo sees its real loads
-.param code=15 mode=1 stop=280n
+.param code=15 mode=1 stop=190n
 vsupply vdd 0 {vdd}
 vph ph 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 vphf ph_f 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)

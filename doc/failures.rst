@@ -115,7 +115,9 @@ point of the servo's ringing approach agree. With three windows in a row it stop
 tt and found no lock by 440 ns at fast_hot (scratch copy, schematic, 2026-12-20). The benches
 therefore run the lock for a fixed time. Over 240 to 280 ns the control came within 0.25 % of its
 400 to 440 ns mean at slow_cold, slow_hot and fast_hot (timing blocks alone, schematic), so the
-lock run now ends at 280 ns.
+lock run was cut to 280 ns. With the faster servo of the next entries, the mean over 150 to 190 ns
+came within 0.28 mV of the 400 to 440 ns mean at every corner, fast_hot being the farthest (lock
+runs of the timing blocks, schematic, 2026-12-21), and the lock run now ends at 190 ns.
 
 Converter sources out of saturation at slow_hot
 -----------------------------------------------

@@ -22,9 +22,9 @@ RATE = 1 / PERIOD
 FRAME = 4e-9
 # reset ends at once, so the servo's preset switch barely moves the control that .ic sets
 RELEASE = 50e-12
-# vctl over 240 to 280 ns came within 0.25 % of its 400 to 440 ns mean at slow_cold, slow_hot and
-# fast_hot, where fast_hot is the slowest to lock
-LOCK_TIME = 240e-9
+# vctl over 150 to 190 ns came within 0.3 mV of its 400 to 440 ns mean at every corner, where
+# fast_hot is the slowest to lock
+LOCK_TIME = 150e-9
 SETTLE = 44e-9
 SERVO_CONTROL = "xnotch.xservo.vctl"
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
