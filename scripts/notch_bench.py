@@ -26,6 +26,8 @@ RELEASE = 50e-12
 # fast_hot is the slowest to lock
 LOCK_TIME = 150e-9
 SETTLE = 44e-9
+# go periods that the codes deck holds each code for
+CODE_PERIODS = 3
 SERVO_CONTROL = "xnotch.xservo.vctl"
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
@@ -64,14 +66,29 @@ def sampling_delays(wave, prefix, mode, begin):
 
 def code_delays(biases):
     """Rising-edge delay of the line at each of the 16 codes."""
-    _, folder = spicerun.run("codes", "codes", biases, minutes=20)
-    wave = timecode.load_wrdata(folder / "codes.txt", ["go"] + [f"out{code}" for code in range(16)])
-    # the second edge: the first meets the line in its operating point, not in steady state
-    start = timecode.rising_edges(wave["time"], wave["go"], VDD / 2)[1]
+    _, folder = spicerun.run("codes", "codes", {**biases, "hold": CODE_PERIODS * FRAME}, minutes=20)
+    wave = timecode.load_wrdata(folder / "codes.txt", ["go", "out", "c0", "c1", "c2", "c3"])
+    return held_code_delays(wave, CODE_PERIODS)
+
+
+def held_code_delays(wave, periods):
+    """Delay from go to the line output at each code, from the last go edge of the periods that
+    the code is held for; the first edges after a code change meet the banks still settling."""
+    time = wave["time"]
+    starts = timecode.rising_edges(time, wave["go"], VDD / 2)
+    arrivals = timecode.rising_edges(time, wave["out"], VDD / 2)
+    if len(starts) < 16 * periods:
+        raise timecode.MeasurementError(f"{len(starts)} go edges for 16 codes of {periods} periods")
     delays = []
     for code in range(16):
-        arrivals = timecode.rising_edges(wave["time"], wave[f"out{code}"], VDD / 2)
-        delays.append(arrivals[arrivals > start][0] - start)
+        start = starts[code * periods + periods - 1]
+        applied = sum((np.interp(start, time, wave[f"c{bit}"]) > VDD / 2) << bit for bit in range(4))
+        if applied != code:
+            raise timecode.MeasurementError(f"code {applied} is applied where code {code} is read")
+        later = arrivals[(arrivals > start) & (arrivals < start + FRAME)]
+        if not len(later):
+            raise timecode.MeasurementError(f"no line output within a frame of code {code}'s edge")
+        delays.append(later[0] - start)
     return np.array(delays)
 
 
