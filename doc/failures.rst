@@ -119,6 +119,18 @@ lock run was cut to 280 ns. With the faster servo of the next entries, the mean 
 came within 0.28 mV of the 400 to 440 ns mean at every corner, fast_hot being the farthest (lock
 runs of the timing blocks, schematic, 2026-12-21), and the lock run now ends at 190 ns.
 
+Code steps under mismatch
+-------------------------
+
+In the CI run of 2026-12-21 the mismatch samples read step_error_pct of 57 to 142 %, with one
+inverted step in samples 6 and 7, against 8.1 % at tt. The code sweep simulated 16 separate lines,
+one at each code, and under mismatch every line drew its own devices, so each step carried the
+difference between two lines as well as the bank's own step. The sweep now steps one line through
+its 16 codes, three go periods a code, and reads the last edge of each code. On the same locked
+biases the eight samples read 7.0 to 8.6 % with no inversion, and tt reads 7.6 % with a mean step
+of 89.4 ps (codes deck alone, schematic, with the locked biases and mismatch draws of that
+CI run, 2026-12-21).
+
 Converter sources out of saturation at slow_hot
 -----------------------------------------------
 
