@@ -138,7 +138,8 @@ def base(vctl, **changes):
 
 
 def notch():
-    vctl, drift, tau, spread, biases = lock(15, 1)
+    code = int(os.environ.get("SIGNOFF_CODE", "15"))
+    vctl, drift, tau, spread, biases = lock(code, 1)
     delays = code_delays(biases)
     step, error, inversions = step_figures(delays)
     print(f"line_code0_ps = {delays[0] * 1e12:.2f}")
@@ -153,7 +154,7 @@ def notch():
     # one channel alone, 25 samples and no ripple: a 96 MHz spur cannot be told from the
     # 100 MHz tone in so short a record, and it is no part of the 100 MHz output
     probes = [f"xnotch.{name}_{phase}" for phase in "ab" for name in ("trk1", "trk2x")] + [SERVO_CONTROL]
-    _, path = whole("single", base(vctl, amp1a=0.5, ripple=0), stop_time(25))
+    _, path = whole("single", base(vctl, code=code, amp1a=0.5, ripple=0), stop_time(25))
     wave = timecode.load_wrdata(path, ["start", "stop", "vdd"] + probes)
     values, reference = placed_record(wave, 25)
     (single,) = timecode.tone_phasors(values, [100e6], RATE, reference)
@@ -172,7 +173,7 @@ def notch():
     print(f"whole_realised_spread_ps = {np.ptp(realised) * 1e12:.2f}")
 
     # nulling, 125 samples with the 96 MHz ripple and its sidebands on the interferer
-    _, path = whole("null", base(vctl, amp1a=0.5, amp2a=0.5, tau=tau), stop_time(125))
+    _, path = whole("null", base(vctl, code=code, amp1a=0.5, amp2a=0.5, tau=tau), stop_time(125))
     wave = timecode.load_wrdata(path, ["start", "stop"] + probes)
     values, null_reference = placed_record(wave, 125)
     if null_reference != reference:
