@@ -129,6 +129,14 @@ def stop_time(count):
     return SETTLE + (count + 1.5) * PERIOD
 
 
+def line_code(text):
+    """The delay code from a parameter, which signoff passes as a number such as 8.0."""
+    value = float(text)
+    if value != int(value) or not 0 <= value <= 15:
+        raise timecode.MeasurementError(f"delay code {text} is not one of 0 to 15")
+    return int(value)
+
+
 def base(vctl, **changes):
     params = {"vctl": vctl, "code": 15, "mode": 1, "duty": 0.5, "release": RELEASE, "ripple": 0.03,
               "ripple_hz": 96e6, "freqa": 100e6, "freqb": 20e6, "amp1a": 0, "amp1b": 0, "amp2a": 0,
@@ -138,7 +146,7 @@ def base(vctl, **changes):
 
 
 def notch():
-    code = int(os.environ.get("SIGNOFF_CODE", "15"))
+    code = line_code(os.environ.get("SIGNOFF_CODE", "15"))
     vctl, drift, tau, spread, biases = lock(code, 1)
     delays = code_delays(biases)
     step, error, inversions = step_figures(delays)

@@ -78,3 +78,19 @@ def test_held_codes_of_a_short_record_fail():
     short = {name: values[: len(values) // 2] for name, values in wave.items()}
     with pytest.raises(notch_bench.timecode.MeasurementError):
         notch_bench.held_code_delays(short, 3)
+
+
+@pytest.mark.parametrize("text, code", [("8.0", 8), ("15", 15), ("0", 0)])
+def test_line_code_from_a_parameter(text, code):
+    assert notch_bench.line_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["8.5", "16", "-1"])
+def test_line_code_out_of_range_fails(text):
+    with pytest.raises(notch_bench.timecode.MeasurementError):
+        notch_bench.line_code(text)
+
+
+def test_garbled_line_code_fails():
+    with pytest.raises(ValueError):
+        notch_bench.line_code("eight")
