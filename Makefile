@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PDK_ROOT
 
-.PHONY: all test logic-reset logic-bench logic-figures notch layout core clean
+.PHONY: all test logic-reset logic-bench logic-figures notch spur-mismatch layout core clean
 
 all: $(BUILD)/sequencer.spice
 
@@ -23,6 +23,14 @@ logic-figures: logic-reset logic-bench
 # null depth at typical, whole circuit on transistors
 notch: all
 	signoff sim signoff/notch.toml notch --corner tt --samples 0
+
+# ripple spur of the eight mismatch samples, about 3 CPU-hours, outside CI
+spur-mismatch: all layout
+	signoff sim -j 8 --out $(BUILD)/spur_mismatch benches/spur_mismatch.toml spur --corner tt --samples 8; \
+	status=$$?; \
+	{ echo "# written by make spur-mismatch from the values of its signoff run"; \
+	  grep -E '^(row,|ripple_spur)' $(BUILD)/spur_mismatch/spec/values.csv; } > $(BUILD)/spur_mismatch.csv && \
+	cp $(BUILD)/spur_mismatch.csv doc/ && exit $$status
 
 # drawn core at slow_cold, extracted
 core: layout
