@@ -6,6 +6,8 @@ IVERILOG ?= iverilog -g2012 -Wall -Wno-timescale
 VVP ?= vvp -n
 # the kit's PCells need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# cores for the runs outside CI
+JOBS ?= 8
 
 export PDK_ROOT
 
@@ -26,7 +28,7 @@ notch: all
 
 # ripple spur of the eight mismatch samples, about 3 CPU-hours, outside CI
 spur-mismatch: all layout
-	signoff sim -j 8 --out $(BUILD)/spur_mismatch benches/spur_mismatch.toml spur --corner tt --samples 8; \
+	signoff sim -j $(JOBS) --out $(BUILD)/spur_mismatch benches/spur_mismatch.toml spur --corner tt --samples 8; \
 	status=$$?; \
 	{ echo "# written by make spur-mismatch from the values of its signoff run"; \
 	  grep -E '^(row,|ripple_spur)' $(BUILD)/spur_mismatch/spec/values.csv; } > $(BUILD)/spur_mismatch.csv && \
