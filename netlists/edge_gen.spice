@@ -62,9 +62,11 @@ xnresetrs reset_rise_src vsn vss vss sg13_lv_nmos w=1.9u l=0.5u as=0.646p ad=0.6
 xnresetrb reset_rise_src reset_mid vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpresetri reset_mid reset_rise vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnresetri reset_mid reset_rise vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* reset: pmos starved stage, 5 cap units delay the falling edge
-* the pmos stage is the stronger at the servo's biases, so it carries more units to put
-* both phases' reset 1.15 to 1.2 ns after conv at tt, with the force about 0.1 ns earlier
+* reset: pmos starved stage, two and a half cap units delay the falling edge
+* with five units phase A's reset came 80 to 100 ps after phase B's in the whole circuit at the
+* slow corners, and phase A's code 15 window fell below 1 ns, so the units are trimmed until both
+* phases reset together. the pmos stage is the stronger at the servo's biases, so it still carries
+* more units than the nmos stage
 xpresetfs reset_fall_src vsp vdd vdd sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xpresetfb reset_fall_src reset_0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpresetf reset_fall reset_mid reset_fall_src vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -72,11 +74,11 @@ xnresetf reset_fall reset_mid vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68
 xpresetfi reset_0 reset_fall vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnresetfi reset_0 reset_fall vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcreset_rise0 reset_rise vss cap_cmim w=1.8u l=1.8u
+* half a unit on reset_mid delays both phases' reset by about 25 ps
+xcreset_mid0 reset_mid vss cap_cmim w=1.3u l=1.3u
 xcreset_fall0 reset_fall vss cap_cmim w=1.8u l=1.8u
 xcreset_fall1 reset_fall vss cap_cmim w=1.8u l=1.8u
-xcreset_fall2 reset_fall vss cap_cmim w=1.8u l=1.8u
-xcreset_fall3 reset_fall vss cap_cmim w=1.8u l=1.8u
-xcreset_fall4 reset_fall vss cap_cmim w=1.8u l=1.8u
+xcreset_fall2 reset_fall vss cap_cmim w=1.3u l=1.3u
 * taps one inverter apart, alternating sense
 xptap1 reset_1 reset_0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xntap1 reset_1 reset_0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -84,16 +86,26 @@ xptap2 reset_2 reset_1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 xntap2 reset_2 reset_1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * force, 8 fF of latch set inputs, 0.5u series nmos
+* two small inverters delay each force so that it comes about 0.1 ns before its phase's reset
+* rather than 0.15 to 0.18 ns, which forced full-scale conversions at slow_hot
+xpforceda force_a_early reset_1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnforceda force_a_early reset_1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpforcela force_a_late force_a_early vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnforcela force_a_late force_a_early vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpforcedb force_b_early reset_0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnforcedb force_b_early reset_0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpforcelb force_b_late force_b_early vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnforcelb force_b_late force_b_early vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpforceaa force_a_n ph_comp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpforceab force_a_n reset_1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpforceab force_a_n force_a_late vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnforceaa force_a_n ph_comp forcea_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnforceab forcea_mid reset_1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnforceab forcea_mid force_a_late vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpforcea force_a force_a_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnforcea force_a force_a_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpforceba force_b_n ph_true vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpforcebb force_b_n reset_0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpforcebb force_b_n force_b_late vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnforceba force_b_n ph_true forceb_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnforcebb forceb_mid reset_0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnforcebb forceb_mid force_b_late vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpforceb force_b force_b_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnforceb force_b force_b_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -7,15 +7,16 @@ xref iref iref ref_deg vss sg13_lv_nmos w=1.6u l=0.25u as=0.544p ad=0.544p ps=3.
 xref_deg ref_deg vss vss rsil w=1u l=745u
 xref_cap iref vss cap_cmim w=18u l=18u
 
-* boost driver, a strong pull-down in the first stage because only the rising boost is timed
+* boost driver, a strong pull-down in the first stage because only the rising boost is timed.
+* the 120u pull-up brings the boost about 15 ps sooner at slow_hot than 80u did
 xpre_p boost_b conv vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
-xpre_n boost_b conv vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdrv_p boost boost_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20 as=15.84p ad=15.2p ps=95.92u pd=87.6u
+xpre_n boost_b conv vss vss sg13_lv_nmos w=36u l=0.13u ng=9 as=7.2p ad=7.6p ps=43.6u pd=43.8u
+xdrv_p boost boost_b vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30 as=23.04p ad=22.8p ps=139.52u pd=131.4u
 xdrv_n boost boost_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.4p ad=3.8p ps=32.16u pd=21.52u
 
-* arm, about 80 ps after the boost into 40 fF of gates
-xarm_p arm boost_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xarm_n arm boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* arm, about 80 ps after the boost into 90 fF of gates
+xarm_p arm boost_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xarm_n arm boost_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * clear
 xclr_p clr_b clr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -49,11 +50,12 @@ xdet_p_2n hit_2n s2n boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.
 xdet_n_2n hit_2n s2n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
 xidle_2n hit_2n boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* 1p armed crossing, 8u series nmos to pull cross_b_1p down within one gate delay
+* 1p armed crossing. 6u on hit keeps the detector's load light, and 16u on arm makes the
+* stack cost little, so cross_b_1p still falls within one gate delay
 xcross_pa_1p cross_b_1p hit_1p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcross_pb_1p cross_b_1p arm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcross_na_1p cross_b_1p hit_1p cross_m_1p vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
-xcross_nb_1p cross_m_1p arm vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xcross_na_1p cross_b_1p hit_1p cross_m_1p vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xcross_nb_1p cross_m_1p arm vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.32p ad=3.04p ps=26.16u pd=17.52u
 xcross_pi_1p cross_1p cross_b_1p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcross_ni_1p cross_1p cross_b_1p vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -64,11 +66,11 @@ xen_na_1p en_1p boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 xen_nb_1p en_1p cross_1p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoff_1p dump_1p vdd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* 1n armed crossing, 8u series nmos to pull cross_b_1n down within one gate delay
+* 1n armed crossing, sized as 1p
 xcross_pa_1n cross_b_1n hit_1n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcross_pb_1n cross_b_1n arm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcross_na_1n cross_b_1n hit_1n cross_m_1n vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
-xcross_nb_1n cross_m_1n arm vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xcross_na_1n cross_b_1n hit_1n cross_m_1n vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xcross_nb_1n cross_m_1n arm vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.32p ad=3.04p ps=26.16u pd=17.52u
 xcross_pi_1n cross_1n cross_b_1n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcross_ni_1n cross_1n cross_b_1n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -82,7 +84,8 @@ xoff_1n dump_1n vdd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 * 2p steering
 * the enable is a single 12u pmos from a rail that the latch drops, so it rises one gate after
 * the armed crossing. the dump gate takes hit and arm directly and falls with it rather than
-* a gate later, because while both gates are high the node gets only part of the current
+* a gate later, because while both gates are high the node gets only part of the current.
+* its 3u and 6u pull-down matches the fall to the rise of the enable
 xrail_p_2p rail_2p start vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xrail_n_2p rail_2p start vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xen_p_2p en_2p cross_b_1p rail_2p vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=3.04p ps=17.44u pd=17.52u
@@ -92,16 +95,17 @@ xdump_pa_2p dump_2p boost_b dump_m_2p vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=
 xdump_pb_2p dump_m_2p hit_1p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdump_pc_2p dump_m_2p arm vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdump_na_2p dump_2p boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump_nb_2p dump_2p hit_1p dump_s_2p vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdump_nc_2p dump_s_2p arm vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdump_nb_2p dump_2p hit_1p dump_s_2p vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdump_nc_2p dump_s_2p arm vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
 
-* start latch, weak keeper
-xset_a_2p start_b hit_2p set_m_2p vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xset_b_2p set_m_2p arm vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* start latch, weak keeper. the 8u arm nmos and the 8u output pmos bring START about 90 ps
+* closer to the crossing at slow_hot
+xset_a_2p start_b hit_2p set_m_2p vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xset_b_2p set_m_2p arm vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
 xforce_2p start_b force vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclear_2p start_b clr_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xout_p_2p start start_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xout_n_2p start start_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xout_p_2p start start_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xout_n_2p start start_b vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xkeep_p_2p start_b start vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkeep_n_2p start_b start vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -115,16 +119,16 @@ xdump_pa_2n dump_2n boost_b dump_m_2n vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=
 xdump_pb_2n dump_m_2n hit_1n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdump_pc_2n dump_m_2n arm vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdump_na_2n dump_2n boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump_nb_2n dump_2n hit_1n dump_s_2n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdump_nc_2n dump_s_2n arm vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdump_nb_2n dump_2n hit_1n dump_s_2n vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdump_nc_2n dump_s_2n arm vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
 
-* stop latch, weak keeper
-xset_a_2n stop_b hit_2n set_m_2n vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xset_b_2n set_m_2n arm vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* stop latch, sized as the start latch
+xset_a_2n stop_b hit_2n set_m_2n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xset_b_2n set_m_2n arm vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
 xforce_2n stop_b force vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclear_2n stop_b clr_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xout_p_2n stop stop_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xout_n_2n stop stop_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xout_p_2n stop stop_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xout_n_2n stop stop_b vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xkeep_p_2n stop_b stop vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkeep_n_2n stop_b stop vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
