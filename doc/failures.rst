@@ -286,3 +286,42 @@ The converter deck reads +0.15 % at tt, and the notch bench at tt gives 0.13 % o
 8.9 ps of timing error and a null of 44.8 dB (extracted array, 2026-12-21). Before the Metal3
 was run through the bar field, a vss shield on TopMetal2 along the middle of each column moved
 the ratio only from +0.32 to +0.27 % and added about 4 fF to every node, so it was left out.
+
+Converter timing at the slow corners
+------------------------------------
+
+At slow_hot every full-scale conversion ran past its reset. The resets came 1.08 to 1.26 ns after
+conv and channel 2's last crossings 1.21 to 1.35 ns after it, so STOP was forced in every frame,
+and conversion_time read 1.347 ns there and 1.268 ns at slow_cold. track_time read 0.964 ns at
+slow_cold (timing bench, extracted array, 2026-12-21).
+
+Three causes were found. At 1.08 V the threshold inverters switch with both devices near their
+threshold, and channel 1's detector, loaded by 16u of gates, took about 135 ps against 86 ps for
+channel 2's. The hand-over then took about 200 ps, because cross_b, the 48u cascode gate behind
+en_2p and the dump gate each switch a slow edge in turn (converter block deck at slow_hot). START
+came 180 to 210 ps after channel 2's crossing, because the latch was set through two 1.5u NMOS in
+series and drove its load with 4u.
+Phase A's reset also came 80 to 100 ps after phase B's in the whole circuit, although the two
+edges agree within 20 ps in an edge_gen deck with ideal ph and ph_f, so the difference arises
+upstream of the reset stages.
+
+The NAND after each channel-1 detector has 6u on hit and 16u on arm, the dump gate a 3u and 6u
+pull-down, the latches 2u and 8u set devices and an 8u and 3u output, the boost driver a 120u
+pull-up and the arm driver 4u and 2u. The pmos reset stage carries two and a half units instead
+of five, half a unit on reset_mid delays both phases, and two inverters put each force about
+0.1 ns before its reset instead of 0.15 to 0.18 ns. conversion_time now reads 1.326 ns at slow_hot
+and 1.263 ns at slow_cold, START follows channel 2's crossing by 130 to 150 ps, and the phases
+reset within 15 ps of each other (timing bench, extracted array, 2026-12-21). The detectors and
+the hand-over gained only 5 to 25 ps in the whole circuit, the conversions at slow_hot are still
+forced, and the row stays open.
+
+Two hand-over trials failed in a converter block deck at slow_hot. An NMOS follower from the boost
+precharged en_2p to about 0.65 V, which cut the hand-over to 100 ps, but the cascode then
+conducted while channel 1 ramped. Channel 2's held node fell 70 mV before its turn at slow_hot and
+more at fast_hot, which is a gain error between the channels. A strong dump pull-down without the precharge
+let mid collapse before the enable rose and stretched the hand-over to 240 ps. Both were dropped.
+
+The window that sets track_time at slow_cold is channel 2's at code 15 in phase A. It opens on the
+falling edge of the line output, 1.3 to 1.4 ns after the reset, and not on busy, so the earlier
+reset does not widen it, and it reads 0.946 ns. Phase B's window at code 15 is 1.139 ns.
+Channel 1's window of phase A, which opens on busy, went from 0.984 to 1.048 ns.
