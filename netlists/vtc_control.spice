@@ -14,7 +14,7 @@ xpre_n boost_b conv vss vss sg13_lv_nmos w=36u l=0.13u ng=9 as=7.2p ad=7.6p ps=4
 xdrv_p boost boost_b vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30 as=23.04p ad=22.8p ps=139.52u pd=131.4u
 xdrv_n boost boost_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.4p ad=3.8p ps=32.16u pd=21.52u
 
-* arm, about 80 ps after the boost into 90 fF of gates
+* arm, about 100 ps after the boost into 90 fF of gates
 xarm_p arm boost_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xarm_n arm boost_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -98,8 +98,8 @@ xdump_na_2p dump_2p boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p 
 xdump_nb_2p dump_2p hit_1p dump_s_2p vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xdump_nc_2p dump_s_2p arm vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
 
-* start latch, weak keeper. the 8u arm nmos and the 8u output pmos bring START about 90 ps
-* closer to the crossing at slow_hot
+* start latch, weak keeper. the 8u arm nmos and the 8u output pmos bring START about 60 ps
+* closer to the crossing at the slow corners
 xset_a_2p start_b hit_2p set_m_2p vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xset_b_2p set_m_2p arm vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
 xforce_2p start_b force vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
