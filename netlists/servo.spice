@@ -58,13 +58,14 @@ xpqs preset por_n pq vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xnq preset preset nq vss sg13_lv_nmos w=2u l=1u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnqs nq por vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* control to starve gates, each diode two fingers of a quarter of a line starve device
+* control to starve gates, the vsp diode two fingers of a quarter of a line starve device
 * two fingers, not one, double the currents and so halve the time constants of vsp and vsn, which lets the
 * loop run twice as fast with the same damping
 xnvi vsp vctl vss vss sg13_lv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpd vsp vsp vdd vdd sg13_lv_pmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpm vsn vsp vdd vdd sg13_lv_pmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnd vsn vsn vss vss sg13_lv_nmos w=0.5u l=0.5u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the vsn branch has four fingers, so vsn holds twice the decoupling of vsp with the same time constant
+xpm vsn vsp vdd vdd sg13_lv_pmos w=1u l=0.5u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnd vsn vsn vss vss sg13_lv_nmos w=0.5u l=0.5u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * four more fingers of the chain while por is high, gated from the preset, which equals the control then, so
 * that vsp and vsn reach their start values with it; por is low at any steady supply, so they are off through
 * any later reset and never touch a control set on vctl
@@ -86,8 +87,13 @@ xpb ivtc_b vspt vdd vdd sg13_lv_pmos w=5.7u l=0.5u as=1.938p ad=1.938p ps=12.08u
 xcf vdd vspt cap_cmim w=26u l=26u
 
 * starve line decoupling
-* more than 0.6 pF here slows the vsn and vsp poles enough to make the loop ring
-xcn vsn vss cap_cmim w=20u l=20u
+* more than 0.6 pF a node on two fingers slows the vsn and vsp poles enough to make the loop ring
+* the lines and margin stages of phase A kick vsn up during phase A's ramps only, so vsn carries 1.2 pF on
+* its four fingers to cut that kick and the sampling delay's difference between the phases
+xcn vsn vss cap_cmim w=28u l=28u
+* 32 fF from vdd lifts vsn by about 0.9 mV for 30 mV of ripple at 96 MHz, so the starve current rises with vdd and
+* cancels most of what is left of the bank a ramp's own rise with vdd
+xcnv vsn vdd cap_cmim w=4.5u l=4.5u
 xcp vdd vsp cap_cmim w=20u l=20u
 
 .ends servo
