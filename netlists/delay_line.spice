@@ -38,12 +38,12 @@ xnbn3 bn3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 
 * bank switches, width doubles with the bit to keep the unit rc equal
 * bank a returns to vdd, not vss. sa starts at vdd and the next inverter trips a fixed drop below
-* vdd, so with the bank on vdd the ramp keeps its length under supply ripple. the pmos are twice
-* bank b's nmos for the same rc
-xswa0 bota0 bn0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xswa1 bota1 bn1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xswa2 bota2 bn2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xswa3 bota3 bn3 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* vdd, so with the bank on vdd the ramp keeps its length under supply ripple. the pmos keep bank b's
+* widths, because twice the width loads sa through the off units' plates and cut the step by 5 %
+xswa0 bota0 bn0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xswa1 bota1 bn1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswa2 bota2 bn2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xswa3 bota3 bn3 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xswb0 botb0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xswb1 botb1 b1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xswb2 botb2 b2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
