@@ -325,3 +325,44 @@ The window that sets track_time at slow_cold is channel 2's at code 15 in phase 
 falling edge of the line output, 1.3 to 1.4 ns after the reset, and not on busy, so the earlier
 reset does not widen it, and it reads 0.946 ns. Phase B's window at code 15 is 1.139 ns.
 Channel 1's window of phase A, which opens on busy, went from 0.984 to 1.048 ns.
+
+Sampling delay under supply ripple
+----------------------------------
+
+With 30 mV of ripple at 96 MHz, channel 2's sampling delay moved 148 ps p-p at tt, and the
+interferer's sidebands at 4 and 196 MHz were -34.3 and -36.1 dBc (notch bench, extracted array,
+CI run of 2026-12-21). The starve biases were suspected first, but they follow the supply, because
+xcp ties vsp to vdd and xcn ties vsn to vss. A deck of the timing blocks alone was run with the
+servo held in reset at its locked control of 0.4309 V and 30 mV at 96 MHz on an ideal supply. There
+vsn moved 0.4 mV and vdd less vsp 0.7 mV, and the delay moved 115 ps p-p within each phase. With
+both biases replaced by ideal sources it moved 121 ps (tt, schematic, 2026-12-21), so the biases
+account for a few picoseconds at most.
+
+The cause was bank a, which returned to vss. Its node starts at vdd when go rises, and the next
+inverter trips at a level that follows vdd, so the ramp had to cover the supply's change over its
+own length as well as its fixed drop. The ramp lasts about 1.7 ns, and at 96 MHz that change
+reaches 2 x 30 mV x sin(pi x 96 MHz x 1.7 ns), about 29 mV. The node falls at 0.55 V/ns near the
+trip, which gives about 53 ps either way against 58 to 61 ps in the deck, and the delay lagged the
+supply by close to 90 degrees, as a difference of two supply samples 1.7 ns apart does.
+
+Bank a now returns to vdd through pmos switches, each gated from its code bit by a local inverter,
+so the node keeps its distance from vdd through the ramp. The deck then read 12 ps p-p within each
+phase, but phase A's delays sat 12 ps below phase B's. The code-15 replica and the servo's margin
+stages run in phase A only, and their kicks held vsn 1.9 mV higher during phase A's ramps than
+during phase B's. The vsn branch of the servo's chain now has four fingers and vsn 1.2 pF of
+decoupling, which keeps its time constant and so the loop's shape and cuts the kicks. A further
+32 fF from vdd to vsn makes the starve current rise with the supply and takes out most of the
+small delay rise with vdd that was left. With the wider switches described below the deck
+read 14 ps p-p over both phases.
+
+In the notch bench at tt the bank change alone, with those wider switches, brought the spread to
+22.6 ps and the sidebands to -51.0 and -45.6 dBc, and the null to 50.3 dB. With every change the
+spread is 20.1 ps, the sidebands -49.6 and -48.5 dBc, the null 50.7 dB and the step 88.0 ps with
+5.6 % of step error (extracted array, 2026-12-21). Without external ripple the spread is 9.5 ps,
+so the IP's own supply ringing and the difference between the phases now make up about half of it.
+
+Switches of twice bank b's widths, chosen first for the same rc, loaded the node through the off
+units' floating plates. At the same biases the code-0 delay rose from 600 to 664 ps and the step
+fell from 88.1 to 83.3 ps (codes deck, tt, schematic, 2026-12-21). Scaled alike, slow_cold's
+84.1 ps would have come to about 79.5 ps. At bank b's widths the code-0 delay is 585 ps and the
+step 87.4 ps.
