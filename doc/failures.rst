@@ -352,8 +352,8 @@ stages run in phase A only, and their kicks held vsn 1.9 mV higher during phase 
 during phase B's. The vsn branch of the servo's chain now has four fingers and vsn 1.2 pF of
 decoupling, which keeps its time constant and so the loop's shape and cuts the kicks. A further
 32 fF from vdd to vsn makes the starve current rise with the supply and takes out most of the
-small delay rise with vdd that was left. With the wider switches described below the deck
-read 14 ps p-p over both phases.
+small delay rise with vdd that was left. The deck now reads 17 ps p-p over both phases and 7 to
+9 ps within each, and read 14 ps with the wider switches described below.
 
 In the notch bench at tt the bank change alone, with those wider switches, brought the spread to
 22.6 ps and the sidebands to -51.0 and -45.6 dBc, and the null to 50.3 dB. With every change the
