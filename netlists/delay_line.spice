@@ -39,7 +39,7 @@ xnbn3 bn3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 * bank switches, width doubles with the bit to keep the unit rc equal
 * bank a returns to vdd, not vss. sa starts at vdd and the next inverter trips a fixed drop below
 * vdd, so with the bank on vdd the ramp keeps its length under supply ripple. the pmos keep bank b's
-* widths, because twice the width loads sa through the off units' plates and cut the step by 5 %
+* widths, because twice the width loaded sa through the off units' plates and cut the step by 5 %
 xswa0 bota0 bn0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xswa1 bota1 bn1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xswa2 bota2 bn2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
