@@ -366,3 +366,9 @@ units' floating plates. At the same biases the code-0 delay rose from 600 to 664
 fell from 88.1 to 83.3 ps (codes deck, tt, schematic, 2026-12-21). Scaled alike, slow_cold's
 84.1 ps would have come to about 79.5 ps. At bank b's widths the code-0 delay is 585 ps and the
 step 87.4 ps.
+
+The servo still locks to one period. With every change the start-up bench reads 82 ns with the
+100 ns ramp and 63 ns with the 10 us ramp at slow_hot, with the replica at 1.87 and 1.86 ns. At
+fast_hot both runs stop at edge_gen's ph_n, at 628.4 ns and 10.66 us (see Solver stop at
+edge_gen's ph_n), and up to the stops they read 96 and 99 ns with the replica at 1.82 and 1.83 ns
+(schematic, 2026-12-21). The fast_hot run with the 10 us ramp completed before these changes.
