@@ -1,14 +1,21 @@
 .subckt edge_gen ph ph_f mode_q rep_a dl_a rep_b dl_b vsn vsp go_a go_b trk1_a trk2s_a trk2x_a trk1_b trk2s_b trk2x_b conv_a conv_b force_a force_b clr_a clr_b vdd vss
 
 * frame edges, each side drives eight gate inputs
-* ph_comp passes a transmission gate as slow as the ph_true inverter, so frames A and B
-* start the same delay after their ph edge
-xpphn ph_n ph vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnphn ph_n ph vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ph_comp takes three inverters from ph, the last a copy of ph_true's, so both frames start
+* within 5 ps of each other; a pass gate from ph_n held ph_comp through two devices at zero
+* drain-source voltage and stopped the solver
+* 1.2u/0.6u: ph_true 122 ps after ph at tt
+xpphn ph_n ph vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnphn ph_n ph vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xppht ph_true ph_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnpht ph_true ph_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xntg ph_comp vdd ph_n vss sg13_lv_nmos w=0.47u l=0.13u as=0.1598p ad=0.1598p ps=1.62u pd=1.62u
-xptg ph_comp vss ph_n vdd sg13_lv_pmos w=0.94u l=0.13u as=0.3196p ad=0.3196p ps=2.56u pd=2.56u
+* 0.8u/0.4u and 1.8u/0.9u: together as fast as the ph_n stage
+xpphc1 ph_comp_1 ph vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xnphc1 ph_comp_1 ph vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xpphc2 ph_comp_2 ph_comp_1 vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xnphc2 ph_comp_2 ph_comp_1 vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xpphc ph_comp ph_comp_2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnphc ph_comp ph_comp_2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * late phase, 0.8 ns, the delay line's stage pair so it follows vsn and vsp
 * late: nmos starved stage, 5 cap units delay the rising edge
