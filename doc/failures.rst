@@ -225,18 +225,45 @@ extracted array). The doubled chain adds about 23 uA of supply current at tt.
 Solver stop at edge_gen's ph_n
 ------------------------------
 
-The start-up runs can stop with 'timestep too small', trouble with node xedges.ph_n: at 310.3 ns
+The start-up runs could stop with 'timestep too small', trouble with node xedges.ph_n: at 310.3 ns
 at fast_hot with the first cut's servo, and with the new servo at 198.3 ns at fast_hot and 548.4 ns
-at tt (100 ns ramp). At each stop ph had been steady for 1.3 ns and ph_n, held at a rail by its
-inverter, was settling back onto that rail from the few mV that the ph_f edge had coupled in
-0.26 to 0.37 ns before, so its driving device and the transmission gate to ph_comp passed through
-zero drain-source voltage, where the PSP model swaps drain and source. Nothing switches at ph_n then, and it had crossed zero 345 times earlier in the
-same run without a stop, so no circuit fault shows there. The step fell to 2.5e-22 s and 100
-Newton iterations a step changed nothing. Every numerical change tried only moved the stop: a
-10 uV node tolerance carried the first-cut run past 310 ns but stopped the new servo's fast_hot
-run at 580.3 ns, with ph_n then 0.3 mV under vdd; 5 fF of wire on ph_n let the tt and fast_hot
-runs with the 100 ns ramp and the first cut's fast_hot run complete, but stopped the fast_hot run
-with the 10 us ramp at 10.38 us, which completes without it. None of these was kept.
+at tt (100 ns ramp). Numerical changes only moved the stop. A 10 uV node tolerance carried the
+first-cut run past 310 ns but stopped the new servo's fast_hot run at 580.3 ns, and 5 fF of wire on
+ph_n let the runs with the 100 ns ramp complete but stopped the fast_hot run with the 10 us ramp at
+10.38 us. None of these was kept.
+
+ph_comp was then passed from ph_n through a transmission gate, so its only path to a rail ran
+through two devices in series, the gate and the on device of the ph_n inverter, both at zero
+drain-source voltage once settled. ph_comp is also the upper gate of the clr, force, conv and busy
+stacks, whose lower gates are ph_f and the reset taps, so each of their edges kicks it through the
+overlap capacitance of those devices. The devices' currents and voltages saved up to each stop show
+the same sequence. At fast_hot the ph_f rise at 198.05 ns pulled ph_comp to -27 mV and ph_n to
+-7.8 mV with ph high. At tt the ph_f fall at 548.0 ns pulled ph_comp 21 mV and ph_n 6.7 mV under
+vdd with ph low. Both nodes then settled back together, ph_comp behind ph_n, and the last
+accepted point lies just past the rail (ph_n 41 uV and ph_comp 77 uV above vss at fast_hot,
+0.16 mV and 0.72 mV above vdd at tt). In that step the drain-source voltage of the inverter's on
+device and of both gate devices changed sign at once, where PSP swaps drain and source, and no step
+down to 2.5e-22 s converged. A node held by a single on device, such as ph_true, crosses its rail in
+the same way without a stop.
+
+ph_comp now has its own path from ph, three inverters whose last stage is a copy of ph_true's 2u/1u
+driver with the same load, so every node of the splitter is held by one on device. The first two
+stages (0.8u/0.4u and 1.8u/0.9u) are together as fast as the ph_n stage, whose inverter is now
+1.2u/0.6u because it no longer charges ph_comp's load through the gate. ph_true rises 122.4 ps after
+ph at tt (121.7 ps before) and ph_comp 123.0 ps after ph falls (137.4 ps before), and the two frame
+starts are within 6 ps of each other at every corner (edge_gen alone with vsn and vsp at vdd/2,
+schematic, 2026-12-21). The gate's slow tail had put go_b 56 ps behind go_a at tt, 82 ps at
+slow_hot and 23 ps at fast_hot, and go_b now rises within 8 ps of go_a there. Phase B's sampling
+instants therefore come 34 to 93 ps earlier against its own conv and reset, which lengthens its
+start margin and shortens its track window by as much.
+
+The start-up runs now complete at tt and fast_hot. bias_startup reads 84.8 ns at tt and 95.7 ns at
+fast_hot with the 100 ns ramp, and 54.0 and 99.3 ns with the 10 us ramp, and the settled replica
+1.81 ns in all four (startup bench, schematic, 2026-12-21). At slow_cold with the 100 ns ramp it
+reads 114.6 ns against 103 ns before, with the replica at 1.73 ns. In the timing bench at code 15
+phase B's track window is now the shorter one, 1.045 ns at tt and 1.111 ns at fast_hot against
+1.126 and 1.199 ns for phase A, and start_margin is 172.0 and 180.3 ps, set by phase A. edge_pairs
+and early_crossings stay 0 at both corners (timing bench, schematic, 2026-12-21).
 
 Drawn core
 ----------

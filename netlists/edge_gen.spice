@@ -2,7 +2,7 @@
 
 * frame edges, each side drives eight gate inputs
 * ph_comp takes three inverters from ph, the last a copy of ph_true's, so both frames start
-* within 5 ps of each other; a pass gate from ph_n held ph_comp through two devices at zero
+* within 6 ps of each other; a pass gate from ph_n held ph_comp through two devices at zero
 * drain-source voltage and stopped the solver
 * 1.2u/0.6u: ph_true 122 ps after ph at tt
 xpphn ph_n ph vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
