@@ -261,10 +261,11 @@ The start-up runs now complete at tt and fast_hot. bias_startup reads 84.8 ns at
 fast_hot with the 100 ns ramp, and 54.0 and 99.3 ns with the 10 us ramp, and the settled replica
 1.81 ns in all four (startup bench, schematic, 2026-12-21). With the 100 ns ramp it reads 114.6 ns
 at slow_cold and 152.3 ns at slow_hot against 103 and 98 ns before, with the replica at 1.73 and
-1.81 ns, and 53.5 ns at slow_cold with the 10 us ramp against 40 ns. In the timing bench at code 15
-phase B's track window is now the shorter one, 1.045 ns at tt and 1.111 ns at fast_hot against
-1.126 and 1.199 ns for phase A, and start_margin is 172.0 and 180.3 ps, set by phase A. edge_pairs
-and early_crossings stay 0 at both corners (timing bench, schematic, 2026-12-21).
+1.81 ns, and with the 10 us ramp 53.5 and 125.6 ns against 40 and 72 ns, with the replica at 1.72
+and 1.81 ns. In the timing bench at code 15 phase B's track window is now the shorter one, 1.045 ns
+at tt and 1.111 ns at fast_hot against 1.126 and 1.199 ns for phase A, and start_margin is 172.0
+and 180.3 ps, set by phase A. edge_pairs and early_crossings stay 0 at both corners (timing bench,
+schematic, 2026-12-21).
 
 Drawn core
 ----------
