@@ -113,7 +113,9 @@ Tests of the measurement code and the logic benches:
 `make` synthesises the sequencer to the kit's standard cells and writes its SPICE netlist into
 `build/`. `make layout` draws the matched converter array into `build/gds/vtc_array.gds`, which
 every notch bench then simulates extracted, and `make core` runs the core bench on it at
-slow_cold. `make doc/vtc_array.png` redraws the layout picture in `doc/`.
+slow_cold. `make doc/vtc_array.png` redraws the layout picture in `doc/`. `make spur-mismatch`
+runs the spur bench on the eight mismatch samples, about 3 CPU-hours on `JOBS` cores (8 unless
+set), and writes its figures to `doc/spur_mismatch.csv`. CI does not run it.
 
 CI runs `.ci/run`, which installs numpy, scipy, pytest and klayout, builds, draws the core, runs
 the tests and then `signoff run` on every configuration in `signoff/`.
