@@ -125,8 +125,11 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - With 30 mV at 96 MHz channel 2's sampling delay moves 121 ps p-p and its mean 14 ps,
        which sets a ceiling near 41 dB on the null and puts sidebands at 4 and 196 MHz.
      - medium
-     - Open. The notch bench prints null_realised_spread_ps and both sidebands.
-     - pending (line_ripple)
+     - Bank a of each line returns to vdd through pmos switches, so its ramp keeps its distance
+       from vdd, and vsn carries 1.2 pF with 32 fF from vdd. The spread is 19.0 ps at tt and the
+       sidebands -48.8 and -50.2 dBc (notch bench, extracted array, CI run of 2026-12-21). It is
+       106 ps at slow_cold and 68 ps at slow_hot, where the null is 38.1 and 35.1 dB.
+     - notch bench, project row ripple_delay_spread; pending (line_ripple_corners)
    * - C3
      - At slow_cold channel 2's ramp starts about 0.3 ns after channel 1's crossing and each
        detector adds 0.15 to 0.2 ns, so full-scale conversions are forced.
@@ -151,8 +154,12 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
    * - C6
      - ripple_spur reads near -238 dBc, the simulator's zero from exact START and STOP symmetry.
      - medium
-     - Open. The row is to be judged on the extracted core.
-     - pending (spur_symmetry)
+     - The row is judged with the array extracted, which breaks the exact symmetry. It reads
+       -56.6 dBc at worst (slow_hot, CI run of 2026-12-21). `make spur-mismatch` runs the spur
+       bench on the eight mismatch samples and writes doc/spur_mismatch.csv. On commit 909d455,
+       before the converter, line and edge changes of the same day, it read -46.2 dBc at worst
+       (sample 8).
+     - spur bench, row ripple_spur; make spur-mismatch
    * - C7
      - CI takes 65 to 70 min on 8 cores, and every bench repeats a 440 ns lock run.
      - high

@@ -105,6 +105,10 @@ Main job, the null depth at typical with the whole circuit on transistors:
 It runs the notch bench at tt through `signoff sim`, which takes about 40 CPU-min, prints every
 row that the bench feeds with its figure and limit, and exits non-zero while one of them misses.
 Make then ends with its own error line, so read the rows printed above it.
+The same bench at another delay code, for example the null at code 8, where channel 2 samples
+near the other phase's reset, runs with
+
+    signoff sim signoff/notch.toml notch --corner tt --at code=8
 
 Tests of the measurement code and the logic benches:
 
