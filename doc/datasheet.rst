@@ -66,17 +66,22 @@ fd24640), with the regrouped array.
 
 The ripple spur is a measurement since the array was drawn. With the schematic array START and
 STOP were exactly symmetric and the row read the simulator's zero. The extracted array breaks that
-symmetry, and the spur reads -57.6 dBc at tt, -51.0 dBc at slow_cold, -49.8 dBc at slow_hot and
--63.3 dBc at fast_hot. No mismatch run of the spur bench has been made.
+symmetry, and the spur reads -59.6 dBc at tt, -57.5 dBc at slow_cold, -56.6 dBc at slow_hot and
+-65.1 dBc at fast_hot (CI run of 2026-12-21, commit 4b00ca4). ``make spur-mismatch`` runs the spur
+bench on the eight mismatch samples. Its run on commit 909d455, before the converter, line and
+edge changes of the same day, read -65.3 to -46.2 dBc, the worst in sample 8
+(doc/spur_mismatch.csv).
 
-The realised delay step, from the 16-code sweep at the servo's locked biases in the same run,
-is 89.3 ps at tt, 84.1 ps at slow_cold, 86.7 ps at slow_hot and 89.4 ps at fast_hot.
+The realised delay step, from the code sweep of one line at the servo's locked biases in the same
+CI run, is 85.8 ps at tt, 79.4 ps at slow_cold, 81.6 ps at slow_hot and 86.8 ps at fast_hot, and
+the code-0 delay is 577, 597, 641 and 551 ps. Over the eight mismatch samples the step is 82.1 to
+91.9 ps with at most 6.6 % of step error.
 
 The null residue is split into channel 2's gain error against channel 1 (in phase) and its
-sampling error against the arrival delay (in quadrature). The sidebands are those of the
-interferer at 100 MHz less and plus the 96 MHz ripple, relative to one channel alone. All are
-from the CI run of 2026-12-21. With the regrouped array the timing error, which comes from the
-servo still moving between the single-channel run and the null run, now limits the null.
+sampling error against the arrival delay (in quadrature). The delay spread is the peak-to-peak
+movement of channel 2's sampling delay over the null run, and the sidebands are those of the
+interferer at 100 MHz less and plus the 96 MHz ripple, relative to one channel alone. All are from
+the CI run of 2026-12-21 (commit 4b00ca4).
 
 .. list-table::
    :header-rows: 1
@@ -89,39 +94,38 @@ servo still moving between the single-channel run and the null run, now limits t
      - Sideband 4 MHz (dBc)
      - Sideband 196 MHz (dBc)
    * - tt
-     - 43.2
-     - 0.17
-     - 10.6
-     - 148
-     - -34.3
-     - -36.1
+     - 42.3
+     - 0.74
+     - -3.3
+     - 19.0
+     - -48.8
+     - -50.2
    * - slow_cold
-     - 41.8
-     - -0.48
-     - -10.5
-     - 165
-     - -30.9
-     - -36.4
+     - 38.1
+     - 0.29
+     - -19.1
+     - 106
+     - -34.4
+     - -43.0
    * - slow_hot
-     - 34.7
-     - 0.27
-     - -28.9
-     - 155
-     - -31.8
-     - -35.3
+     - 35.1
+     - 1.04
+     - -22.5
+     - 68
+     - -37.4
+     - -51.3
    * - fast_hot
-     - 44.6
-     - -0.10
-     - -9.3
-     - 129
-     - -34.0
-     - -37.3
+     - 66.4
+     - 0.00
+     - -0.8
+     - 40
+     - -49.2
+     - -46.7
 
-Over mismatch samples 1 to 4 at tt the null is 30.7 to 47.6 dB. Sample 2 reads 30.7 dB with a
-timing error of 46.6 ps. In the same run the null runs of samples 5 to 8 were stopped by the
-notch bench's 60 min limit, because other simulations were loading the machine. The same null
-decks, rerun by hand after the run and measured with the bench's own code, gave 33.0, 30.2, 44.8
-and 31.0 dB for samples 5 to 8, with timing errors of 36, 49, -9 and 45 ps.
+Over the eight mismatch samples at tt the null is 40.2 to 54.9 dB, with gain errors of 0.15 to
+0.96 % and timing errors of -3.7 to 7.4 ps. Their delay spread is 23 to 126 ps, largely from the
+difference between the two phases' lines under mismatch, which shows as the interleaving image near
+150 MHz and not at 100 MHz.
 
 Frame timing
 ------------

@@ -163,22 +163,25 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
    * - C7
      - CI takes 65 to 70 min on 8 cores, and every bench repeats a 440 ns lock run.
      - high
-     - Every ngspice run logs its CPU time. The lock run ends at 280 ns instead of 440 ns. The
-       whole-circuit deck runs on trap with KLU, and each dummy slot of the drawn array holds only
-       its two outer fingers (116 MOS an array instead of 174). A notch run at tt takes 33
-       CPU-min instead of 43 with the array extracted (CI run of 2026-12-21). The servo locks by
-       about 195 ns at fast_hot, so a 150 ns lock is still open, and CI is still above 60 min.
+     - Every ngspice run logs its CPU time. The whole-circuit deck runs on trap with KLU, and
+       each dummy slot of the drawn array holds only its two outer fingers (116 MOS an array
+       instead of 174). With a doubled control chain and pump the servo comes within 1 mV of the
+       control it holds over 150 to 190 ns by 28 to 108 ns after its preset is released (lock
+       runs of the CI run of 2026-12-21), and the lock run ends at 190 ns. A notch run
+       at tt takes 32.5 CPU-min, 3.7 of them the lock (CI run of 2026-12-21), and CI still takes
+       well over 60 min.
      - CI log; pending (ci_time)
    * - C8
      - bias_startup is 601 ns at slow_hot, and the fast_hot 10 us ramp stops with 'timestep too
        small'.
      - high
-     - Open. Switched copies of the preset branch and the control chain, on only in reset,
-       gave 377 ns at slow_cold and 308 ns at slow_hot with the 100 ns ramp, but kicked every
-       whole-circuit run off its lock and were taken out (see the design failures). With the
-       repaired edge_gen the fast_hot run with the 100 ns ramp also stops with 'timestep too
-       small' (CI run of 2026-12-20).
-     - startup bench; pending (bias_startup, servo_one_period)
+     - The servo holds its own reset on a power-on timer until about 70 ns after its bias is up,
+       while copies of the preset branch and the control chain bring its start values up. The
+       stop came from ph_comp, held through a transmission gate whose devices and the ph_n
+       inverter's crossed zero drain-source voltage together; ph_comp now has its own inverter
+       path. With the 100 ns ramp bias_startup is 85.4 ns at tt, 110.5 ns at slow_cold, 139.7 ns
+       at slow_hot and 92.1 ns at fast_hot (CI run of 2026-12-21).
+     - startup bench, rows bias_startup and servo_one_period
    * - C9
      - Detector outputs float between reset and boost, because the inverters are supplied from
        the boost node.
