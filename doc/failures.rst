@@ -401,3 +401,5 @@ The servo still locks to one period. With every change the start-up bench reads 
 fast_hot both runs stop at edge_gen's ph_n, at 628.4 ns and 10.66 us (see Solver stop at
 edge_gen's ph_n), and up to the stops they read 96 and 99 ns with the replica at 1.82 and 1.83 ns
 (schematic, 2026-12-21). The fast_hot run with the 10 us ramp completed before these changes.
+With ph_comp on its own inverter path (see Solver stop at edge_gen's ph_n) the fast_hot run with
+the 100 ns ramp completes and reads 92.1 ns (startup bench, schematic, CI run of 2026-12-21).

@@ -29,55 +29,52 @@ mirror ratios.
 
 The whole circuit is simulated on transistors by `signoff`, with the matched converter array
 extracted from its layout and every other block from its schematic. Rows marked CI 12-21 are from
-a run of `.ci/run` in a clean clone on 2026-12-21 (commit fd24640), with the regrouped array.
-The worst column is taken over every
-corner, ramp or sample that the row asks for. Rows marked open are listed in `signoff/pending`
-with their reason.
+a run of `.ci/run` in a clean clone on 2026-12-21 (commit 4b00ca4). The worst column is taken over
+every corner, ramp or sample that the row asks for. Rows marked open are listed in
+`signoff/pending` with their reason.
 
 | Row | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
-| null_typ | min 30 dB | 43.2 | 43.2 (tt) | CI 12-21 | met |
-| null_corners | min 26 dB | 43.2 | 34.7 (slow_hot) | CI 12-21 | met |
-| null_mismatch | min 26 dB | 44.7 (sample 1) | 30.7 (tt, sample 2), samples 1 to 4 | CI 12-21 | see below |
+| null_typ | min 30 dB | 42.3 | 42.3 (tt) | CI 12-21 | met |
+| null_corners | min 26 dB | 42.3 | 35.1 (slow_hot) | CI 12-21 | met |
+| null_mismatch | min 26 dB | 54.9 (sample 1) | 40.2 (tt, sample 8) | CI 12-21 | met |
 | model_agreement | max 3 dB | not measured | | | open |
-| bf_flatness | max 1 dB | 0.21 | 1.21 (slow_hot) | CI 12-21 | open |
-| ripple_spur | max -40 dBc | -57.6 | -49.8 (slow_hot) | CI 12-21 | met |
-| noise | max 300 uV rms | 263 | 295 (slow_hot) | CI 12-21 | met |
-| bias_startup | max 500 ns | 166 | no value (fast_hot, 100 ns ramp); 584 (slow_hot) | CI 12-21 | open |
-| power | max 4 mW | 3.43 | 3.43 (tt) | CI 12-21 | met |
-| headroom | min 150 mV |  | 315 (slow_cold) | CI 12-21 | met |
-| rail | min 0 mV |  | 275 (fast_hot) | CI 12-21 | met |
-| conversion_time | max 1.2 ns | 0.81 | 1.35 (slow_hot) | CI 12-21 | open |
-| track_time | min 1.0 ns | 1.12 | 0.943 (slow_cold) | CI 12-21 | open |
-| start_margin | min 0 ps | 145 | 82.7 (slow_cold) | CI 12-21 | met |
-| null_typ_stretch | min 40 dB | 43.2 | 43.2 (tt) | CI 12-21 | stretch, met |
+| bf_flatness | max 1 dB | 0.061 | 0.417 (slow_cold) | CI 12-21 | met |
+| ripple_spur | max -40 dBc | -59.6 | -56.6 (slow_hot) | CI 12-21 | met |
+| noise | max 300 uV rms | 261 | 294 (slow_hot) | CI 12-21 | met |
+| bias_startup | max 500 ns | 85.4 (100 ns ramp), 54.7 (10 us ramp) | 139.7 (slow_hot, 100 ns ramp) | CI 12-21 | met |
+| power | max 4 mW | 3.62 | 3.62 (tt) | CI 12-21 | met |
+| headroom | min 150 mV | | 309 (slow_cold) | CI 12-21 | met |
+| rail | min 0 mV | | 278 (fast_hot) | CI 12-21 | met |
+| conversion_time | max 1.2 ns | 0.791 | 1.33 (slow_hot) | CI 12-21 | open |
+| track_time | min 1.0 ns | 1.04 | 0.915 (slow_cold) | CI 12-21 | open |
+| start_margin | min 0 ps | 158 | 80.7 (slow_cold) | CI 12-21 | met |
+| null_typ_stretch | min 40 dB | 42.3 | 42.3 (tt) | CI 12-21 | stretch, met |
 | sfdr_model_stretch | min 45 dB | not measured | | | stretch, no model yet |
-| logic_bench | max 0 | 0 | 0 (tt) | CI of commit b5ad608 | met |
-| logic_reset | max 0 | 0 | 0 (tt) | CI of commit b5ad608 | met |
+| logic_bench | max 0 | 0 | 0 (tt) | CI 12-21 | met |
+| logic_reset | max 0 | 0 | 0 (tt) | CI 12-21 | met |
 | flow_setup | min 0 ns | not measured | | | open |
 | flow_hold | min 0 ns | not measured | | | open |
 | flow_violations | max 0 | not measured | | | open |
-| delay_step | min 80 max 120 ps | 89.3 | 84.1 (slow_cold) | CI 12-21 | met |
-| delay_step_uniform | max 30 % | 8.10 | 10.5 (slow_cold) | CI 12-21 | met |
+| delay_step | min 80 max 120 ps | 85.8 | 79.4 (slow_cold) | CI 12-21 | open |
+| delay_step_uniform | max 30 % | 5.58 | 8.10 (slow_cold) | CI 12-21 | met |
 | delay_order | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
-| servo_one_period | min 1.0 max 2.2 ns | 1.88 | no value (fast_hot) | CI 12-21 | open |
+| ripple_delay_spread | max 20 ps | 19.0 | 19.0 (tt) | CI 12-21 | met |
+| servo_one_period | min 1.0 max 2.2 ns | 1.80 | 1.73 to 1.80 (every corner and ramp) | CI 12-21 | met |
 | edge_pairs | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
 | armed_crossings | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
 | supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI 12-21 | met |
-| core_headroom | min 150 mV |  | 176.4 (slow_cold) | core bench, extracted array | open, see below |
-| core_rail | min 0 mV |  | 301.1 (fast_hot) | core bench, extracted array | open, see below |
+| core_headroom | min 150 mV | | 177.6 (slow_cold) | CI 12-21, core bench | open, see below |
+| core_rail | min 0 mV | | 306.3 (fast_hot) | CI 12-21, core bench | open, see below |
 
 The first drawing of the array put channel 2's gain 2.4 % above channel 1's at tt, through the
-coupling between the p and n nodes of each channel, and held the null to 32.2 dB. With each
-capacitor column now pairing two nodes of one polarity, the gain error is 0.13 % and the null
-44.8 dB at tt (notch bench, extracted array, 2026-12-21), and 43.2 dB in the CI run. Over mismatch
-samples 1 to 4 the null is 30.7 to 47.6 dB. In that run the null runs of samples 5 to 8 were
-stopped by the notch bench's 60 min limit, because other simulations were loading the machine,
-so the row has no CI figure for them. The same null decks, rerun by hand after the run and measured
-with the bench's own code, gave 33.0, 30.2, 44.8 and 31.0 dB for samples 5 to 8. The core rows are met with the array
-extracted, but their bench also holds the converter control and the sampling switches, which are
-not drawn, so signoff judges them on those schematics. The datasheet, the design review and the
-notes on design failures are in `doc/`.
+coupling between the p and n nodes of each channel, and held the null to 32.2 dB. Each capacitor
+column now pairs two nodes of one polarity. With the faster servo the whole circuit no longer
+drifts between the single-channel and null runs, and the timing error is 3.3 ps at tt and at most
+7.4 ps over the mismatch samples. The core rows are met with the array extracted, but their bench
+also holds the converter control and the sampling switches, which are not drawn, so signoff
+judges them on those schematics. The datasheet, the design review and the notes on design
+failures are in `doc/`.
 
 ## Ports
 
