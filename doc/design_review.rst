@@ -135,15 +135,18 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
        detector adds 0.15 to 0.2 ns, so full-scale conversions are forced.
      - high
      - Channel 2's sources run into a dump path from the boost and are steered onto their nodes
-       by a second cascode at channel 1's armed crossing, about 65 ps later. Conversion takes
-       1.204 ns at slow_cold and 1.277 ns at slow_hot, because the detectors still take 140 to
-       175 ps there (timing bench, schematic, 2026-12-20).
+       by a second cascode at channel 1's armed crossing. Stronger latches, boost and arm drivers
+       brought START to 130 to 150 ps after channel 2's crossing, but conversion takes 1.256 ns
+       at slow_cold and 1.329 ns at slow_hot, because the detectors still take 140 to 175 ps there
+       (timing bench, extracted array, CI run of 2026-12-21).
      - timing bench, conversion_time; pending (conversion_time)
    * - C4
      - track_time is 0.975 ns at slow_cold because the reset waits for late conversions.
      - medium
-     - Force and reset were moved earlier, but phase A's reset still comes up to 1.35 ns after
-       conv at slow_cold, and track_time is 0.939 ns there (timing bench, schematic, 2026-12-20).
+     - Force and reset were moved earlier and the two phases' resets aligned. The window that
+       sets the row is phase A's channel-2 window at code 15, which opens on the falling edge of
+       the line output, and track_time is 0.915 ns at slow_cold and 0.960 ns at slow_hot (timing
+       bench, extracted array, CI run of 2026-12-21).
      - timing bench, track_time; pending (track_time)
    * - C5
      - The noise estimate leaves out the detectors, the gate filters and the reference, and no
