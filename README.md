@@ -99,7 +99,7 @@ Main job, the null depth at typical with the whole circuit on transistors:
 
     make notch
 
-It runs the notch bench at tt through `signoff sim`, which takes about 40 CPU-min, prints every
+It runs the notch bench at tt through `signoff sim`, which takes about 33 CPU-min, prints every
 row that the bench feeds with its figure and limit, and exits non-zero while one of them misses.
 Make then ends with its own error line, so read the rows printed above it.
 The same bench at another delay code, for example the null at code 8, where channel 2 samples
