@@ -11,19 +11,26 @@ JOBS ?= 8
 
 export PDK_ROOT
 
-.PHONY: all test logic-reset logic-bench logic-figures notch spur-mismatch layout core clean
+.PHONY: all python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core clean
 
 all: $(BUILD)/sequencer.spice
 
 
+# python packages that the measurement code, the tests and the layout script import
+python: $(BUILD)/python.stamp
+
+$(BUILD)/python.stamp: requirements.txt | $(BUILD)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # measurement code and logic benches
-test: logic-reset logic-bench
+test: python logic-reset logic-bench
 	$(PYTHON) -m pytest -q tests
 
 logic-figures: logic-reset logic-bench
 
 # null depth at typical, whole circuit on transistors
-notch: all
+notch: all python layout
 	signoff sim signoff/notch.toml notch --corner tt --samples 0
 
 # ripple spur of the eight mismatch samples, about 3 CPU-hours, outside CI
@@ -33,6 +40,23 @@ spur-mismatch: all layout
 	{ echo "# written by make spur-mismatch from the values of its signoff run"; \
 	  grep -E '^(row,|ripple_spur)' $(BUILD)/spur_mismatch/spec/values.csv; } > $(BUILD)/spur_mismatch.csv && \
 	cp $(BUILD)/spur_mismatch.csv doc/ && exit $$status
+
+# whole circuit from the supply ramp and reset at slow_hot, about 40 CPU-min, outside CI
+reset-run: all python layout
+	signoff sim --out $(BUILD)/reset_run benches/reset.toml reset --corner slow_hot --samples 0; \
+	status=$$?; \
+	{ echo "# written by make reset-run from the values of its signoff run"; \
+	  grep -E '^(row,|hold_off_past_lock|enabled_frames_in_time)' $(BUILD)/reset_run/spec/values.csv; } > $(BUILD)/reset_run.csv && \
+	cp $(BUILD)/reset_run.csv doc/ && exit $$status
+
+# shortest benches at the crossings that the locked corners leave out, outside CI
+CROSSED := slow_cold_high,fast_hot_low,slow_hot_fast_passives,fast_hot_slow_passives,typical_slow_passives,typical_fast_passives
+crossed: all python layout
+	signoff sim -j $(JOBS) --out $(BUILD)/crossed benches/crossed.toml supply noise startup timing --corner $(CROSSED) --samples 0 --at ramp=100n; \
+	status=$$?; \
+	{ echo "# written by make crossed from the values of its signoff run"; \
+	  cat $(BUILD)/crossed/spec/values.csv; } > $(BUILD)/crossed.csv && \
+	cp $(BUILD)/crossed.csv doc/ && exit $$status
 
 # drawn core at slow_cold, extracted
 core: layout
@@ -44,7 +68,7 @@ $(BUILD):
 # matched core
 layout: $(BUILD)/gds/vtc_array.gds
 
-$(BUILD)/gds/vtc_array.gds: layout/vtc_array.py netlists/vtc_array.spice
+$(BUILD)/gds/vtc_array.gds: layout/vtc_array.py netlists/vtc_array.spice | $(BUILD)/python.stamp
 	$(KLAYOUT_PYTHON) layout/vtc_array.py netlists/vtc_array.spice $@
 
 doc/vtc_array.png: $(BUILD)/gds/vtc_array.gds layout/picture.py

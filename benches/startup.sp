@@ -26,5 +26,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(xservo.vctl) v(preset) v(pbias) v(nbias) v(vsn) v(vsp) v(go_a) v(rep15)
+rusage time
 .endc
 .end

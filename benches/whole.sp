@@ -1,5 +1,5 @@
-whole notch on transistors, started from the servo's locked control
-.param vctl=0.6 code=15 mode=1 duty=0.5 release=50p stop=300n
+whole notch on transistors, started locked and past the sequencer's hold-off
+.param vctl=0.6 code=15 mode=1 duty=0.5 stop=300n
 .param ripple=0.03 ripple_hz=96meg dc1=0 dc2=0 tau=0
 .param freqa=100meg freqb=20meg amp1a=0 amp1b=0 amp2a=0 amp2b=0
 
@@ -12,7 +12,7 @@ lsupply supply_mid vdd 1n
 vclock clk_src 0 pulse(0 {vdd} 0.5n 50p 50p {2n*duty - 50p} 2n)
 rclock clk_src clk 50
 
-vreset rst_n 0 pwl(0 0 {release} 0 {release + 50p} {vdd})
+vreset rst_n 0 {vdd}
 vcode0 code0 0 {vdd * (code - 2 * floor(code / 2))}
 vcode1 code1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vcode2 code2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
@@ -40,7 +40,25 @@ xnotch vdd 0 clk rst_n code0 code1 code2 code3 mode in1p in1n in2p in2n start st
 cstart start 0 100f
 cstop stop 0 100f
 
+* servo at its locked control
 .ic v(xnotch.xservo.vctl)={vctl}
+
+* sequencer past its hold-off, phases as in reset, registers holding code and mode
+* each flop is set on its slave (net5, equal to q) and its master (net6, the inverse), so the
+* operating point cannot settle either latch the other way
+.ic v(xnotch.xsequencer.xff_sync0.net5)={vdd} v(xnotch.xsequencer.xff_sync0.net6)=0
+.ic v(xnotch.xsequencer.xff_rst_sync_n.net5)={vdd} v(xnotch.xsequencer.xff_rst_sync_n.net6)=0
+.ic v(xnotch.xsequencer.xff_en.net5)={vdd} v(xnotch.xsequencer.xff_en.net6)=0
+.ic v(xnotch.xsequencer.xff_ph.net5)=0 v(xnotch.xsequencer.xff_ph.net6)={vdd}
+.ic v(xnotch.xsequencer.xff_ph_f.net5)=0 v(xnotch.xsequencer.xff_ph_f.net6)={vdd}
+.ic v(xnotch.xsequencer.xff_c0.net5)={vdd * (code - 2 * floor(code / 2))}
++ v(xnotch.xsequencer.xff_c0.net6)={vdd * (1 - code + 2 * floor(code / 2))}
+.ic v(xnotch.xsequencer.xff_c1.net5)={vdd * (floor(code / 2) - 2 * floor(code / 4))}
++ v(xnotch.xsequencer.xff_c1.net6)={vdd * (1 - floor(code / 2) + 2 * floor(code / 4))}
+.ic v(xnotch.xsequencer.xff_c2.net5)={vdd * (floor(code / 4) - 2 * floor(code / 8))}
++ v(xnotch.xsequencer.xff_c2.net6)={vdd * (1 - floor(code / 4) + 2 * floor(code / 8))}
+.ic v(xnotch.xsequencer.xff_c3.net5)={vdd * floor(code / 8)} v(xnotch.xsequencer.xff_c3.net6)={vdd * (1 - floor(code / 8))}
+.ic v(xnotch.xsequencer.xff_mode_q.net5)={vdd * mode} v(xnotch.xsequencer.xff_mode_q.net6)={vdd * (1 - mode)}
 .save v(start) v(stop) v(vdd) v(xnotch.trk1_a) v(xnotch.trk2s_a) v(xnotch.trk2x_a) v(xnotch.trk1_b)
 + v(xnotch.trk2s_b) v(xnotch.trk2x_b) v(xnotch.xservo.vctl) v(xnotch.conv_a) v(xnotch.s1p_a)
 + v(xnotch.s1n_a) v(xnotch.s2p_a) v(xnotch.s2n_a) v(xnotch.xvtc_a.xcontrol.hit_1p)

@@ -77,7 +77,9 @@ def main(json_path, kit_spice, out_path, top="sequencer"):
             else:
                 bits = cell["connections"].get(pin)
                 nodes.append(net(bits[0]) if bits else f"{pin.lower()}_{len(lines)}")
-        lines.append(f"xu{number} {' '.join(nodes)} {kind}")
+        # flops take their output's name, so that a deck can set their state by .ic
+        name = f"xff_{net(cell['connections']['Q'][0])}" if "Q" in cell["connections"] else f"xu{number}"
+        lines.append(f"{name} {' '.join(nodes)} {kind}")
     lines.append(f".ends {top}")
     Path(out_path).write_text("\n".join(lines) + "\n")
 

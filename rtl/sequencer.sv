@@ -39,24 +39,23 @@ module sequencer (
       mode_q <= mode;
     end
 
-  // hold-off of 8 frames, rippled from the falling edges of ph
-  // en rises 16 clock periods after release and up to 1 ns after its clock edge, so it is
+  // hold-off of 64 frames, rippled from the falling edges of ph
+  // 256 ns outlasts the servo's slowest lock after release (about 140 ns at slow_hot).
+  // en rises 128 clock periods after release and up to a few ns after its clock edge, so it is
   // never timed against ck
-  logic [2:0] frames;
+  logic [5:0] frames;
 
   always_ff @(negedge ph or negedge rst_sync_n)
     if (!rst_sync_n) frames[0] <= 1'b0;
     else             frames[0] <= !frames[0];
 
-  always_ff @(negedge frames[0] or negedge rst_sync_n)
-    if (!rst_sync_n) frames[1] <= 1'b0;
-    else             frames[1] <= !frames[1];
+  for (genvar stage = 1; stage < 6; stage++) begin : ripple
+    always_ff @(negedge frames[stage - 1] or negedge rst_sync_n)
+      if (!rst_sync_n) frames[stage] <= 1'b0;
+      else             frames[stage] <= !frames[stage];
+  end
 
-  always_ff @(negedge frames[1] or negedge rst_sync_n)
-    if (!rst_sync_n) frames[2] <= 1'b0;
-    else             frames[2] <= !frames[2];
-
-  always_ff @(negedge frames[2] or negedge rst_sync_n)
+  always_ff @(negedge frames[5] or negedge rst_sync_n)
     if (!rst_sync_n) en <= 1'b0;
     else             en <= 1'b1;
 

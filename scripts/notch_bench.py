@@ -14,18 +14,19 @@ import sys
 import numpy as np
 from scipy import integrate
 
+import post
 import spicerun
 import timecode
 
 PERIOD = 2e-9
 RATE = 1 / PERIOD
 FRAME = 4e-9
-# reset ends at once, so the servo's preset switch barely moves the control that .ic sets
-RELEASE = 50e-12
 # vctl over 150 to 190 ns came within 0.3 mV of its 400 to 440 ns mean at every corner, where
 # fast_hot is the slowest to lock
 LOCK_TIME = 150e-9
-SETTLE = 44e-9
+# the whole circuit starts locked and past the hold-off, so four frames settle the record;
+# --at settle=... lengthens it to show that the record no longer moves
+SETTLE = float(os.environ.get("SIGNOFF_SETTLE") or 16e-9)
 # go periods that the codes deck holds each code for
 CODE_PERIODS = 3
 SERVO_CONTROL = "xnotch.xservo.vctl"
@@ -138,7 +139,7 @@ def line_code(text):
 
 
 def base(vctl, **changes):
-    params = {"vctl": vctl, "code": 15, "mode": 1, "duty": 0.5, "release": RELEASE, "ripple": 0.03,
+    params = {"vctl": vctl, "code": 15, "mode": 1, "duty": 0.5, "ripple": 0.03,
               "ripple_hz": 96e6, "freqa": 100e6, "freqb": 20e6, "amp1a": 0, "amp1b": 0, "amp2a": 0,
               "amp2b": 0, "tau": 0, "dc1": 0, "dc2": 0}
     params.update(changes)
@@ -148,12 +149,15 @@ def base(vctl, **changes):
 def notch():
     code = line_code(os.environ.get("SIGNOFF_CODE", "15"))
     vctl, drift, tau, spread, biases = lock(code, 1)
-    delays = code_delays(biases)
-    step, error, inversions = step_figures(delays)
-    print(f"line_code0_ps = {delays[0] * 1e12:.2f}")
-    print(f"step_ps = {step * 1e12:.2f}")
-    print(f"step_error_pct = {error * 100:.2f}")
-    print(f"code_inversions = {inversions}")
+
+    # no row reads the code sweep of a mismatch sample
+    if not os.environ.get("SIGNOFF_SEED"):
+        delays = code_delays(biases)
+        step, error, inversions = step_figures(delays)
+        print(f"line_code0_ps = {delays[0] * 1e12:.2f}")
+        print(f"step_ps = {step * 1e12:.2f}")
+        print(f"step_error_pct = {error * 100:.2f}")
+        print(f"code_inversions = {inversions}")
     print(f"servo_control_v = {vctl:.5f}")
     print(f"realised_delay_ps = {tau * 1e12:.2f}")
     print(f"realised_delay_spread_ps = {spread * 1e12:.2f}")
@@ -275,7 +279,7 @@ def timing_run(name, vctl, **changes):
 
 def timing():
     vctl, _, _, _, _ = lock(15, 0)
-    begin = 12e-9
+    begin = SETTLE
 
     # code 0, 48 % duty, full scale with the positive halves lowest
     low = timing_run("timing_full", vctl, code=0, duty=0.48, dc1=-0.25, dc2=-0.25)
@@ -332,7 +336,59 @@ def timing():
     print(f"early_crossings = {early}")
 
 
-BENCHES = {"notch": notch, "bf": bf, "spur": spur, "power": power, "timing": timing}
+# the specification's conversion budget
+CONVERSION_LIMIT = 1.2e-9
+
+
+def enable_margin(time, enable, control, release):
+    """Hold-off (release to the enable's rise) and the servo's settling from release, its control
+    averaged over each frame and within 1 % of its final value."""
+    rises = timecode.rising_edges(time, enable, VDD / 2)
+    rises = rises[rises > release]
+    if not len(rises):
+        raise timecode.MeasurementError("the enable never rises after release")
+    grid, smooth = post.frame_average(time, {"control": control}, FRAME)
+    settle = post.settle_time(grid, smooth["control"], release)
+    return rises[0] - release, settle
+
+
+def conversions_after(time, boost, hits, begin):
+    """Time from each boost edge after begin to the last of the four detector crossings that
+    follow it within 1.6 ns; a frame with a crossing missing reads infinite."""
+    times = []
+    for edge in timecode.rising_edges(time, boost, VDD / 2):
+        if edge <= begin or edge > time[-1] - 1.6e-9:
+            continue
+        last = 0.0
+        for hit in hits:
+            inside = (time >= edge) & (time <= edge + 1.6e-9)
+            crossings = timecode.rising_edges(time[inside], hit[inside], VDD / 2)
+            last = max(last, crossings[0] - edge if len(crossings) else math.inf)
+        times.append(last)
+    if not times:
+        raise timecode.MeasurementError("no boost edge after the enable")
+    return np.array(times)
+
+
+def reset():
+    ramp = 100e-9
+    _, folder = spicerun.run("reset", "reset", {"ramp": ramp}, minutes=120)
+    hits = {phase: [f"xnotch.xvtc_{phase}.hit_{node}" for node in NODES] for phase in "ab"}
+    wave = timecode.load_wrdata(folder / "reset.txt", ["xnotch.xservo.vctl", "xnotch.en", "xnotch.conv_a", "xnotch.conv_b"]
+                                + hits["a"] + hits["b"])
+    time = wave["time"]
+    hold_off, settle = enable_margin(time, wave["xnotch.en"], wave["xnotch.xservo.vctl"], ramp)
+    conversions = np.concatenate([conversions_after(time, wave[f"xnotch.conv_{phase}"], [wave[name] for name in hits[phase]],
+                                                    ramp + hold_off) for phase in "ab"])
+    print(f"hold_off_ns = {hold_off * 1e9:.2f}")
+    print(f"servo_settle_ns = {settle * 1e9:.2f}")
+    print(f"hold_off_margin_ns = {(hold_off - settle) * 1e9:.2f}")
+    print(f"frames_after_enable = {len(conversions)}")
+    print(f"late_frames_after_enable = {int(np.sum(conversions > CONVERSION_LIMIT))}")
+    print(f"conversion_after_enable_ns = {np.max(conversions) * 1e9:.4f}")
+
+
+BENCHES = {"notch": notch, "bf": bf, "spur": spur, "power": power, "timing": timing, "reset": reset}
 
 if __name__ == "__main__":
     try:

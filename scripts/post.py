@@ -65,6 +65,18 @@ def startup(folder):
     replica = arrivals[arrivals > last][0] - last
     print(f"settle_ns = {settle * 1e9:.2f}")
     print(f"replica_delay_ns = {replica * 1e9:.4f}")
+    print(f"cpu_seconds = {analysis_seconds((Path(folder) / 'run.log').read_text()):.1f}")
+
+
+def analysis_seconds(log):
+    """CPU time of the analysis as ngspice's 'rusage time' reports it."""
+    found = re.findall(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", log)
+    if not found:
+        raise timecode.MeasurementError("no analysis time in the log")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise timecode.MeasurementError(f"unreadable analysis time {found[-1]!r}") from None
 
 
 def log_value(folder, name):

@@ -32,7 +32,7 @@ module sequencer_reset_tb;
 
     // released
     rst_n = 1'b1;
-    repeat (40) begin
+    repeat (270) begin
       #1 ck = 1'b1;
       #0.5 check();
       #0.5 ck = 1'b0;

@@ -3,7 +3,7 @@
 module sequencer_tb;
 
   localparam real PERIOD = 2.0;
-  localparam int HOLD_OFF = 16;
+  localparam int HOLD_OFF = 128;
 
   logic       ck = 1'b0;
   logic       rst_n = 1'b0;
@@ -104,7 +104,7 @@ module sequencer_tb;
 
     // from power-up
     #(3.3 * PERIOD);
-    run_from_reset(12, 1'b0);
+    run_from_reset(68, 1'b0);
     if (en_rises != 1) begin
       failures++;
       $display("en rose %0d times after the first release", en_rises);
@@ -138,7 +138,7 @@ module sequencer_tb;
     if (code_q !== 4'd0) failures++;
     en_rises = 0;
     #(2.6 * PERIOD);
-    run_from_reset(20, 1'b1);
+    run_from_reset(68, 1'b1);
     if (en_rises != 1) begin
       failures++;
       $display("en rose %0d times after the second release", en_rises);

@@ -95,15 +95,18 @@ ngspice 45, Yosys with read_slang, Icarus Verilog 13 and the ihp-sg13g2 kit unde
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list and the design is not finished.
 
+Both commands below start from a fresh clone. Each installs the Python packages of
+`requirements.txt` (numpy, scipy, pytest and klayout) with pip and builds what it reads.
+
 Main job, the null depth at typical with the whole circuit on transistors:
 
     make notch
 
-It runs the notch bench at tt through `signoff sim`, which takes about 33 CPU-min, prints every
-row that the bench feeds with its figure and limit, and exits non-zero while one of them misses.
-Make then ends with its own error line, so read the rows printed above it.
-The same bench at another delay code, for example the null at code 8, where channel 2 samples
-near the other phase's reset, runs with
+It synthesises the sequencer, draws the matched converter array and runs the notch bench at tt
+through `signoff sim`, which takes about 30 CPU-min. It prints every row that the bench feeds with
+its figure and limit, and exits non-zero while one of them misses. Make then ends with its own
+error line, so read the rows printed above it. The same bench at another delay code, for example
+the null at code 8, where channel 2 samples near the other phase's reset, runs with
 
     signoff sim signoff/notch.toml notch --corner tt --at code=8
 
@@ -114,11 +117,22 @@ Tests of the measurement code and the logic benches:
 `make` synthesises the sequencer to the kit's standard cells and writes its SPICE netlist into
 `build/`. `make layout` draws the matched converter array into `build/gds/vtc_array.gds`, which
 every notch bench then simulates extracted, and `make core` runs the core bench on it at
-slow_cold. `make doc/vtc_array.png` redraws the layout picture in `doc/`. `make spur-mismatch`
-runs the spur bench on the eight mismatch samples, about 3 CPU-hours on `JOBS` cores (8 unless
-set), and writes its figures to `doc/spur_mismatch.csv`. CI does not run it.
+slow_cold. `make doc/vtc_array.png` redraws the layout picture in `doc/`.
 
-CI runs `.ci/run`, which installs numpy, scipy, pytest and klayout, builds, draws the core, runs
+Every whole-circuit run starts with the servo at the control that a lock run of the timing blocks
+found and with the sequencer past its hold-off, both set by `.ic`, and settles 16 ns before its
+record. `--at settle=32e-9` doubles that settling. The hold-off itself and the lock from reset are
+shown by runs outside CI:
+
+| Target | What it runs | Cost | Result |
+|---|---|---|---|
+| `make reset-run` | the whole circuit from a 100 ns supply ramp and reset at slow_hot, until 60 ns after the enable | about 40 CPU-min | doc/reset_run.csv |
+| `make spur-mismatch` | the spur bench on the eight mismatch samples | about 3 CPU-hours | doc/spur_mismatch.csv |
+| `make crossed` | the supply, noise, startup and timing benches at six crossings of process, supply, temperature and passives that the locked corners leave out | about 1 CPU-hour | doc/crossed.csv |
+
+The last two use `JOBS` cores (8 unless set).
+
+CI runs `.ci/run`, which installs the packages of `requirements.txt`, builds, draws the core, runs
 the tests and then `signoff run` on every configuration in `signoff/`.
 
 ## Files
