@@ -52,10 +52,12 @@ reset-run: all python layout
 # shortest benches at the crossings that the locked corners leave out, outside CI
 CROSSED := slow_cold_high,fast_hot_low,slow_hot_fast_passives,fast_hot_slow_passives,typical_slow_passives,typical_fast_passives
 crossed: all python layout
-	signoff sim -j $(JOBS) --out $(BUILD)/crossed benches/crossed.toml supply noise startup timing --corner $(CROSSED) --samples 0 --at ramp=100n; \
+	signoff sim -j $(JOBS) --out $(BUILD)/crossed benches/crossed.toml supply noise timing --corner $(CROSSED) --samples 0; \
 	status=$$?; \
-	{ echo "# written by make crossed from the values of its signoff run"; \
-	  cat $(BUILD)/crossed/spec/values.csv; } > $(BUILD)/crossed.csv && \
+	signoff sim -j $(JOBS) --out $(BUILD)/crossed_startup benches/crossed.toml startup --corner $(CROSSED) --samples 0 --at ramp=100n \
+	  || status=1; \
+	{ echo "# written by make crossed from the values of its two signoff runs"; \
+	  cat $(BUILD)/crossed/spec/values.csv; grep -v '^row,' $(BUILD)/crossed_startup/spec/values.csv; } > $(BUILD)/crossed.csv && \
 	cp $(BUILD)/crossed.csv doc/ && exit $$status
 
 # drawn core at slow_cold, extracted
