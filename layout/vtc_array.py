@@ -17,7 +17,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-    "tv2": (133, 0), "tm2": (134, 0), "mim": (36, 0),
+    "tv2": (133, 0), "tm2": (134, 0), "mim": (36, 0), "nwell": (31, 0),
 }
 PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
 
@@ -30,6 +30,14 @@ COLUMN_PITCH = 16
 TRACK_OFFSET = 5
 BAR_PITCH = 7.4
 SOURCE_Y = 2.0
+# threshold inverters: the column of each inverter's pmos and nmos and that of its idle pull-down,
+# out from the node's Metal3 on the side away from its degeneration line (0.7 um between the nmos
+# and the idle device), and the pitch from the pmos row up to the nmos row
+DETECTOR_OFFSET = 2.2
+IDLE_OFFSET = 3.965
+DETECTOR_ROW_PITCH = 4.0
+# vdd taps of the n-well strip, on the vdd bus
+WELL_TAPS = [-12.0, 0.0, 12.0]
 
 # slot of each node's cascode, source and resistor, and of its dump cascode
 NODES = {"1p": (1, 2), "2p": (3, 4), "2n": (7, 6), "1n": (9, 8)}
@@ -51,16 +59,23 @@ BARS = ["1p", "1n", "2p", "2n"]
 TRACKS = [["1p", "2p"], ["1n", "2n"], ["1n", "2n"], ["1p", "2p"]]
 
 
+DEVICES = ("xsource_1p", "xcascode_1p", "xdump_1p", "xsample_1pa", "xdeg_1p", "xdet_p_1p", "xdet_n_1p", "xidle_1p")
+
+
 def device_sizes(netlist):
     """Sizes of the real devices as the schematic gives them."""
     sizes = {}
     for line in Path(netlist).read_text().splitlines():
         fields = line.split()
-        if fields and fields[0] in ("xsource_1p", "xcascode_1p", "xdump_1p", "xsample_1pa", "xdeg_1p"):
+        if fields and fields[0] in DEVICES:
             sizes[fields[0]] = dict(field.split("=") for field in fields if "=" in field)
-    if len(sizes) != 5:
+    if len(sizes) != len(DEVICES):
         raise SystemExit(f"{netlist}: missing devices, found {sorted(sizes)}")
     return sizes
+
+
+def mos(drawing, size, kind="nmos"):
+    return drawing.pcell(kind, w=size["w"], l=size["l"], ng=size.get("ng", "1"))
 
 
 class Drawing:
@@ -113,8 +128,9 @@ class Drawing:
                 self.box("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
-def draw_mos(drawing, cell, x_center, y, dummy):
-    """One transistor with its gate strap, drain bar (top) and source bar (bottom).
+def draw_mos(drawing, cell, x_center, y, dummy, bars=True):
+    """One transistor with its gate strap, drain bar (top) and source bar (bottom); with bars
+    False, as for a single finger, the caller wires its strips.
     Returns the x of its source and drain strips and the y of its gate strap."""
     x0, active, fingers = centred(drawing, cell, x_center)
     strips = sorted(set(round(box.center().x, 3) for box in drawing.shapes_of(cell, "m1")))
@@ -132,6 +148,8 @@ def draw_mos(drawing, cell, x_center, y, dummy):
 
     if dummy:
         drawing.box("m1", x0 + active.left, gate_y - 0.13, x0 + active.right, y + active.top)
+        return strips, gate_y
+    if not bars:
         return strips, gate_y
 
     # source and drain bars
@@ -170,6 +188,56 @@ def active_box(drawing, cell):
     return max(drawing.shapes_of(cell, "activ"), key=lambda box: box.area())
 
 
+def draw_detector(drawing, cells, node, node_x, side, rows):
+    """Threshold inverter of one node and its idle pull-down, out from the node's Metal3 line on
+    the side away from its degeneration line, so that the n half mirrors the p half.
+    The pmos sits in the n-well strip with its sources on the boost bus, the nmos and the idle
+    device above it with their sources on the substrate strip. Returns the place of the idle
+    device's gate strap."""
+    pmos, nmos, idle = cells
+    out = -side
+    column = node_x + out * DETECTOR_OFFSET
+    idle_x = node_x + out * IDLE_OFFSET
+    pmos_y, nmos_y, boost_y, tie_y = rows["pmos"], rows["nmos"], rows["boost"], rows["tie"]
+
+    # gates on the held node's Metal3
+    pmos_strips, pmos_gate = draw_mos(drawing, pmos, column, pmos_y, dummy=False)
+    nmos_strips, nmos_gate = draw_mos(drawing, nmos, column, nmos_y, dummy=False)
+    for gate_y in (pmos_gate, nmos_gate):
+        drawing.box("m1", node_x, gate_y - 0.13, column, gate_y + 0.13)
+        drawing.via(node_x, gate_y, 1, 3)
+
+    # pmos sources up to the boost bus
+    for x in pmos_strips[::2]:
+        drawing.via(x, boost_y, 2, 4)
+
+    # nmos sources up to the substrate strip
+    top = nmos_y + active_box(drawing, nmos).top
+    for x in nmos_strips[::2]:
+        drawing.box("m1", x - 0.08, top - 0.2, x + 0.08, tie_y + 0.5)
+
+    # idle pull-down: its inner strip on the output, its outer strip on the substrate strip
+    idle_strips, idle_gate = draw_mos(drawing, idle, idle_x, nmos_y, dummy=False, bars=False)
+    idle_top = nmos_y + active_box(drawing, idle).top
+    drain_x, source_x = sorted(idle_strips, key=lambda x: abs(x - node_x))
+    hit_y = top - 0.5
+    drawing.box("m1", source_x - 0.08, idle_top - 0.2, source_x + 0.08, tie_y + 0.5)
+    drawing.box("m1", drain_x - 0.08, idle_top - 0.2, drain_x + 0.08, hit_y + 0.145)
+    drawing.square("v1", drain_x, hit_y, 0.095)
+    drawing.square("m1", drain_x, hit_y, 0.145)
+    drawing.box("m2", column, hit_y - 0.15, drain_x + out * 0.145, hit_y + 0.15)
+    drawing.via(idle_x, idle_gate, 1, 4)
+
+    # output: pmos drains to nmos drain on Metal3, labelled
+    pmos_drain_y = pmos_y + active_box(drawing, pmos).top - 0.5
+    drawing.via(column, pmos_drain_y, 2, 3)
+    drawing.via(column, hit_y, 2, 3)
+    vertical(drawing, "m3", column, pmos_drain_y, hit_y)
+    label_y = (pmos_drain_y + hit_y) / 2
+    drawing.label("m3", f"hit_{node}", column - 0.15, label_y - 0.5, column + 0.15, label_y + 0.5)
+    return idle_x, idle_gate
+
+
 def main(netlist, gds):
     sizes = device_sizes(netlist)
     drawing = Drawing()
@@ -178,6 +246,7 @@ def main(netlist, gds):
     dump = drawing.pcell("nmos", w=sizes["xdump_1p"]["w"], l=sizes["xdump_1p"]["l"], ng=sizes["xdump_1p"]["ng"])
     source_finger = drawing.pcell("nmos", w=finger_width(sizes["xsource_1p"]), l=sizes["xsource_1p"]["l"], ng="1")
     cascode_finger = drawing.pcell("nmos", w=finger_width(sizes["xcascode_1p"]), l=sizes["xcascode_1p"]["l"], ng="1")
+    detector_cells = (mos(drawing, sizes["xdet_p_1p"], "pmos"), mos(drawing, sizes["xdet_n_1p"]), mos(drawing, sizes["xidle_1p"]))
     cap = drawing.pcell("cmim", w=sizes["xsample_1pa"]["w"], l=sizes["xsample_1pa"]["l"])
     resistor = drawing.pcell("rsil", w=sizes["xdeg_1p"]["w"], l=sizes["xdeg_1p"]["l"])
     resistor_length = float(sizes["xdeg_1p"]["l"].rstrip("u"))
@@ -191,14 +260,18 @@ def main(netlist, gds):
 
     edge = slot_x(10) + slot_pitch / 2
 
-    # rows from the bottom: sources, substrate tie, cascodes, vdd, node bars, capacitors over
-    # the resistors
+    # rows from the bottom: sources, substrate tie, cascodes, vdd over the n-well tie, detector
+    # pmos, detector nmos, substrate tie, node bars, capacitors over the resistors
     source_y = SOURCE_Y
     tap_y = source_y + source_height + 1.5
     cascode_y = tap_y + 4.5
     vdd_y = cascode_y + cascode_height + 2
-    bar_base = vdd_y + 3
+    pmos_y = vdd_y + 2.2
+    nmos_y = pmos_y + DETECTOR_ROW_PITCH
+    tie_y = nmos_y + active_box(drawing, detector_cells[1]).height() + 0.9
+    bar_base = tie_y + 2
     array_y = bar_base + len(BARS) * BAR_PITCH - 1.6
+    rows = {"pmos": pmos_y, "nmos": nmos_y, "boost": pmos_y + 0.5, "tie": tie_y}
 
     # substrate tie between the transistor rows
     tap = drawing.pcell("ptap1", w=f"{2 * edge:.2f}u", l="1u")
@@ -280,6 +353,23 @@ def main(netlist, gds):
     drawing.box("m4", slot_x(2) - 1, vdd_y, slot_x(8) + 1, vdd_y + 1)
     drawing.label("m4", "vdd", -1, vdd_y, 1, vdd_y + 1)
 
+    # threshold inverters beside their nodes: an n-well strip tied to vdd under the vdd bus, the
+    # boost bus over the pmos sources, boost_b to the idle gates and a substrate strip on top
+    ntap = drawing.pcell("ntap1", w=f"{2 * edge:.2f}u", l="1u")
+    drawing.place(ntap, -edge, vdd_y)
+    drawing.box("nwell", -edge - 0.24, vdd_y - 0.24, edge + 0.24, pmos_y + active_box(drawing, detector_cells[0]).top + 0.45)
+    for x in WELL_TAPS:
+        drawing.via(x, vdd_y + 0.5, 1, 4)
+    drawing.place(tap, -edge, tie_y)
+    idle_gates = []
+    for node, (slot, _) in NODES.items():
+        side = 1 if node.endswith("p") else -1
+        idle_gates.append(draw_detector(drawing, detector_cells, node, slot_x(slot) - 0.5 * side, side, rows))
+    idle_y = idle_gates[0][1]
+    idle_edge = max(abs(x) for x, _ in idle_gates)
+    drawing.box("m4", -idle_edge - 0.2, idle_y - 0.2, idle_edge + 0.2, idle_y + 0.2)
+    drawing.label("m4", "boost_b", -1, idle_y - 0.2, 1, idle_y + 0.2)
+
     # node bars on TopMetal1, each between two vss shields
     mim = max(drawing.shapes_of(cap, "mim"), key=lambda box: box.area())
     bottom_plate = max(drawing.shapes_of(cap, "m5"), key=lambda box: box.area())
@@ -325,6 +415,9 @@ def main(netlist, gds):
     for side in (-1, 1):
         vertical(drawing, "m4", side * boost_edge, unit_origin(boost_rows[0], 0)[1] - 0.5,
                  unit_origin(boost_rows[-1], 0)[1] - 0.1, half=0.2)
+        # down the edge to the detectors' boost bus
+        vertical(drawing, "m4", side * boost_edge, rows["boost"] - 0.25, unit_origin(boost_rows[0], 0)[1] - 0.3, half=0.2)
+    drawing.box("m4", -boost_edge - 0.2, rows["boost"] - 0.25, boost_edge + 0.2, rows["boost"] + 0.25)
     boost_y = unit_origin(boost_rows[0], 0)[1] - 0.3
     drawing.label("m4", "boost", -1, boost_y - 0.2, 1, boost_y + 0.2)
 
@@ -357,11 +450,12 @@ def main(netlist, gds):
                     drawing.box("tm1", x + side * (plate.width() / 2 - 0.5), unit_y - 1, track_x + side, unit_y + 1)
                     drawing.square("tv2", track_x, unit_y, 0.45)
 
-    # vss: substrate tie and capacitor sheet joined at both edges
+    # vss: substrate ties and capacitor sheet joined at both edges
     sheet_bottom = low[1] + bottom_plate.bottom
     for side in (-1, 1):
         x = side * vss_x
         drawing.via(x, tap_y + 0.5, 1, 3)
+        drawing.via(x, tie_y + 0.5, 1, 3)
         vertical(drawing, "m3", x, tap_y + 0.5, sheet_bottom + 0.5)
         drawing.via(x, sheet_bottom + 0.5, 3, 5)
 

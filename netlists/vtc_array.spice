@@ -1,5 +1,5 @@
-.subckt vtc_array s1p s1n s2p s2n boost gate_1p gate_1n gate_2p gate_2n en_1p en_1n en_2p en_2n
-+ dump_1p dump_1n dump_2p dump_2n vdd vss
+.subckt vtc_array s1p s1n s2p s2n boost boost_b gate_1p gate_1n gate_2p gate_2n en_1p en_1n en_2p en_2n
++ dump_1p dump_1n dump_2p dump_2n hit_1p hit_1n hit_2p hit_2n vdd vss
 
 * every node carries the same devices, so channel 1 also has a dump cascode, held off by vtc_control,
 * and the four sources see equal drain parasitics.
@@ -45,6 +45,22 @@ xcascode_2n s2n en_2n mid_2n vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9
 xdump_2n vdd dump_2n mid_2n vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xsource_2n mid_2n gate_2n deg_2n vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xdeg_2n deg_2n vss vss rsil w=1u l=45u
+
+* threshold inverters, supplied by the boost so they cannot trip before the lift
+* the pmos is the stronger because the rising output times each crossing.
+* the small nmos holds each output low while the boost is released, where it would float
+xdet_p_1p hit_1p s1p boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
+xdet_n_1p hit_1p s1p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xidle_1p hit_1p boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdet_p_1n hit_1n s1n boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
+xdet_n_1n hit_1n s1n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xidle_1n hit_1n boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdet_p_2p hit_2p s2p boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
+xdet_n_2p hit_2p s2p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xidle_2p hit_2p boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdet_p_2n hit_2n s2n boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
+xdet_n_2n hit_2n s2n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xidle_2n hit_2n boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * dummies, every terminal on vss: the capacitor ring, the row ends and gaps of the resistors, and
 * the outer two fingers of each transistor dummy slot

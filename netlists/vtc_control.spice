@@ -1,5 +1,7 @@
-.subckt vtc_control s1p s1n s2p s2n conv force clr iref start stop boost gate_1p gate_1n gate_2p gate_2n
-+ en_1p en_1n en_2p en_2n dump_1p dump_1n dump_2p dump_2n vdd vss
+.subckt vtc_control conv force clr iref start stop boost boost_b gate_1p gate_1n gate_2p gate_2n
++ en_1p en_1n en_2p en_2n dump_1p dump_1n dump_2p dump_2n hit_1p hit_1n hit_2p hit_2n vdd vss
+
+* the threshold inverters that give hit_1p to hit_2n are drawn in vtc_array, beside their nodes
 
 * reference, a fifteenth of one source with its rsil scaled alike
 * about 0.6 mA a source at slow_hot puts k near 0.8 ns/V at 1.08 V, where a tenth gave 1.08 ns/V
@@ -33,22 +35,6 @@ xfilt_2p iref gate_2p vss rsil w=0.5u l=2800u
 xhold_2p gate_2p vss cap_cmim w=18u l=18u
 xfilt_2n iref gate_2n vss rsil w=0.5u l=2800u
 xhold_2n gate_2n vss cap_cmim w=18u l=18u
-
-* threshold inverters, supplied by the boost so they cannot trip before the lift
-* the pmos is the stronger because the rising output times each crossing.
-* the small nmos holds each output low while the boost is released, where it would float
-xdet_p_1p hit_1p s1p boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
-xdet_n_1p hit_1p s1p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
-xidle_1p hit_1p boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdet_p_1n hit_1n s1n boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
-xdet_n_1n hit_1n s1n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
-xidle_1n hit_1n boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdet_p_2p hit_2p s2p boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
-xdet_n_2p hit_2p s2p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
-xidle_2p hit_2p boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdet_p_2n hit_2n s2n boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
-xdet_n_2n hit_2n s2n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
-xidle_2n hit_2n boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * 1p armed crossing. 6u on hit keeps the detector's load light, and 16u on arm makes the
 * stack cost little, so cross_b_1p still falls within one gate delay
