@@ -145,7 +145,7 @@ def supply(folder):
 
 
 HELD_NODES = ["s1p", "s1n", "s2p", "s2n"]
-DETECTORS = {name: f"xcontrol.hit_{name[1:]}" for name in HELD_NODES}
+DETECTORS = {name: f"hit_{name[1:]}" for name in HELD_NODES}
 
 
 def peak_after_boost(wave, name, vdd):

@@ -189,14 +189,14 @@ def test_core_window_without_boost_fails():
 
 def test_core_window_with_a_silent_detector_fails():
     wave, sweep = core_case(FULL_SCALE)
-    wave["xcontrol.hit_2p"] = 0 * wave["time"]
+    wave["hit_2p"] = 0 * wave["time"]
     with pytest.raises(timecode.MeasurementError, match="s2p never switches"):
         post.core_window(wave, sweep, 1.2)
 
 
 def test_core_sweep_without_a_switch_fails():
     wave, sweep = core_case(FULL_SCALE)
-    sweep["xcontrol.hit_1n"] = 0 * sweep["v-sweep"]
+    sweep["hit_1n"] = 0 * sweep["v-sweep"]
     with pytest.raises(timecode.MeasurementError, match="1n switches 0 times"):
         post.core_window(wave, sweep, 1.2)
 
