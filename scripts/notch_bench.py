@@ -250,7 +250,7 @@ def timing_probes():
     for phase in "ab":
         probes += [f"xnotch.conv_{phase}", f"xnotch.trk1_{phase}", f"xnotch.trk2s_{phase}"]
         probes += [f"xnotch.s{node}_{phase}" for node in NODES]
-        probes += [f"xnotch.xvtc_{phase}.xcontrol.hit_{node}" for node in NODES]
+        probes += [f"xnotch.xvtc_{phase}.hit_{node}" for node in NODES]
         probes += [f"xnotch.xvtc_{phase}.xcontrol.cross_{node}" for node in ("1p", "1n")]
         probes += [f"xnotch.start_{phase}", f"xnotch.stop_{phase}"]
     return probes
@@ -296,7 +296,7 @@ def timing():
                 hits = []
                 for node in NODES:
                     time, held = window(wave, f"xnotch.s{node}_{phase}", boost, boost + 1.6e-9)
-                    _, hit = window(wave, f"xnotch.xvtc_{phase}.xcontrol.hit_{node}", boost, boost + 1.6e-9)
+                    _, hit = window(wave, f"xnotch.xvtc_{phase}.hit_{node}", boost, boost + 1.6e-9)
                     crossing = timecode.rising_edges(time, hit, VDD / 2)
                     if len(crossing):
                         hits.append(crossing[0])
