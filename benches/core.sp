@@ -99,7 +99,7 @@ rdump_2n dump_2n_src dump_2n 50
 
 * gate bias: a bench copy of vtc_control's reference device, with its rsil and decoupling, fed
 * with the design's reference current and buffered onto every gate through 50 ohm. The design's
-* gate filters let each source's turn-on kick its gate up by 25 to 45 mV, which the stiff gates
+* gate filters let each source's turn-on kick its gate up by 23 to 42 mV, which the stiff gates
 * here do not, so the ramps run 4 to 12 % slower; the peaks that set the two rows at their
 * corners, 2p's at slow_cold and 2n's at fast_hot, come before those nodes ramp
 vref_sense vdd ref_src 0

@@ -62,8 +62,8 @@ Rows with the source CI 12-21 are from a run of ``.ci/run`` in a clean clone on 
    "edge_pairs", "max 0", "0", "0 (every corner)", "CI 12-21", "met"
    "armed_crossings", "max 0", "0", "0 (every corner)", "CI 12-21", "met"
    "supply_q", "max 1.5", "0.869", "1.16 (slow_hot)", "CI 12-21", "met"
-   "core_headroom", "min 150 mV", "", "177.6 (slow_cold)", "CI 12-21, core bench", "open, see below"
-   "core_rail", "min 0 mV", "", "306.3 (fast_hot)", "CI 12-21, core bench", "open, see below"
+   "core_headroom", "min 150 mV", "", "176.6 (slow_cold)", "core bench, array alone, 12-21", "met"
+   "core_rail", "min 0 mV", "", "306.7 (fast_hot)", "core bench, array alone, 12-21", "met"
 
 The ripple spur is a measurement since the array was drawn. With the schematic array START and
 STOP were exactly symmetric and the row read the simulator's zero. The extracted array breaks that
@@ -204,17 +204,21 @@ Matched core
 .. image:: vtc_array.png
    :width: 40 %
 
-vtc_array holds one phase's four converter nodes: per node three 100 fF sampling units and one
-boost unit of cap_cmim, the current source (24u, 0.25 um, six fingers) on 45u of rsil, the 48u
-node cascode and the 24u dump cascode that share its drain. layout/vtc_array.py draws it from the
-kit's PCells and reads the sizes from the netlist. The 16 capacitor units sit in a 6 x 6 grid with
-a ring of 20 dummies, each node's units and the boost units centred on the array. Every column
-pairs two nodes of one polarity (1p with 2p, 1n with 2n), so the p and n units of one channel
-never touch, because their coupling stretches one channel's time difference more than the
-other's. The node tracks run beside the plates and through the whole bar field, so that the four
-nodes see the same wiring. The transistors stand in rows mirrored about the axis, with dummy
-fingers at the row ends and in the gaps, and the resistors lie under the capacitors. The control
-(vtc_control) and the switches are not drawn.
+vtc_array holds one phase's four converter nodes: per node three 100 fF sampling units and one boost
+unit of cap_cmim, the current source (24u, 0.25 um, six fingers) on 45u of rsil, the 48u node
+cascode and the 24u dump cascode that share its drain, and the node's threshold inverter (10.8u pmos
+from the boost, 6u nmos) with its 0.5u idle pull-down on boost_b. layout/vtc_array.py draws it from
+the kit's PCells and reads the sizes from the netlist. The 16 capacitor units sit in a 6 x 6 grid
+with a ring of 20 dummies, each node's units and the boost units centred on the array. Every column
+pairs two nodes of one polarity (1p with 2p, 1n with 2n), so the p and n units of one channel never
+touch, because their coupling stretches one channel's time difference more than the other's. The
+node tracks run beside the plates and through the whole bar field, so that the four nodes see the
+same wiring. The transistors stand in rows mirrored about the axis, with dummy fingers at the row
+ends and in the gaps, and the resistors lie under the capacitors. Each threshold inverter stands out
+from its node's Metal3 on the side away from the degeneration line, mirrored like the rest, its pmos
+in an n-well strip tied to vdd under the vdd bus and its nmos and idle device below a substrate
+strip under the bar field; the boost comes down both edges to a bus over the pmos sources. The rest
+of the control (vtc_control) and the switches are not drawn.
 
 The figures below are from ``signoff run signoff/core.toml`` on 2026-12-21, C-only extraction.
 
@@ -224,22 +228,24 @@ The figures below are from ``signoff run signoff/core.toml`` on 2026-12-21, C-on
    * - Quantity
      - Value
    * - area
-     - 10227 um2
+     - 11113 um2
    * - DRC (kit deck, no density or antenna rules)
      - clean
    * - LVS
      - match
    * - wiring capacitance, whole array
-     - 401 fF
+     - 452 fF
    * - wiring capacitance on s1p, s1n, s2p, s2n
-     - 48.9, 49.3, 48.8, 49.6 fF
+     - 51.6, 52.0, 51.5, 52.3 fF
    * - coupling s1p to s1n, s2p to s2n
-     - 0.95, 0.97 fF
+     - 0.94, 0.97 fF
 
-The core bench samples the lowest and highest held inputs through the bootstrap switches onto the
-extracted array and compares each node's peak after the boost with its detector's static
-threshold. Its rows are judged on the schematics of vtc_control and the switches, which are not
-drawn, and are listed as open for that reason. The figures are from the CI run of 2026-12-21.
+The core bench holds the extracted array alone. It samples the lowest and highest held inputs
+through the switch's kit nmos, drives the boost, boost_b, enables, dumps and gates from bench
+sources through 50 ohm with 50 ps edges at the times that vtc_control gives them, with the gates
+from a bench copy of the reference device at the servo's locked reference current of each
+corner, and compares each node's peak after the boost with its own detector's static threshold.
+The figures are from ``signoff run signoff/core.toml`` on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -249,10 +255,18 @@ drawn, and are listed as open for that reason. The figures are from the CI run o
      - Figure
    * - core_headroom, slow_cold
      - min 150 mV
-     - 177.6 mV
+     - 176.6 mV
    * - core_rail, fast_hot
      - min 0 mV
-     - 306.3 mV
+     - 306.7 mV
+
+Drawing the detectors adds 3.4 fF of wiring to each detector output, against a light schematic load
+on channel 2's (one 2u gate), and 28 fF to the boost. In the timing bench at tt (extracted array,
+2026-12-21) the boost comes 1.3 ps later after conv and channel 1's crossings follow it, while
+channel 2's come 4 ps later still, because its detectors switch 8 mV further down their nodes'
+ramps. conversion_ns reads 0.7984 against 0.7913 with the detectors on their schematic in
+vtc_control, headroom_mv 214.6 against 208.6, rail_margin_mv 190.6 against 188.9, track_ns 1.0415
+against 1.0409 and start_margin_ps 158.5 against 158.2.
 
 Blocks
 ------
@@ -297,7 +311,7 @@ Power and device counts are from each block's own bench at tt (schematic, 2026-1
    * - vtc_array and vtc_control, two instances
      - not measured alone
      - 600
-     - 2 x (12 + 10 dummies) and 2 x 81
+     - 2 x (24 + 20 dummies) and 2 x 69
    * - output_stage
      - 329
      - 200

@@ -403,3 +403,33 @@ edge_gen's ph_n), and up to the stops they read 96 and 99 ns with the replica at
 (schematic, 2026-12-21). The fast_hot run with the 10 us ramp completed before these changes.
 With ph_comp on its own inverter path (see Solver stop at edge_gen's ph_n) the fast_hot run with
 the 100 ns ramp completes and reads 92.1 ns (startup bench, schematic, CI run of 2026-12-21).
+
+Core bench on the drawn array alone
+-----------------------------------
+
+With the threshold inverters drawn in vtc_array, the core bench holds the extracted array alone and
+drives it from bench sources. The old bench took its reference from a copy of the servo's output
+device at a fixed source-gate voltage of 0.67 V, which gave 41.8, 29.1 and 59.8 uA at tt, slow_cold
+and fast_hot. With the servo locked (the notch bench's lock deck with vtc_control's reference
+device as the load of ivtc_a, 150 to 190 ns) the design's reference is 54.8, 53.9 and 52.1 uA, so
+the old bench ran the sources 24 % and 46 % slow at tt and slow_cold and 15 % fast at fast_hot. At
+tt the whole circuit's timing bench confirms the locked current: a 0.725 V node falls from 0.85 to
+0.65 V at 1.77 V/ns there and at 1.81 V/ns with vtc_control and the bootstrap switches around the
+extracted array at 54.8 uA, and channel 1's crossings come on average within 10 ps of that deck's.
+The new bench feeds a copy of the reference device with the locked value of each corner, and places
+every edge at the time that the control gives it in that deck.
+
+The first cut placed every edge from the boost source's half-vdd crossing and held the boost
+through the same 50 ohm in the threshold sweep. The boost pin crosses half vdd 18 ps after its
+source, behind about 0.5 pF, so channel 1's enables turned on while the lift was only half done,
+and channel 1's peaks came out 11 to 66 mV below the control deck's. In the sweep the four
+detectors' crowbar current pulled the boost, and so the thresholds, down by up to 44 mV (621.2
+instead of 665.3 mV at fast_hot). The rows read 170.0 mV at slow_cold and 306.7 mV at fast_hot
+(core bench, extracted array, 2026-12-21). The edges are now placed from the boost pin and the
+sweep holds the boost stiff: 176.6 mV at slow_cold and 306.7 mV at fast_hot, against 174.3 and
+305.5 mV from the control deck with the same thresholds. Two differences are left, both from the 50
+ohm sources: the boost rises in 60 ps instead of 25 to 47 ps and sags 10 to 40 mV more under the
+detectors' current, which keeps channel 1's peaks 1 to 24 mV below the control deck's, and the
+stiff gates miss the 23 to 42 mV kick that each source's turn-on gives its filtered gate in the
+design, so the ramps run 4 to 12 % slower. The peaks that set the two rows, 2p's at slow_cold and
+2n's at fast_hot, come before those nodes ramp, and agree with the control deck's within 2.3 mV.

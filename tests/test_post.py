@@ -212,3 +212,23 @@ def test_garbled_core_file_fails(tmp_path, monkeypatch):
     (tmp_path / "core.txt").write_text((CASES / "core_garbled.txt").read_text())
     with pytest.raises(timecode.MeasurementError, match="unreadable"):
         post.core(tmp_path)
+
+
+def write_wrdata(path, columns, scale="time"):
+    names = [scale] + [name for name in columns if name != scale]
+    lines = [" ".join([names[0]] + [f"v({name})" for name in names[1:]])]
+    lines += [" ".join(f"{columns[name][row]:.9e}" for name in names) for row in range(len(columns[scale]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_core_reads_the_detector_outputs_as_ports_of_the_array(tmp_path, monkeypatch, capsys):
+    wave, sweep = core_case(FULL_SCALE)
+    assert set(post.DETECTORS.values()) == {"hit_1p", "hit_1n", "hit_2p", "hit_2n"}
+    sweep["boost"] = np.full_like(sweep["v-sweep"], 1.2)
+    write_wrdata(tmp_path / "core.txt", wave)
+    write_wrdata(tmp_path / "core_dc.txt", sweep, scale="v-sweep")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    post.core(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["headroom_mv"]) == pytest.approx(156, abs=1)
+    assert float(printed["rail_margin_mv"]) == pytest.approx(225, abs=1)
