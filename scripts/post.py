@@ -113,6 +113,133 @@ def noise(folder):
     print(f"input_noise_uv = {total * 1e6:.2f}")
 
 
+SWITCH_CELL = "bootstrap_switch"
+INVERSION = 0.3
+SWITCH_PAIRS = {"gate_source": ("g", "s"), "gate_drain": ("g", "d"), "drain_source": ("d", "s"),
+                "drain_bulk": ("d", "b"), "source_bulk": ("s", "b"), "gate_bulk": ("g", "b")}
+
+
+def subckt_devices(text, cell):
+    """MOS devices of one subcircuit as (name, model, {terminal: net}), and its ports."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    start = [index for index, line in enumerate(lines) if re.match(rf"(?i)\s*\.subckt\s+{cell}\s", line)]
+    if not start:
+        raise timecode.MeasurementError(f"no subcircuit {cell}")
+    ports = lines[start[0]].split()[2:]
+    devices = []
+    for line in lines[start[0] + 1:]:
+        if re.match(r"(?i)\s*\.ends", line):
+            break
+        words = line.split()
+        if len(words) >= 6 and words[0].lower().startswith("x") and re.match(r"(?i)sg13_(lv|hv)_[np]mos", words[5]):
+            devices.append((words[0].lower(), words[5].lower(), dict(zip("dgsb", (net.lower() for net in words[1:5])))))
+    if not devices:
+        raise timecode.MeasurementError(f"no transistors in {cell}")
+    return [port.lower() for port in ports], devices
+
+
+def instances(text, cell):
+    """Instance name and port nets of every top-level instance of cell."""
+    found = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower().startswith("x") and words[-1].lower() == cell:
+            found[words[0].lower()] = [net.lower() for net in words[1:-1]]
+    return found
+
+
+def terminal_stress(wave, instance, ports, nets, devices, settle=0.0):
+    """Largest voltage per terminal pair of every device of one instance, from settle on."""
+    kept = wave["time"] >= settle
+    if not np.any(kept):
+        raise timecode.MeasurementError("no samples after the settling time")
+
+    def voltage(net):
+        if net in ports:
+            net = nets[ports.index(net)]
+        else:
+            net = f"{instance}.{net}"
+        if net in ("0", "gnd"):
+            return np.zeros(np.count_nonzero(kept))
+        if net not in wave:
+            raise timecode.MeasurementError(f"no waveform of {net}")
+        return wave[net][kept]
+
+    stress = {}
+    for name, model, terminals in devices:
+        node = {terminal: voltage(net) for terminal, net in terminals.items()}
+        pairs = {pair: float(np.max(np.abs(node[a] - node[b]))) for pair, (a, b) in SWITCH_PAIRS.items()}
+
+        # with an inverted channel the oxide sees gate to source or drain, not gate to bulk
+        sign = -1.0 if "pmos" in model else 1.0
+        off = (sign * (node["g"] - node["s"]) < INVERSION) & (sign * (node["g"] - node["d"]) < INVERSION)
+        pairs["gate_bulk_off"] = float(np.max(np.abs(node["g"] - node["b"])[off])) if np.any(off) else 0.0
+        stress[name] = (model, pairs)
+    return stress
+
+
+def switch_stress(stress, thick="sg13_hv"):
+    """Worst thin-oxide and thick-oxide figure, with the device and pair of each.
+
+    Gate to bulk counts only while the channel is off."""
+    worst = {"thin": (-1.0, "", ""), "thick": (-1.0, "", "")}
+    for device, (model, pairs) in stress.items():
+        kind = "thick" if model.startswith(thick) else "thin"
+        for pair, value in pairs.items():
+            if pair != "gate_bulk" and value > worst[kind][0]:
+                worst[kind] = (value, device, pair)
+    if worst["thin"][0] < 0:
+        raise timecode.MeasurementError("no thin-oxide device")
+    return worst
+
+
+def gate_fall_delay(time, track, gate, source, vdd):
+    """Delays from each falling track edge to the gate falling within vdd/2 of the input."""
+    edges = timecode.falling_edges(time, track, vdd / 2)
+    crossings = timecode.falling_edges(time, gate - source, vdd / 2)
+    delays = [crossings[crossings > edge][0] - edge for edge in edges if np.any(crossings > edge)]
+    if not delays:
+        raise timecode.MeasurementError("the gate never falls after the track edge")
+    return delays
+
+
+def switch(folder):
+    folder = Path(folder)
+    ports, devices = subckt_devices((folder / "cells.spice").read_text(), SWITCH_CELL)
+    placed = instances((folder / "run.sp").read_text(), SWITCH_CELL)
+    if not placed:
+        raise timecode.MeasurementError(f"no {SWITCH_CELL} in the deck")
+    internal = sorted({net for _, _, terminals in devices for net in terminals.values()} - set(ports) - {"0"})
+    names = [f"{instance}.{net}" for instance in placed for net in internal]
+    names += sorted({net for nets in placed.values() for net in nets} - {"0"})
+    wave = timecode.load_wrdata(folder / "switch.txt", names)
+
+    # the first frame charges the boot capacitors from the operating point
+    stress = {}
+    for instance, nets in placed.items():
+        for device, value in terminal_stress(wave, instance, ports, nets, devices, settle=4e-9).items():
+            stress[f"{instance}.{device}"] = value
+    for device, (model, pairs) in sorted(stress.items()):
+        print(f"{device:16s} {model:13s} " + " ".join(f"{pair} {value:.3f}" for pair, value in pairs.items()))
+    worst = switch_stress(stress)
+    value, device, pair = worst["thin"]
+    print(f"largest thin-oxide voltage: {device} {pair}")
+    print(f"stress_v = {value:.4f}")
+    value, device, pair = worst["thick"]
+    if value >= 0:
+        print(f"largest thick-oxide voltage: {device} {pair}")
+        print(f"thick_stress_v = {value:.4f}")
+    print(f"gate_bulk_v = {max(pairs['gate_bulk'] for _, pairs in stress.values()):.4f}")
+
+    vdd = deck_parameter(folder, "vdd")
+    delays = []
+    for instance, nets in placed.items():
+        track = nets[ports.index("trk")]
+        if track != "0":
+            delays += gate_fall_delay(wave["time"], wave[track], wave[f"{instance}.gate"], wave[nets[ports.index("in")]], vdd)
+    print(f"gate_fall_ps = {max(delays) * 1e12:.1f}")
+
+
 POLE = re.compile(r"^\s*pole\(\d+\)\s*=\s*(\S+?),\s*(\S+)\s*$", re.M)
 
 
@@ -194,7 +321,7 @@ def core(folder):
 
 if __name__ == "__main__":
     try:
-        {"startup": startup, "noise": noise, "supply": supply, "core": core}[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
+        {"startup": startup, "noise": noise, "supply": supply, "core": core, "switch": switch}[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
     except (timecode.MeasurementError, KeyError, IndexError, OSError) as error:
         print(f"post: {error}", file=sys.stderr)
         sys.exit(1)
