@@ -232,3 +232,114 @@ def test_core_reads_the_detector_outputs_as_ports_of_the_array(tmp_path, monkeyp
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["headroom_mv"]) == pytest.approx(156, abs=1)
     assert float(printed["rail_margin_mv"]) == pytest.approx(225, abs=1)
+
+
+SWITCH_CELLS = CASES / "switch_cells.spice"
+
+
+def test_switch_devices_from_a_netlist():
+    ports, devices = post.subckt_devices(SWITCH_CELLS.read_text(), "bootstrap_switch")
+    assert ports == ["in", "out", "trk", "vdd", "vss"]
+    assert [name for name, _, _ in devices] == ["xinv", "xshield", "xswitch"]
+    assert devices[1] == ("xshield", "sg13_hv_nmos", {"d": "gate", "g": "vdd", "s": "shield", "b": "vss"})
+
+
+def test_switch_netlist_without_the_cell_fails():
+    with pytest.raises(timecode.MeasurementError, match="no subcircuit"):
+        post.subckt_devices(SWITCH_CELLS.read_text(), "bootstrap")
+    with pytest.raises(timecode.MeasurementError, match="no transistors"):
+        post.subckt_devices(".subckt bootstrap_switch a b\nr1 a b 1k\n.ends\n", "bootstrap_switch")
+
+
+def test_switch_instances_of_a_deck():
+    deck = "xs1p in1p s1p track vdd 0 bootstrap_switch\nxcore a b vtc_core\nxd1p in1n\n+ s1p 0 vdd 0 bootstrap_switch\n"
+    assert post.instances(deck, "bootstrap_switch") == {"xs1p": ["in1p", "s1p", "track", "vdd", "0"],
+                                                        "xd1p": ["in1n", "s1p", "0", "vdd", "0"]}
+
+
+def switch_wave(gate_peak=2.0, settle_glitch=3.0):
+    """One switch: input at 0.8 V, gate boosted to gate_peak in the track window, a glitch before settle."""
+    time = np.linspace(0, 12e-9, 12001)
+    track = 1.2 * ((time % 4e-9) < 1.2e-9)
+    gate = np.where(track > 0, gate_peak, 0.0)
+    gate[time < 1e-9] = settle_glitch
+    return {"time": time, "in1p": np.full_like(time, 0.8), "s1p": np.full_like(time, 0.8),
+            "track": track, "vdd": np.full_like(time, 1.2), "x1.gate": gate,
+            "x1.shield": np.where(track > 0, 0.6, 0.0), "x1.trkb": 1.2 - track}
+
+
+SWITCH_DEVICES = [("xshield", "sg13_hv_nmos", {"d": "gate", "g": "vdd", "s": "shield", "b": "vss"}),
+                  ("xswitch", "sg13_lv_nmos", {"d": "in", "g": "gate", "s": "out", "b": "vss"})]
+SWITCH_PORTS = ["in", "out", "trk", "vdd", "vss"]
+SWITCH_NETS = ["in1p", "s1p", "track", "vdd", "0"]
+
+
+def test_switch_terminal_stress_of_known_levels():
+    stress = post.terminal_stress(switch_wave(), "x1", SWITCH_PORTS, SWITCH_NETS, SWITCH_DEVICES, settle=4e-9)
+    model, pairs = stress["xswitch"]
+    assert model == "sg13_lv_nmos"
+    assert pairs["gate_source"] == pytest.approx(1.2)
+    assert pairs["gate_bulk"] == pytest.approx(2.0)
+    assert pairs["source_bulk"] == pytest.approx(0.8)
+    # off, the gate is at 0 V against a grounded bulk
+    assert pairs["gate_bulk_off"] == pytest.approx(0.0)
+    assert stress["xshield"][1]["drain_source"] == pytest.approx(1.4)
+
+
+def test_switch_stress_skips_the_first_frame():
+    stress = post.terminal_stress(switch_wave(), "x1", SWITCH_PORTS, SWITCH_NETS, SWITCH_DEVICES, settle=0.0)
+    assert stress["xswitch"][1]["gate_source"] == pytest.approx(2.2)
+
+
+def test_switch_gate_bulk_counts_while_off():
+    wave = switch_wave(gate_peak=1.0)
+    stress = post.terminal_stress(wave, "x1", SWITCH_PORTS, SWITCH_NETS, SWITCH_DEVICES, settle=4e-9)
+    # 1.0 V gate on a 0.8 V channel is below the inversion bound, so the gate sees the bulk
+    assert stress["xswitch"][1]["gate_bulk_off"] == pytest.approx(1.0)
+
+
+def test_switch_terminal_stress_without_a_node_fails():
+    wave = switch_wave()
+    del wave["x1.shield"]
+    with pytest.raises(timecode.MeasurementError, match="x1.shield"):
+        post.terminal_stress(wave, "x1", SWITCH_PORTS, SWITCH_NETS, SWITCH_DEVICES)
+
+
+def test_switch_worst_device_in_both_orders():
+    low = ("sg13_lv_nmos", {"gate_source": 1.2, "gate_bulk": 2.0, "drain_source": 0.3})
+    high = ("sg13_lv_pmos", {"gate_source": 0.4, "gate_bulk": 0.4, "drain_source": 1.45})
+    thick = ("sg13_hv_nmos", {"gate_source": 1.2, "gate_bulk": 1.2, "drain_source": 1.9})
+    for order in (["a", "b", "c"], ["c", "b", "a"]):
+        stress = dict(zip(order, (low, high, thick)))
+        worst = post.switch_stress(stress)
+        assert worst["thin"] == (1.45, order[1], "drain_source")
+        assert worst["thick"] == (1.9, order[2], "drain_source")
+
+
+def test_switch_stress_without_a_thin_device_fails():
+    with pytest.raises(timecode.MeasurementError, match="thin"):
+        post.switch_stress({"a": ("sg13_hv_nmos", {"drain_source": 1.9})})
+
+
+def test_gate_fall_delay_of_a_known_edge():
+    time = np.linspace(0, 4e-9, 40001)
+    track = 1.2 * np.clip((2e-9 - time) / 50e-12, 0.0, 1.0)
+    gate = 0.8 + 1.2 * np.clip((2.1e-9 - time) / 100e-12, 0.0, 1.0)
+    delays = post.gate_fall_delay(time, track, gate, np.full_like(time, 0.8), 1.2)
+    # track at 0.6 V at 1.975 ns, gate 0.6 V above the input at 2.05 ns
+    assert delays == pytest.approx([75e-12], abs=1e-12)
+
+
+def test_gate_fall_delay_without_a_fall_fails():
+    time = np.linspace(0, 4e-9, 4001)
+    track = 1.2 * (time < 2e-9)
+    with pytest.raises(timecode.MeasurementError, match="never falls"):
+        post.gate_fall_delay(time, track, np.full_like(time, 2.0), np.full_like(time, 0.8), 1.2)
+
+
+def test_switch_post_of_a_garbled_record_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(SWITCH_CELLS.read_text())
+    (tmp_path / "run.sp").write_text("title\nx1 in1p s1p track vdd 0 bootstrap_switch\n")
+    (tmp_path / "switch.txt").write_text("time x1.gate\n0 1.0\n1e-9 abc\n")
+    with pytest.raises(timecode.MeasurementError, match="unreadable"):
+        post.switch(tmp_path)
