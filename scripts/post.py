@@ -14,7 +14,8 @@ import timecode
 BIASES = ["xservo.vctl", "preset", "pbias", "nbias", "vsn", "vsp"]
 BOLTZMANN = 1.380649e-23
 NODE_CAPACITANCE = 400e-15
-MID_SWING = 0.33
+# differential peak of a full-scale element, 0.5 V peak-to-peak
+FULL_SCALE_PEAK = 0.25
 
 
 def spice_number(text):
@@ -92,25 +93,140 @@ def ramp_charge_noise(frequency, density, duration):
     return math.sqrt(integrate.trapezoid(density ** 2 * window, frequency))
 
 
-def element_noise(kelvin, capacitance, charge):
-    """Differential input-referred noise of one element: two held nodes, each kT/C plus its ramp."""
-    node = BOLTZMANN * kelvin / capacitance + (charge / capacitance) ** 2
-    return math.sqrt(2 * node)
+def band_noise(frequency, density, bandwidth):
+    """Rms of a voltage density integrated from the lowest frequency up to bandwidth."""
+    kept = frequency <= bandwidth
+    if np.count_nonzero(kept) < 2:
+        raise timecode.MeasurementError(f"no noise points below {bandwidth:.3g} Hz")
+    return math.sqrt(integrate.trapezoid(density[kept] ** 2, frequency[kept]))
+
+
+def edge_jitter(frequency, density, duration, slew):
+    """Jitter of an edge from the noise voltage density of its driving gates at its output.
+
+    Above the output pole the node is capacitive, so 2 pi f times the voltage density is the
+    noise current over the load capacitance. Its charge over the transition, over the slew,
+    is the jitter, and the load capacitance drops out."""
+    if not slew > 0:
+        raise timecode.MeasurementError(f"edge slew {slew}")
+    return ramp_charge_noise(frequency, 2 * np.pi * frequency * density, duration) / slew
+
+
+def slope_at(time, value, instant, span=10e-12):
+    """Magnitude of the slope of value around instant."""
+    before, after = np.interp([instant - span, instant + span], time, value)
+    return abs(after - before) / (2 * span)
+
+
+def ramp_timing(wave, names, threshold, vdd):
+    """Detector delay, handover delay, ramp slope and enable slew from the released node's ramp.
+
+    names are the node, the detector output, the armed crossing and channel 2's enable."""
+    node, detector, armed, enable = names
+    time = wave["time"]
+    crossing = timecode.falling_edges(time, wave[node], threshold)
+    hit = timecode.rising_edges(time, wave[detector], vdd / 2)
+    armed_fall = timecode.falling_edges(time, wave[armed], vdd / 2)
+    enabled = timecode.rising_edges(time, wave[enable], vdd / 2)
+    if not (len(crossing) and len(hit) and len(armed_fall) and len(enabled)):
+        raise timecode.MeasurementError("the ramp does not cross the detector and the handover")
+    detector_delay = hit[0] - crossing[0]
+    handover_delay = enabled[0] - armed_fall[0]
+    if not (detector_delay > 0 and handover_delay > 0):
+        raise timecode.MeasurementError("the ramp's edges come out of order")
+    return detector_delay, handover_delay, slope_at(time, wave[node], crossing[0]), slope_at(time, wave[enable], enabled[0])
+
+
+def noise_terms(kelvin, swing, current, sources, detector, handover, timing, full_scale=FULL_SCALE_PEAK):
+    """Input-referred terms of one element in volts rms, every one at this corner's swing and current.
+
+    sources holds the frequency and the densities of the source current (total, gate filter,
+    reference), detector the detector's input-referred density, handover the frequency and the
+    densities of the handover gates at channel 2's enable."""
+    if not (current > 0 and swing > 0):
+        raise timecode.MeasurementError(f"swing {swing} V, current {current} A")
+    detector_delay, handover_delay, slope, slew = timing
+    duration = NODE_CAPACITANCE * swing / current
+    frequency = sources["frequency"]
+    total, filter_charge, reference_charge = (ramp_charge_noise(frequency, sources[name], duration)
+                                              for name in ("total", "filter", "reference"))
+    own = math.sqrt(max(total ** 2 - filter_charge ** 2 - reference_charge ** 2, 0.0))
+
+    # the reference reaches all four gates alike, so only its share that scales with the
+    # differential input is left in STOP minus START
+    reference = reference_charge / NODE_CAPACITANCE * full_scale / swing
+    terms = {
+        "ktc": math.sqrt(2 * BOLTZMANN * kelvin / NODE_CAPACITANCE),
+        "sources": math.sqrt(2) * own / NODE_CAPACITANCE,
+        "filter": math.sqrt(2) * filter_charge / NODE_CAPACITANCE,
+        "reference": reference,
+        "detector": band_noise(detector["frequency"], detector["density"], 1 / (2 * detector_delay)),
+        "handover_jitter": edge_jitter(handover["frequency"], handover["density"], handover_delay, slew),
+    }
+    terms["filters_reference"] = math.hypot(terms["filter"], terms["reference"])
+    terms["detectors"] = math.sqrt(2) * terms["detector"]
+    # one handover in each cascade, START and STOP apart
+    terms["handover"] = math.sqrt(2) * terms["handover_jitter"] * slope
+    terms["total"] = math.sqrt(sum(terms[name] ** 2 for name in ("ktc", "sources", "filters_reference", "detectors", "handover")))
+    return terms
+
+
+def wrdata_names(path):
+    path = Path(path)
+    if not path.is_file():
+        raise timecode.MeasurementError(f"{path}: no such file")
+    header = path.read_text().split("\n", 1)[0].split()
+    return [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in header[1:]]
 
 
 def noise(folder):
-    wave = timecode.load_wrdata(Path(folder) / "noise.txt", ["onoise_spectrum"], scale="frequency")
+    folder = Path(folder)
+    names = wrdata_names(folder / "noise.txt")
+    wave = timecode.load_wrdata(folder / "noise.txt", names, scale="frequency")
+    filters = [name for name in names if ".xfilt_" in name]
+    references = [name for name in names if ".xref" in name]
+    if "onoise_spectrum" not in names or not filters or not references:
+        raise timecode.MeasurementError("noise.txt needs the total, a gate filter and the reference")
+    sources = {"frequency": wave["frequency"], "total": wave["onoise_spectrum"],
+               "filter": np.sqrt(sum(wave[name] ** 2 for name in filters)),
+               "reference": np.sqrt(sum(wave[name] ** 2 for name in references))}
+
+    wave = timecode.load_wrdata(folder / "detector.txt", ["inoise_spectrum"], scale="frequency")
+    detector = {"frequency": wave["frequency"], "density": wave["inoise_spectrum"]}
+
+    names = [name for name in wrdata_names(folder / "handover.txt") if name != "onoise_spectrum"]
+    if not names:
+        raise timecode.MeasurementError("handover.txt holds no gate of the handover")
+    wave = timecode.load_wrdata(folder / "handover.txt", names, scale="frequency")
+    handover = {"frequency": wave["frequency"], "density": np.sqrt(sum(wave[name] ** 2 for name in names))}
+
+    names = wrdata_names(folder / "ramp.txt")
+    if len(names) != 4:
+        raise timecode.MeasurementError(f"ramp.txt holds {len(names)} nets, not node, detector, armed crossing and enable")
+    vdd = log_value(folder, "supply_v")
+    threshold = log_value(folder, "detector_threshold_v")
+    swing = log_value(folder, "ramp_start_v") - threshold
     current = log_value(folder, "source_current_ua") * 1e-6
-    if not current > 0:
-        raise timecode.MeasurementError(f"source current {current} A")
-    duration = NODE_CAPACITANCE * MID_SWING / current
-    charge = ramp_charge_noise(wave["frequency"], wave["onoise_spectrum"], duration)
+    timing = ramp_timing(timecode.load_wrdata(folder / "ramp.txt", names), names, threshold, vdd)
     kelvin = deck_parameter(folder, "temp") + 273.15
-    total = element_noise(kelvin, NODE_CAPACITANCE, charge)
-    print(f"ramp_ns = {duration * 1e9:.4f}")
-    print(f"ramp_noise_uv = {charge / NODE_CAPACITANCE * 1e6:.2f}")
-    print(f"ktc_uv = {math.sqrt(BOLTZMANN * kelvin / NODE_CAPACITANCE) * 1e6:.2f}")
-    print(f"input_noise_uv = {total * 1e6:.2f}")
+    terms = noise_terms(kelvin, swing, current, sources, detector, handover, timing)
+
+    detector_delay, handover_delay, slope, slew = timing
+    print(f"swing_v = {swing:.4f}")
+    print(f"ramp_ns = {NODE_CAPACITANCE * swing / current * 1e9:.4f}")
+    print(f"k_ns_per_v = {1 / slope * 1e9:.4f}")
+    print(f"detector_delay_ps = {detector_delay * 1e12:.1f}")
+    print(f"handover_delay_ps = {handover_delay * 1e12:.1f}")
+    print(f"rsil_filter_uv = {terms['filter'] / math.sqrt(2) * 1e6:.2f}")
+    print(f"reference_uv = {terms['reference'] * 1e6:.2f}")
+    print(f"detector_jitter_fs = {terms['detector'] / slope * 1e15:.1f}")
+    print(f"handover_jitter_fs = {terms['handover_jitter'] * 1e15:.1f}")
+    print(f"ktc_uv = {terms['ktc'] * 1e6:.2f}")
+    print(f"sources_uv = {terms['sources'] * 1e6:.2f}")
+    print(f"filters_reference_uv = {terms['filters_reference'] * 1e6:.2f}")
+    print(f"detectors_uv = {terms['detectors'] * 1e6:.2f}")
+    print(f"handover_uv = {terms['handover'] * 1e6:.2f}")
+    print(f"input_noise_uv = {terms['total'] * 1e6:.2f}")
 
 
 SWITCH_CELL = "bootstrap_switch"

@@ -28,12 +28,6 @@ def test_longer_window_collects_more_noise():
     assert long / short == pytest.approx(2.0, rel=0.01)
 
 
-def test_element_noise_of_ktc_alone():
-    value = post.element_noise(300.0, 400e-15, 0.0)
-    assert value == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300 / 400e-15), rel=1e-9)
-    assert value == pytest.approx(143.9e-6, rel=0.01)
-
-
 def test_settle_time_of_an_exponential():
     time = np.linspace(0, 1e-6, 100001)
     value = 0.5 * (1 - 0.5 * np.exp(-(time - 0.1e-6) / 50e-9) * (time > 0.1e-6)) + 0.25 * (time <= 0.1e-6)
@@ -65,11 +59,139 @@ def test_missing_noise_file_fails(tmp_path):
         post.noise(tmp_path)
 
 
+NOISE_FREQUENCY = np.logspace(6, 11, 5001)
+FILTER_NAME = "onoise_n.xcore.xcontrol.xfilt_1p.nr1"
+REFERENCE_NAME = "onoise_n.xcore.xcontrol.xref.nsg13_lv_nmos"
+HANDOVER_NAME = "onoise_n.xcore.xcontrol.xen_p_2p.nsg13_lv_pmos"
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def ramp_wave(order=(0.1e-9, 0.15e-9, 0.2e-9)):
+    """Node falling at 1 V/ns through 0.5 V at 0.35 ns; detector, armed crossing and enable after it."""
+    time = np.linspace(0, 1.2e-9, 12001)
+    hit, armed, enable = (0.35e-9 + delay for delay in order)
+    return {"time": time, "v(ramp_1p)": 0.85 - 1e9 * time,
+            "v(xramp.xcontrol.hit_1p)": 1.2 * np.clip((time - hit) / 40e-12 + 0.5, 0, 1),
+            "v(xramp.xcontrol.cross_b_1p)": 1.2 * np.clip((armed - time) / 40e-12 + 0.5, 0, 1),
+            "v(xramp.en_2p)": 1.2 * np.clip((time - enable) / 100e-12 + 0.5, 0, 1)}
+
+
+def noise_case(folder, current_line="source_current_ua = 600\n"):
+    """A run folder with white densities whose terms are known by hand."""
+    frequency = NOISE_FREQUENCY
+    own, filter_density, reference = 4e-12, 2e-12, 1e-12
+    write_columns(folder / "noise.txt", {"frequency": frequency,
+                                         "onoise_spectrum": np.full_like(frequency, math.sqrt(own ** 2 + filter_density ** 2 + reference ** 2)),
+                                         FILTER_NAME: np.full_like(frequency, filter_density),
+                                         REFERENCE_NAME: np.full_like(frequency, reference)})
+    write_columns(folder / "detector.txt", {"frequency": frequency, "inoise_spectrum": np.full_like(frequency, 4e-9)})
+    # a white current of 1e-12 A/rtHz into 100 fF, seen above its pole
+    write_columns(folder / "handover.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1.0),
+                                            HANDOVER_NAME: 1e-12 / (2 * np.pi * frequency * 100e-15)})
+    write_columns(folder / "ramp.txt", ramp_wave())
+    (folder / "run.log").write_text("supply_v = 1.2\ndetector_threshold_v = 0.5\nramp_start_v = 0.8\n" + current_line)
+    (folder / "run.sp").write_text("title\n.temp 27\n")
+
+
 def test_missing_current_fails(tmp_path):
-    (tmp_path / "noise.txt").write_text(" frequency onoise_spectrum\n 1e6 1e-12\n 1e7 1e-12\n")
-    (tmp_path / "run.log").write_text("nothing here\n")
+    noise_case(tmp_path, current_line="")
     with pytest.raises(timecode.MeasurementError, match="source_current_ua"):
         post.noise(tmp_path)
+
+
+def test_noise_terms_of_white_densities(tmp_path, capsys):
+    noise_case(tmp_path)
+    post.noise(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    duration = 400e-15 * 0.3 / 600e-6
+    node = lambda density: math.sqrt(density ** 2 * duration / 2) / 400e-15
+    assert float(figures["detector_delay_ps"]) == pytest.approx(100, abs=0.5)
+    assert float(figures["handover_delay_ps"]) == pytest.approx(50, abs=0.5)
+    assert float(figures["k_ns_per_v"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(figures["ktc_uv"]) == pytest.approx(143.9, rel=0.01)
+    assert float(figures["sources_uv"]) == pytest.approx(math.sqrt(2) * node(4e-12) * 1e6, rel=0.01)
+    assert float(figures["rsil_filter_uv"]) == pytest.approx(node(2e-12) * 1e6, rel=0.01)
+    assert float(figures["reference_uv"]) == pytest.approx(node(1e-12) * 0.25 / 0.3 * 1e6, rel=0.01)
+    # 4 nV/rtHz to 1/(2 x 100 ps), two detectors an element
+    assert float(figures["detectors_uv"]) == pytest.approx(math.sqrt(2) * 4e-9 * math.sqrt(5e9) * 1e6, rel=0.01)
+    # 1e-12 A/rtHz over 50 ps into 100 fF, over a 12 V/ns slew, times 1 V/ns
+    jitter = math.sqrt(1e-24 * 50e-12 / 2) / 100e-15 / 12e9
+    assert float(figures["handover_jitter_fs"]) == pytest.approx(jitter * 1e15, rel=0.02)
+    parts = [float(figures[name]) for name in ("ktc_uv", "sources_uv", "filters_reference_uv", "detectors_uv", "handover_uv")]
+    assert float(figures["input_noise_uv"]) == pytest.approx(math.sqrt(sum(part ** 2 for part in parts)), rel=1e-3)
+
+
+def test_noise_without_the_handover_fails(tmp_path):
+    noise_case(tmp_path)
+    (tmp_path / "handover.txt").unlink()
+    with pytest.raises(timecode.MeasurementError, match="no such file"):
+        post.noise(tmp_path)
+
+
+def test_noise_without_a_gate_filter_fails(tmp_path):
+    noise_case(tmp_path)
+    frequency = NOISE_FREQUENCY
+    write_columns(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-12),
+                                           REFERENCE_NAME: np.full_like(frequency, 1e-13)})
+    with pytest.raises(timecode.MeasurementError, match="gate filter"):
+        post.noise(tmp_path)
+
+
+def test_noise_with_a_missing_ramp_net_fails(tmp_path):
+    noise_case(tmp_path)
+    wave = ramp_wave()
+    del wave["v(xramp.en_2p)"]
+    write_columns(tmp_path / "ramp.txt", wave)
+    with pytest.raises(timecode.MeasurementError, match="holds 3 nets"):
+        post.noise(tmp_path)
+
+
+def test_band_noise_scales_with_the_root_of_the_band():
+    frequency = NOISE_FREQUENCY
+    density = np.full_like(frequency, 4e-9)
+    narrow = post.band_noise(frequency, density, 1e9)
+    assert narrow == pytest.approx(4e-9 * math.sqrt(1e9 - 1e6), rel=1e-3)
+    assert post.band_noise(frequency, density, 4e9) / narrow == pytest.approx(2.0, rel=0.01)
+
+
+def test_band_noise_below_the_data_fails():
+    with pytest.raises(timecode.MeasurementError, match="no noise points"):
+        post.band_noise(NOISE_FREQUENCY, np.ones_like(NOISE_FREQUENCY), 1e5)
+
+
+def test_edge_jitter_grows_with_the_transition_and_falls_with_the_slew():
+    frequency = NOISE_FREQUENCY
+    density = 1e-12 / (2 * np.pi * frequency * 100e-15)
+    base = post.edge_jitter(frequency, density, 50e-12, 10e9)
+    assert base == pytest.approx(math.sqrt(1e-24 * 25e-12) / 100e-15 / 10e9, rel=0.02)
+    assert post.edge_jitter(frequency, density, 200e-12, 10e9) / base == pytest.approx(2.0, rel=0.02)
+    assert post.edge_jitter(frequency, density, 50e-12, 20e9) / base == pytest.approx(0.5, rel=1e-6)
+
+
+def test_edge_jitter_without_slew_fails():
+    with pytest.raises(timecode.MeasurementError, match="slew"):
+        post.edge_jitter(NOISE_FREQUENCY, np.ones_like(NOISE_FREQUENCY), 50e-12, 0.0)
+
+
+def test_ramp_timing_of_known_edges():
+    wave = {name.removeprefix("v(").removesuffix(")"): value for name, value in ramp_wave().items()}
+    names = ["ramp_1p", "xramp.xcontrol.hit_1p", "xramp.xcontrol.cross_b_1p", "xramp.en_2p"]
+    detector, handover, slope, slew = post.ramp_timing(wave, names, 0.5, 1.2)
+    assert (detector, handover) == pytest.approx((100e-12, 50e-12), abs=0.5e-12)
+    assert slope == pytest.approx(1e9, rel=1e-6)
+    assert slew == pytest.approx(12e9, rel=0.01)
+
+
+def test_ramp_timing_with_the_enable_before_the_crossing_fails():
+    wave = {name.removeprefix("v(").removesuffix(")"): value for name, value in ramp_wave((0.1e-9, 0.15e-9, 0.12e-9)).items()}
+    names = ["ramp_1p", "xramp.xcontrol.hit_1p", "xramp.xcontrol.cross_b_1p", "xramp.en_2p"]
+    with pytest.raises(timecode.MeasurementError, match="out of order"):
+        post.ramp_timing(wave, names, 0.5, 1.2)
 
 
 def test_frame_average_removes_a_per_frame_kick():
