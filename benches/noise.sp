@@ -61,13 +61,15 @@ setplot noise1
 wrdata noise.txt onoise_spectrum onoise_n.xcore.xcontrol.xfilt_1p.nr1
 + onoise_n.xcore.xcontrol.xref.nsg13_lv_nmos onoise_n.xcore.xcontrol.xref_deg.nr1
 
-* armed detector at its switching point, referred to the held node
+* detector at its switching point, referred to the held node, and the arm gate after it
 alter vhold dc = $threshold
-noise v(xcore.xcontrol.cross_b_1p) vhold dec 20 1meg 100g
+noise v(xcore.xcontrol.cross_b_1p) vhold dec 20 1meg 100g 1
 setplot noise3
-wrdata detector.txt inoise_spectrum
+wrdata detector.txt inoise_spectrum onoise_spectrum
++ onoise_n.xcore.xcontrol.xcross_pa_1p.nsg13_lv_pmos onoise_n.xcore.xcontrol.xcross_pb_1p.nsg13_lv_pmos
++ onoise_n.xcore.xcontrol.xcross_na_1p.nsg13_lv_nmos onoise_n.xcore.xcontrol.xcross_nb_1p.nsg13_lv_nmos
 
-* handover gates at channel 2's enable, their own noise only
+* enable gates of channel 2 at their switching point, their own noise only
 alter vhold dc = $handover
 noise v(xcore.en_2p) vhold dec 20 1meg 100g 1
 setplot noise5

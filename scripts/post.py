@@ -119,7 +119,7 @@ def slope_at(time, value, instant, span=10e-12):
 
 
 def ramp_timing(wave, names, threshold, vdd):
-    """Detector delay, handover delay, ramp slope and enable slew from the released node's ramp.
+    """Delays and slopes of the released node's ramp through the detector, the arm gate and the enable.
 
     names are the node, the detector output, the armed crossing and channel 2's enable."""
     node, detector, armed, enable = names
@@ -130,27 +130,31 @@ def ramp_timing(wave, names, threshold, vdd):
     enabled = timecode.rising_edges(time, wave[enable], vdd / 2)
     if not (len(crossing) and len(hit) and len(armed_fall) and len(enabled)):
         raise timecode.MeasurementError("the ramp does not cross the detector and the handover")
-    detector_delay = hit[0] - crossing[0]
-    handover_delay = enabled[0] - armed_fall[0]
-    if not (detector_delay > 0 and handover_delay > 0):
+    timing = {"detector_delay": hit[0] - crossing[0], "arm_delay": armed_fall[0] - hit[0],
+              "enable_delay": enabled[0] - armed_fall[0], "slope": slope_at(time, wave[node], crossing[0]),
+              "arm_slew": slope_at(time, wave[armed], armed_fall[0]), "enable_slew": slope_at(time, wave[enable], enabled[0])}
+    if min(timing["detector_delay"], timing["arm_delay"], timing["enable_delay"]) <= 0:
         raise timecode.MeasurementError("the ramp's edges come out of order")
-    return detector_delay, handover_delay, slope_at(time, wave[node], crossing[0]), slope_at(time, wave[enable], enabled[0])
+    return timing
 
 
 def noise_terms(kelvin, swing, current, sources, detector, handover, timing, full_scale=FULL_SCALE_PEAK):
     """Input-referred terms of one element in volts rms, every one at this corner's swing and current.
 
     sources holds the frequency and the densities of the source current (total, gate filter,
-    reference), detector the detector's input-referred density, handover the frequency and the
-    densities of the handover gates at channel 2's enable."""
+    reference); detector the frequency, the input-referred density and the gain to the armed
+    crossing, and the arm gate's own density there; handover the frequency and the enable
+    gates' own density at channel 2's enable."""
     if not (current > 0 and swing > 0):
         raise timecode.MeasurementError(f"swing {swing} V, current {current} A")
-    detector_delay, handover_delay, slope, slew = timing
     duration = NODE_CAPACITANCE * swing / current
     frequency = sources["frequency"]
     total, filter_charge, reference_charge = (ramp_charge_noise(frequency, sources[name], duration)
                                               for name in ("total", "filter", "reference"))
     own = math.sqrt(max(total ** 2 - filter_charge ** 2 - reference_charge ** 2, 0.0))
+
+    # the arm gate's share of the input-referred density belongs to the handover
+    inverter = np.sqrt(np.clip(detector["density"] ** 2 - (detector["arm"] / detector["gain"]) ** 2, 0.0, None))
 
     # the reference reaches all four gates alike, so only its share that scales with the
     # differential input is left in STOP minus START
@@ -160,13 +164,15 @@ def noise_terms(kelvin, swing, current, sources, detector, handover, timing, ful
         "sources": math.sqrt(2) * own / NODE_CAPACITANCE,
         "filter": math.sqrt(2) * filter_charge / NODE_CAPACITANCE,
         "reference": reference,
-        "detector": band_noise(detector["frequency"], detector["density"], 1 / (2 * detector_delay)),
-        "handover_jitter": edge_jitter(handover["frequency"], handover["density"], handover_delay, slew),
+        "detector": band_noise(detector["frequency"], inverter, 1 / (2 * timing["detector_delay"])),
+        "arm_jitter": edge_jitter(detector["frequency"], detector["arm"], timing["arm_delay"], timing["arm_slew"]),
+        "enable_jitter": edge_jitter(handover["frequency"], handover["density"], timing["enable_delay"], timing["enable_slew"]),
     }
     terms["filters_reference"] = math.hypot(terms["filter"], terms["reference"])
     terms["detectors"] = math.sqrt(2) * terms["detector"]
+    terms["handover_jitter"] = math.hypot(terms["arm_jitter"], terms["enable_jitter"])
     # one handover in each cascade, START and STOP apart
-    terms["handover"] = math.sqrt(2) * terms["handover_jitter"] * slope
+    terms["handover"] = math.sqrt(2) * terms["handover_jitter"] * timing["slope"]
     terms["total"] = math.sqrt(sum(terms[name] ** 2 for name in ("ktc", "sources", "filters_reference", "detectors", "handover")))
     return terms
 
@@ -191,8 +197,16 @@ def noise(folder):
                "filter": np.sqrt(sum(wave[name] ** 2 for name in filters)),
                "reference": np.sqrt(sum(wave[name] ** 2 for name in references))}
 
-    wave = timecode.load_wrdata(folder / "detector.txt", ["inoise_spectrum"], scale="frequency")
-    detector = {"frequency": wave["frequency"], "density": wave["inoise_spectrum"]}
+    names = wrdata_names(folder / "detector.txt")
+    arm = [name for name in names if ".xcross_" in name]
+    if not {"inoise_spectrum", "onoise_spectrum"} <= set(names) or not arm:
+        raise timecode.MeasurementError("detector.txt needs both spectra and the arm gate")
+    wave = timecode.load_wrdata(folder / "detector.txt", names, scale="frequency")
+    if np.any(wave["inoise_spectrum"] <= 0):
+        raise timecode.MeasurementError("detector.txt: input noise not positive")
+    detector = {"frequency": wave["frequency"], "density": wave["inoise_spectrum"],
+                "gain": wave["onoise_spectrum"] / wave["inoise_spectrum"],
+                "arm": np.sqrt(sum(wave[name] ** 2 for name in arm))}
 
     names = [name for name in wrdata_names(folder / "handover.txt") if name != "onoise_spectrum"]
     if not names:
@@ -211,16 +225,17 @@ def noise(folder):
     kelvin = deck_parameter(folder, "temp") + 273.15
     terms = noise_terms(kelvin, swing, current, sources, detector, handover, timing)
 
-    detector_delay, handover_delay, slope, slew = timing
     print(f"swing_v = {swing:.4f}")
     print(f"ramp_ns = {NODE_CAPACITANCE * swing / current * 1e9:.4f}")
-    print(f"k_ns_per_v = {1 / slope * 1e9:.4f}")
-    print(f"detector_delay_ps = {detector_delay * 1e12:.1f}")
-    print(f"handover_delay_ps = {handover_delay * 1e12:.1f}")
+    print(f"k_ns_per_v = {1 / timing['slope'] * 1e9:.4f}")
+    print(f"detector_delay_ps = {timing['detector_delay'] * 1e12:.1f}")
+    print(f"arm_delay_ps = {timing['arm_delay'] * 1e12:.1f}")
+    print(f"enable_delay_ps = {timing['enable_delay'] * 1e12:.1f}")
     print(f"rsil_filter_uv = {terms['filter'] / math.sqrt(2) * 1e6:.2f}")
     print(f"reference_uv = {terms['reference'] * 1e6:.2f}")
-    print(f"detector_jitter_fs = {terms['detector'] / slope * 1e15:.1f}")
-    print(f"handover_jitter_fs = {terms['handover_jitter'] * 1e15:.1f}")
+    print(f"detector_jitter_fs = {terms['detector'] / timing['slope'] * 1e15:.1f}")
+    print(f"arm_jitter_fs = {terms['arm_jitter'] * 1e15:.1f}")
+    print(f"enable_jitter_fs = {terms['enable_jitter'] * 1e15:.1f}")
     print(f"ktc_uv = {terms['ktc'] * 1e6:.2f}")
     print(f"sources_uv = {terms['sources'] * 1e6:.2f}")
     print(f"filters_reference_uv = {terms['filters_reference'] * 1e6:.2f}")

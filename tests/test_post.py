@@ -63,6 +63,7 @@ NOISE_FREQUENCY = np.logspace(6, 11, 5001)
 FILTER_NAME = "onoise_n.xcore.xcontrol.xfilt_1p.nr1"
 REFERENCE_NAME = "onoise_n.xcore.xcontrol.xref.nsg13_lv_nmos"
 HANDOVER_NAME = "onoise_n.xcore.xcontrol.xen_p_2p.nsg13_lv_pmos"
+ARM_NAME = "onoise_n.xcore.xcontrol.xcross_na_1p.nsg13_lv_nmos"
 
 
 def write_columns(path, columns):
@@ -89,7 +90,11 @@ def noise_case(folder, current_line="source_current_ua = 600\n"):
                                          "onoise_spectrum": np.full_like(frequency, math.sqrt(own ** 2 + filter_density ** 2 + reference ** 2)),
                                          FILTER_NAME: np.full_like(frequency, filter_density),
                                          REFERENCE_NAME: np.full_like(frequency, reference)})
-    write_columns(folder / "detector.txt", {"frequency": frequency, "inoise_spectrum": np.full_like(frequency, 4e-9)})
+    # gain 10 to the armed crossing, where the arm gate puts 1e-12 A/rtHz into 50 fF
+    arm = 1e-12 / (2 * np.pi * frequency * 50e-15)
+    inverter = np.sqrt(16e-18 + (arm / 10) ** 2)
+    write_columns(folder / "detector.txt", {"frequency": frequency, "inoise_spectrum": inverter,
+                                            "onoise_spectrum": 10 * inverter, ARM_NAME: arm})
     # a white current of 1e-12 A/rtHz into 100 fF, seen above its pole
     write_columns(folder / "handover.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1.0),
                                             HANDOVER_NAME: 1e-12 / (2 * np.pi * frequency * 100e-15)})
@@ -111,7 +116,8 @@ def test_noise_terms_of_white_densities(tmp_path, capsys):
     duration = 400e-15 * 0.3 / 600e-6
     node = lambda density: math.sqrt(density ** 2 * duration / 2) / 400e-15
     assert float(figures["detector_delay_ps"]) == pytest.approx(100, abs=0.5)
-    assert float(figures["handover_delay_ps"]) == pytest.approx(50, abs=0.5)
+    assert float(figures["arm_delay_ps"]) == pytest.approx(50, abs=0.5)
+    assert float(figures["enable_delay_ps"]) == pytest.approx(50, abs=0.5)
     assert float(figures["k_ns_per_v"]) == pytest.approx(1.0, rel=1e-3)
     assert float(figures["ktc_uv"]) == pytest.approx(143.9, rel=0.01)
     assert float(figures["sources_uv"]) == pytest.approx(math.sqrt(2) * node(4e-12) * 1e6, rel=0.01)
@@ -119,9 +125,12 @@ def test_noise_terms_of_white_densities(tmp_path, capsys):
     assert float(figures["reference_uv"]) == pytest.approx(node(1e-12) * 0.25 / 0.3 * 1e6, rel=0.01)
     # 4 nV/rtHz to 1/(2 x 100 ps), two detectors an element
     assert float(figures["detectors_uv"]) == pytest.approx(math.sqrt(2) * 4e-9 * math.sqrt(5e9) * 1e6, rel=0.01)
-    # 1e-12 A/rtHz over 50 ps into 100 fF, over a 12 V/ns slew, times 1 V/ns
-    jitter = math.sqrt(1e-24 * 50e-12 / 2) / 100e-15 / 12e9
-    assert float(figures["handover_jitter_fs"]) == pytest.approx(jitter * 1e15, rel=0.02)
+    # 1e-12 A/rtHz over 50 ps into 100 fF, over a 12 V/ns slew; into 50 fF over a 30 V/ns slew
+    enable = math.sqrt(1e-24 * 50e-12 / 2) / 100e-15 / 12e9
+    arm = math.sqrt(1e-24 * 50e-12 / 2) / 50e-15 / 30e9
+    assert float(figures["enable_jitter_fs"]) == pytest.approx(enable * 1e15, rel=0.02)
+    assert float(figures["arm_jitter_fs"]) == pytest.approx(arm * 1e15, rel=0.02)
+    assert float(figures["handover_uv"]) == pytest.approx(math.sqrt(2) * math.hypot(enable, arm) * 1e9 * 1e6, rel=0.02)
     parts = [float(figures[name]) for name in ("ktc_uv", "sources_uv", "filters_reference_uv", "detectors_uv", "handover_uv")]
     assert float(figures["input_noise_uv"]) == pytest.approx(math.sqrt(sum(part ** 2 for part in parts)), rel=1e-3)
 
@@ -139,6 +148,15 @@ def test_noise_without_a_gate_filter_fails(tmp_path):
     write_columns(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-12),
                                            REFERENCE_NAME: np.full_like(frequency, 1e-13)})
     with pytest.raises(timecode.MeasurementError, match="gate filter"):
+        post.noise(tmp_path)
+
+
+def test_noise_without_the_arm_gate_fails(tmp_path):
+    noise_case(tmp_path)
+    frequency = NOISE_FREQUENCY
+    write_columns(tmp_path / "detector.txt", {"frequency": frequency, "inoise_spectrum": np.full_like(frequency, 4e-9),
+                                              "onoise_spectrum": np.full_like(frequency, 4e-8)})
+    with pytest.raises(timecode.MeasurementError, match="arm gate"):
         post.noise(tmp_path)
 
 
@@ -181,10 +199,11 @@ def test_edge_jitter_without_slew_fails():
 def test_ramp_timing_of_known_edges():
     wave = {name.removeprefix("v(").removesuffix(")"): value for name, value in ramp_wave().items()}
     names = ["ramp_1p", "xramp.xcontrol.hit_1p", "xramp.xcontrol.cross_b_1p", "xramp.en_2p"]
-    detector, handover, slope, slew = post.ramp_timing(wave, names, 0.5, 1.2)
-    assert (detector, handover) == pytest.approx((100e-12, 50e-12), abs=0.5e-12)
-    assert slope == pytest.approx(1e9, rel=1e-6)
-    assert slew == pytest.approx(12e9, rel=0.01)
+    timing = post.ramp_timing(wave, names, 0.5, 1.2)
+    assert [timing[name] for name in ("detector_delay", "arm_delay", "enable_delay")] == pytest.approx([100e-12, 50e-12, 50e-12], abs=0.5e-12)
+    assert timing["slope"] == pytest.approx(1e9, rel=1e-6)
+    assert timing["arm_slew"] == pytest.approx(30e9, rel=0.01)
+    assert timing["enable_slew"] == pytest.approx(12e9, rel=0.01)
 
 
 def test_ramp_timing_with_the_enable_before_the_crossing_fails():
