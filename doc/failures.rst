@@ -433,3 +433,64 @@ detectors' current, which keeps channel 1's peaks 1 to 24 mV below the control d
 stiff gates miss the 23 to 42 mV kick that each source's turn-on gives its filtered gate in the
 design, so the ramps run 4 to 12 % slower. The peaks that set the two rows, 2p's at slow_cold and
 2n's at fast_hot, come before those nodes ramp, and agree with the control deck's within 2.3 mV.
+
+Sampling switch within its rating
+---------------------------------
+
+The boosted gate reaches vin + vdd, and xoff held it with its drain on the gate and its source on
+vss. With the 0.8 V peak-to-peak overrange input the switch bench read 1.94 V from drain to source
+of xoff at fast_hot, against 1.5 V for sg13_lv. A series sg13_hv_nmos (xshield) with its gate on
+vdd now sits above xoff. It conducts with up to 1.59 V across it while the gate falls and its
+drain junction sees 1.83 V, both under the 3.3 V of the thick oxide.
+
+The first cut of that change, a 4u by 0.45u xshield over the 2u xoff, slowed the gate fall from
+47 to 92 ps at fast_hot and from 91 to 167 ps at slow_cold (12u by 0.6u). Most of the loss was
+the 1u track inverter, which now had xoff's 4u and xground's 2u to drive. With a 4u inverter the
+delay from the falling track edge to the gate within vdd/2 of the input is 112 ps at slow_cold
+against 94 ps before the change, and 58 against 47 ps at fast_hot (switch bench, schematic,
+2026-12-21). The shield's drain cut the boosted gate by 130 mV, which the boot capacitor,
+raised from 150 to 200 fF, takes back in part.
+
+The same bench showed a fault that the change did not cause. At the start of each track window
+the bottom plate floats while the top plate charges the gate, and it fell to -0.33 V at fast_hot.
+That put 1.66 V from gate to source of xpgdn, above the 1.65 V gate rating of thin oxide. xinput,
+a 1u nmos from the input to the bottom plate gated by trk, now holds the plate near the input
+from the track edge on. With xground at 2u the bottom plate falls with the gate, and the largest
+thin-oxide voltage is 1.43 V from gate to source of xcharge at fast_hot.
+
+The larger track inverter and xinput add about 4.5u of gate to each switch on trk. In the timing
+bench at slow_cold the start margin fell from 80.7 to 62.1 ps and track_time from 0.915 to
+0.892 ns, because edge_gen's trk edges come later under that load (schematic, 2026-12-21). With
+the slower gate fall the sampling instant moves about 36 ps towards the boost at slow_cold. A 2u
+track inverter takes back about half of the trk load but slows the gate fall by a further 18 ps,
+so it was not kept. The margin can be won back in edge_gen's trk drivers or the servo's margin
+stage.
+
+Detector noise
+--------------
+
+With the detectors and the handover gates in the estimate, the noise bench reads 370 uV at tt,
+435 uV at slow_cold, 465 uV at slow_hot and 392 uV at fast_hot (extracted array, 2026-12-21),
+against the specification's 300 uV. At slow_hot the terms per element are kT/C 166 uV, sources
+231 uV, gate filters and reference 47 uV, detectors 358 uV and handover 65 uV. Each detector's
+input-referred density is 4.15 nV/rtHz, white from 100 MHz to 3 GHz, and its delay of 137 ps
+sets the band to 3.65 GHz, which gives 253 uV a detector. The plan's budget of about 70 uV a
+detector would need 13 times the product of its transconductance and its delay. Without any
+detector noise the other terms already come to 296 uV at slow_hot.
+
+Three trials were made on the slow_hot noise deck, each with the other netlists unchanged.
+
+- Detectors of twice the width (21.6u pmos, 12u nmos). Detectors 272 uV, total 401 uV. The
+  detector delay fell from 137 to 114 ps, and k rose from 0.96 to 1.01 ns/V, because the larger
+  gate loads the held node.
+- Detectors of four times the width (43.2u pmos, 24u nmos). Detectors 209 uV, total 363 uV,
+  detector delay 105 ps, k 1.13 ns/V. The added gate capacitance lowers the boost lift and
+  lengthens every ramp by about 18 %, so conversion_time, already open at slow_hot, would grow by
+  about 0.16 ns.
+- Degeneration of 60u instead of 45u of rsil in every source, with the reference's rsil scaled
+  alike to 993u. The current fell from 612 to 569 uA, the sources term rose from 231 to 245 uV
+  because the source loses saturation near the end of the ramp, and the total came to 454 uV.
+
+None of the three was kept. The row stays open with 465 uV at slow_hot. Reaching 300 uV needs
+more held capacitance than the specification's 400 fF or a detector with a preamplifier whose
+noise is shared by START and STOP.
