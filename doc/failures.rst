@@ -443,24 +443,26 @@ of xoff at fast_hot, against 1.5 V for sg13_lv. A series sg13_hv_nmos (xshield) 
 vdd now sits above xoff. It conducts with up to 1.59 V across it while the gate falls and its
 drain junction sees 1.83 V, both under the 3.3 V of the thick oxide.
 
-The first cut of that change, a 4u by 0.45u xshield over the 2u xoff, slowed the gate fall from
-47 to 92 ps at fast_hot and from 91 to 167 ps at slow_cold (12u by 0.6u). Most of the loss was
-the 1u track inverter, which now had xoff's 4u and xground's 2u to drive. With a 4u inverter the
+The first cuts of that change slowed the gate's fall to 0.5 V above the input, counted from the
+falling track edge, from 48 to 92 ps at fast_hot (4u by 0.45u over the 2u xoff) and from 91 to
+167 ps at slow_cold (12u by 0.6u over a 4u xoff). Most of the loss was the 1u track inverter,
+which then had a wider xoff and xground to drive. With a 4u inverter the
 delay from the falling track edge to the gate within vdd/2 of the input is 112 ps at slow_cold
 against 94 ps before the change, and 58 against 47 ps at fast_hot (switch bench, schematic,
 2026-12-21). The shield's drain cut the boosted gate by 130 mV, which the boot capacitor,
 raised from 150 to 200 fF, takes back in part.
 
 The same bench showed a fault that the change did not cause. At the start of each track window
-the bottom plate floats while the top plate charges the gate, and it fell to -0.33 V at fast_hot.
-That put 1.66 V from gate to source of xpgdn, above the 1.65 V gate rating of thin oxide. xinput,
+the bottom plate floats while the top plate charges the gate, and it fell to -0.28 V at fast_hot
+before the change and -0.33 V with the first xshield. That put up to 1.66 V from gate to source of
+xpgdn, above the 1.65 V gate rating of thin oxide. xinput,
 a 1u nmos from the input to the bottom plate gated by trk, now holds the plate near the input
 from the track edge on. With xground at 2u the bottom plate falls with the gate, and the largest
 thin-oxide voltage is 1.43 V from gate to source of xcharge at fast_hot.
 
 The larger track inverter and xinput add about 4.5u of gate to each switch on trk. In the timing
 bench at slow_cold the start margin fell from 80.7 to 62.1 ps and track_time from 0.915 to
-0.892 ns, because edge_gen's trk edges come later under that load (schematic, 2026-12-21). With
+0.892 ns, as the trk edges come later under that load (extracted array, 2026-12-21). With
 the slower gate fall the sampling instant moves about 36 ps towards the boost at slow_cold. A 2u
 track inverter takes back about half of the trk load but slows the gate fall by a further 18 ps,
 so it was not kept. The margin can be won back in edge_gen's trk drivers or the servo's margin
@@ -492,5 +494,4 @@ Three trials were made on the slow_hot noise deck, each with the other netlists 
   because the source loses saturation near the end of the ramp, and the total came to 454 uV.
 
 None of the three was kept. The row stays open with 465 uV at slow_hot. Reaching 300 uV needs
-more held capacitance than the specification's 400 fF or a detector with a preamplifier whose
-noise is shared by START and STOP.
+more held capacitance than the specification's 400 fF or a quieter detector than one inverter.
