@@ -80,6 +80,6 @@ wrdata handover.txt onoise_spectrum onoise_n.xcore.xcontrol.xen_p_2p.nsg13_lv_pm
 * the node's own ramp through the detector and the handover
 alter vstart dc = $start
 tran 1p 1.2n
-wrdata ramp.txt v(ramp_1p) v(xramp.xcontrol.hit_1p) v(xramp.xcontrol.cross_b_1p) v(xramp.en_2p)
+wrdata ramp.txt v(ramp_1p) v(xramp.hit_1p) v(xramp.xcontrol.cross_b_1p) v(xramp.en_2p)
 .endc
 .end
