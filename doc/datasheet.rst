@@ -198,6 +198,95 @@ The Q rises at slow_hot, where the rsil of the damping branch is at its highest.
 above the 10 mV aimed at, most at fast_hot, and rose with the steered converters, whose channel 2
 sources now draw from the supply from the boost on. Its cause has not been examined further.
 
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the input-referred noise is an estimate. The noise
+bench takes each term from ``.noise`` at its own operating point and integrates it over its own
+window: the sources' noise current over the discharge at each corner's own swing and current,
+each threshold inverter's input-referred density at its switching point up to 1/(2 t_d) as a
+jitter of its crossing over the ramp's slope, and the arm and enable gates of channel 2's
+handover as a term of their own, because START and STOP do not share their jitter. The rsil
+gate filter of one node makes 32 to 52 uV in ``.noise`` (rsil_filter_uv). The figures are per
+element, differential, from the noise bench with the extracted array on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (uV rms)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - sampled kT/C
+     - 144
+     - 127
+     - 166
+     - 166
+   * - current sources
+     - 186
+     - 194
+     - 231
+     - 184
+   * - gate filters and reference
+     - 68
+     - 77
+     - 47
+     - 56
+   * - threshold detectors
+     - 274
+     - 359
+     - 358
+     - 293
+   * - handover gates
+     - 49
+     - 32
+     - 65
+     - 54
+   * - total
+     - 370
+     - 435
+     - 465
+     - 392
+
+The total misses the specification's 300 uV at every corner. Each detector is about 4.2 nV/rtHz
+at its switching point, and the terms without the detectors already come to 296 uV at slow_hot,
+so the row cannot be met by the detectors alone. The trials are in the design failures.
+
+Sampling switch
+---------------
+
+The gate of each sampling switch is boosted to vin + vdd while it tracks. The device that pulls
+it down in hold (xoff) sits under a thick-oxide nmos (sg13_hv_nmos, 8u, 0.45 um) with its gate
+on vdd, so no thin-oxide device sees more than 1.5 V between any two terminals. The switch bench
+drives one switch through 50 ohm with 50 ps edges and the overrange input, and takes the largest
+voltage of every terminal pair of every device over the whole track window, the turn-off edge
+included (schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest thin-oxide pair (V)
+     - Gate fall after the track edge (ps)
+   * - tt
+     - 1.31
+     - 74
+   * - slow_cold
+     - 1.20
+     - 112
+   * - slow_hot
+     - 1.17
+     - 122
+   * - fast_hot
+     - 1.43
+     - 58
+
+The thin-oxide limit of 1.5 V is the model card's maximum drain-source voltage for sg13_lv, below
+the 1.65 V gate-source rating of the SG13G2 process specification (sections 2.1 and 2.2). The
+thick-oxide device sees at most 1.83 V, drain to bulk at fast_hot, against 3.3 V. The slower gate
+fall and the switch's larger track inverter cost the start margin about 19 ps at slow_cold.
+
 Matched core
 ------------
 

@@ -229,3 +229,126 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - The bare decoupling is 54 pF, sized by the 0.37 pC of a boost edge. The IP's own swing is
        12.1 mV p-p at tt but 18.8 mV at fast_hot (schematic, CI run of 2026-12-20).
      - notch bench, vdd_pp_mv; pending (supply_ringing)
+
+Review of the corners work
+--------------------------
+
+The design of 2026-12-21 (commit f4015fa) was read netlist by netlist, and its waveforms were
+looked at frame by frame at tt. The slow-corner causes were worked from the netlists by hand and
+confirmed on their benches before any change. A second reading of the plan revised for these
+cases added F1 to F5. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - CI took 5680 to 6735 s of its 7200 s limit, and 29 % of the whole-circuit time went into
+       the 44 ns of the sequencer's hold-off before each record.
+     - high
+     - Every whole-circuit run starts with the sequencer past its hold-off, each flop set by
+       ``.ic`` on its two latches, as the servo starts at its locked control, and settles 16 ns
+       before its record. The null at tt reads 42.70 dB and 42.79 dB with the settling doubled
+       (notch bench, extracted array, scratch runs of 2026-12-21). Mismatch samples skip the code
+       sweep, and the start-up runs log their CPU time.
+     - CI log; notch bench with ``--at settle=32e-9``; pending (ci_time)
+   * - E2
+     - In a fresh clone ``make test`` stops on a missing pytest and ``make notch`` finds no drawn
+       array.
+     - medium
+     - Both commands install the packages of requirements.txt and build what their bench reads.
+     - a fresh clone with an empty HOME, both commands
+   * - E3
+     - The noise estimate leaves out the four threshold detectors.
+     - high
+     - Every term is printed at each corner: kT/C, sources, gate filters and reference,
+       detectors and handover. With the detectors in, the total is 370 uV at tt and 465 uV at
+       slow_hot (noise bench, extracted array, 2026-12-21). Three trials did not bring it under
+       300 uV.
+     - noise bench; pending (noise)
+   * - E4
+     - xoff in the sampling switch holds vin + vdd, about 2.1 V, on a 1.2 V device.
+     - high
+     - A thick-oxide nmos with its gate on vdd stands above xoff. The largest thin-oxide terminal
+       pair over the whole track window is 1.43 V at fast_hot with the overrange input, against
+       1.5 V, and the thick-oxide device sees 1.83 V (switch bench, 2026-12-21). The null at tt
+       reads 42.4 dB with it.
+     - switch bench, project row switch_stress; pending (hv_length, switch_edge)
+   * - E5
+     - The core rows are met on the extracted array but judged with vtc_control and the switches
+       on their schematics.
+     - medium
+     - The four threshold inverters and their idle pull-downs are drawn in vtc_array beside
+       their nodes. The core bench holds the drawn array alone and drives its boost, gates,
+       enables and dumps from 50 ohm sources with 50 ps edges at the control's times.
+       core_headroom reads 176.6 mV at slow_cold and core_rail 306.7 mV at fast_hot (core bench,
+       extracted array, 2026-12-21), and LVS catches the planted layout fault.
+     - signoff run of core.toml
+   * - E6
+     - conversion_time 1.256 ns at slow_cold and 1.329 ns at slow_hot.
+     - high
+     - CONVERSION
+     - timing bench at slow_cold and slow_hot
+   * - E7
+     - track_time 0.915 ns at slow_cold, set by phase A's channel-2 window at code 15.
+     - medium
+     - TRACK
+     - timing bench at slow_cold
+   * - E8
+     - delay_step 79.37 ps at slow_cold.
+     - medium
+     - STEP
+     - notch bench code sweep at slow_cold
+   * - E9
+     - The two phases' lines differ by -55 to +72 ps over the mismatch samples.
+     - low
+     - Open. The starve devices are not yet sized for matching.
+     - pending (phase_delay_match)
+   * - E10
+     - With the bench lead at 2 nH the null rises from 42.3 to 51.5 dB, so the IP's own ringing
+       still sets the gain match, and the crossings move -0.50 and -0.89 ns/V with vdd.
+     - medium
+     - Open. The detectors were moved into the drawn array at their sizes, and their thresholds
+       do not yet follow the lift.
+     - pending (supply_crossings, supply_ringing)
+   * - F1
+     - With every run preset past the hold-off, no bench runs the whole circuit from reset to
+       lock, and an 8-frame hold-off ends before the servo settles at slow_hot.
+     - medium
+     - The hold-off is 64 frames (256 ns). ``make reset-run`` runs the whole circuit from a
+       100 ns supply ramp and reset at slow_hot. RESETRUN
+     - make reset-run, doc/reset_run.csv
+   * - F2
+     - A series nmos with its gate on vdd conducts in saturation with about 1.8 V across it while
+       the boosted gate falls.
+     - high
+     - The series device is the kit's thick-oxide nmos, and every device is checked per terminal
+       pair across the whole track window, turn-off edge included. The start margin at slow_cold
+       fell from 80.7 to 62.1 ps (timing bench, extracted array, 2026-12-21).
+     - switch bench at every corner; timing bench, start_margin
+   * - F3
+     - A detector's noise integrated over its small-signal bandwidth reads low, and the handover
+       gates are in no term.
+     - high
+     - Each detector's input-referred density is integrated to 1/(2 t_d), and the arm and
+       enable gates form their own handover term.
+     - noise bench, every term printed
+   * - F4
+     - Two detectors near 100 uV take the total past 300 uV, and the listed levers do not close
+       the budget.
+     - high
+     - Confirmed: each detector is about 190 to 250 uV, and the other terms alone come to 296 uV
+       at slow_hot. Detectors two and four times wider cut the total at slow_hot to 401 and
+       363 uV and their delay from 137 to 114 and 105 ps, but raise k from 0.96 to 1.01 and
+       1.13 ns/V. The row stays open.
+     - noise and timing benches at slow_hot; pending (noise)
+   * - F5
+     - The 80 min estimate is CPU time over eight cores, and CI ran 1.13 to 1.34 times that.
+     - medium
+     - CITIME
+     - CI log
