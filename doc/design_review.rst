@@ -321,7 +321,10 @@ cases added F1 to F5. No requirement was eased.
        lock, and an 8-frame hold-off ends before the servo settles at slow_hot.
      - medium
      - The hold-off is 64 frames (256 ns). ``make reset-run`` runs the whole circuit from a
-       100 ns supply ramp and reset at slow_hot. RESETRUN
+       100 ns supply ramp and reset at slow_hot. Its run on commit 3f9392e, before
+       the detectors moved into the array, put the enable 261 ns after release and the servo's
+       settling to 1 % at 177 ns, and every one of the 29 frames after the enable converted
+       within 1.2 ns (whole circuit, extracted array, 2026-12-21).
      - make reset-run, doc/reset_run.csv
    * - F2
      - A series nmos with its gate on vdd conducts in saturation with about 1.8 V across it while

@@ -495,3 +495,16 @@ Three trials were made on the slow_hot noise deck, each with the other netlists 
 
 None of the three was kept. The row stays open with 465 uV at slow_hot. Reaching 300 uV needs
 more held capacitance than the specification's 400 fF or a quieter detector than one inverter.
+
+Hold-off shorter than the lock
+------------------------------
+
+The sequencer's hold-off lasted 8 frames, so the outputs were enabled about 36 ns after reset,
+while the servo needs about 140 ns after its release to come within 1 % at slow_hot. Until then
+k carries the bias spread and the first enabled frames can run past their force. No bench showed
+it, because every whole-circuit run started from the servo's locked control. The hold-off now
+counts 64 frames, and the whole-circuit runs start past it by ``.ic`` on the sequencer's flops.
+``make reset-run`` runs the whole circuit from a 100 ns supply ramp and reset at slow_hot: the
+enable rises 261 ns after release, the servo settles within 1 % at 177 ns, and none of the 29
+frames after the enable takes longer than 1.2 ns to convert (extracted array, commit 3f9392e,
+2026-12-21). The three extra flops add 102 MOS to every whole-circuit run.
