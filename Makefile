@@ -20,7 +20,7 @@ all: $(BUILD)/sequencer.spice
 python: $(BUILD)/python.stamp
 
 $(BUILD)/python.stamp: requirements.txt | $(BUILD)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # measurement code and logic benches
