@@ -2,7 +2,8 @@ converter noise during a ramp, estimate from .noise and sampled kT/C
 * ngspice has no periodic noise analysis: each term is taken from .noise at its own operating
 * point and integrated over its own window in the post script
 .include $ROOT/netlists/vtc_core.spice
-.param iref_typ=46.7u
+* iref_typ follows the servo's 6.8u output devices
+.param iref_typ=55.7u
 vsupply vdd 0 {vdd}
 vconv conv 0 {vdd}
 vforce force 0 0

@@ -79,11 +79,12 @@ xndq vsn vsn ndq vss sg13_lv_nmos w=0.5u l=0.5u m=4 as=0.17p ad=0.17p ps=1.68u p
 xndqs ndq por vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * vtc currents from a second copy of the control
+* 6.8u outputs run the sources 20 % above the first cut's 5.7u, which shortens the ramps at slow_hot
 * the lines kick vsp by about 25 mV each frame, and this copy keeps those kicks out of the vtc ramp current
 xnvt vspt vctl vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpdt vspt vspt vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpa ivtc_a vspt vdd vdd sg13_lv_pmos w=5.7u l=0.5u as=1.938p ad=1.938p ps=12.08u pd=12.08u
-xpb ivtc_b vspt vdd vdd sg13_lv_pmos w=5.7u l=0.5u as=1.938p ad=1.938p ps=12.08u pd=12.08u
+xpa ivtc_a vspt vdd vdd sg13_lv_pmos w=6.8u l=0.5u as=2.312p ad=2.312p ps=14.28u pd=14.28u
+xpb ivtc_b vspt vdd vdd sg13_lv_pmos w=6.8u l=0.5u as=2.312p ad=2.312p ps=14.28u pd=14.28u
 xcf vdd vspt cap_cmim w=26u l=26u
 
 * starve line decoupling

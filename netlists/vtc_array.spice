@@ -4,7 +4,9 @@
 * every node carries the same devices, so channel 1 also has a dump cascode, held off by vtc_control,
 * and the four sources see equal drain parasitics.
 * the 48u node cascode and the 45u rsil keep the source saturated at 0.6 mA at slow_hot, where
-* the enable at 1.08 V leaves about 0.45 V at the source's drain
+* the enable at 1.08 V leaves about 0.45 V at the source's drain.
+* the rsil is 1.2u wide so that the servo's 20 % more current drops the same voltage across it.
+* the drawing takes its length from this netlist, and a shorter rsil shorts boost to vss there
 
 * node 1p
 xsample_1pa s1p vss cap_cmim w=8.11u l=8.11u
@@ -14,7 +16,7 @@ xlift_1p s1p boost cap_cmim w=8.11u l=8.11u
 xcascode_1p s1p en_1p mid_1p vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xdump_1p vdd dump_1p mid_1p vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xsource_1p mid_1p gate_1p deg_1p vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdeg_1p deg_1p vss vss rsil w=1u l=45u
+xdeg_1p deg_1p vss vss rsil w=1.2u l=45u
 
 * node 1n
 xsample_1na s1n vss cap_cmim w=8.11u l=8.11u
@@ -24,7 +26,7 @@ xlift_1n s1n boost cap_cmim w=8.11u l=8.11u
 xcascode_1n s1n en_1n mid_1n vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xdump_1n vdd dump_1n mid_1n vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xsource_1n mid_1n gate_1n deg_1n vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdeg_1n deg_1n vss vss rsil w=1u l=45u
+xdeg_1n deg_1n vss vss rsil w=1.2u l=45u
 
 * node 2p
 xsample_2pa s2p vss cap_cmim w=8.11u l=8.11u
@@ -34,7 +36,7 @@ xlift_2p s2p boost cap_cmim w=8.11u l=8.11u
 xcascode_2p s2p en_2p mid_2p vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xdump_2p vdd dump_2p mid_2p vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xsource_2p mid_2p gate_2p deg_2p vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdeg_2p deg_2p vss vss rsil w=1u l=45u
+xdeg_2p deg_2p vss vss rsil w=1.2u l=45u
 
 * node 2n
 xsample_2na s2n vss cap_cmim w=8.11u l=8.11u
@@ -44,7 +46,7 @@ xlift_2n s2n boost cap_cmim w=8.11u l=8.11u
 xcascode_2n s2n en_2n mid_2n vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xdump_2n vdd dump_2n mid_2n vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xsource_2n mid_2n gate_2n deg_2n vss sg13_lv_nmos w=24u l=0.25u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xdeg_2n deg_2n vss vss rsil w=1u l=45u
+xdeg_2n deg_2n vss vss rsil w=1.2u l=45u
 
 * threshold inverters, supplied by the boost so they cannot trip before the lift
 * the pmos is the stronger because the rising output times each crossing.
@@ -104,12 +106,12 @@ xdummy_source_5a vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36
 xdummy_source_5b vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdummy_source_6a vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdummy_source_6b vss vss vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdummy_deg_0 vss vss vss rsil w=1u l=45u
-xdummy_deg_1 vss vss vss rsil w=1u l=45u
-xdummy_deg_2 vss vss vss rsil w=1u l=45u
-xdummy_deg_3 vss vss vss rsil w=1u l=45u
-xdummy_deg_4 vss vss vss rsil w=1u l=45u
-xdummy_deg_5 vss vss vss rsil w=1u l=45u
-xdummy_deg_6 vss vss vss rsil w=1u l=45u
+xdummy_deg_0 vss vss vss rsil w=1.2u l=45u
+xdummy_deg_1 vss vss vss rsil w=1.2u l=45u
+xdummy_deg_2 vss vss vss rsil w=1.2u l=45u
+xdummy_deg_3 vss vss vss rsil w=1.2u l=45u
+xdummy_deg_4 vss vss vss rsil w=1.2u l=45u
+xdummy_deg_5 vss vss vss rsil w=1.2u l=45u
+xdummy_deg_6 vss vss vss rsil w=1.2u l=45u
 
 .ends vtc_array

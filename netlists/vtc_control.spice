@@ -4,9 +4,10 @@
 * the threshold inverters that give hit_1p to hit_2n are drawn in vtc_array, beside their nodes
 
 * reference, a fifteenth of one source with its rsil scaled alike
-* about 0.6 mA a source at slow_hot puts k near 0.8 ns/V at 1.08 V, where a tenth gave 1.08 ns/V
+* about 0.6 mA a source at slow_hot puts k near 0.8 ns/V at 1.08 V, where a tenth gave 1.08 ns/V.
+* 621u keeps the reference's drop with the servo's 20 % more current
 xref iref iref ref_deg vss sg13_lv_nmos w=1.6u l=0.25u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xref_deg ref_deg vss vss rsil w=1u l=745u
+xref_deg ref_deg vss vss rsil w=1u l=621u
 xref_cap iref vss cap_cmim w=18u l=18u
 
 * boost driver, a strong pull-down in the first stage because only the rising boost is timed.
@@ -46,8 +47,9 @@ xcross_pi_1p cross_1p cross_b_1p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1
 xcross_ni_1p cross_1p cross_b_1p vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * 1p enable, on with the boost until the armed crossing
-xen_pa_1p en_1p boost_b en_m_1p vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
-xen_pb_1p en_m_1p cross_1p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+* 16u pmos turn the 48u cascode on about 40 ps sooner at slow_hot than 8u
+xen_pa_1p en_1p boost_b en_m_1p vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.32p ad=3.04p ps=26.16u pd=17.52u
+xen_pb_1p en_m_1p cross_1p vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.32p ad=3.04p ps=26.16u pd=17.52u
 xen_na_1p en_1p boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xen_nb_1p en_1p cross_1p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoff_1p dump_1p vdd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -61,20 +63,20 @@ xcross_pi_1n cross_1n cross_b_1n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1
 xcross_ni_1n cross_1n cross_b_1n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * 1n enable, on with the boost until the armed crossing
-xen_pa_1n en_1n boost_b en_m_1n vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
-xen_pb_1n en_m_1n cross_1n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u
+xen_pa_1n en_1n boost_b en_m_1n vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.32p ad=3.04p ps=26.16u pd=17.52u
+xen_pb_1n en_m_1n cross_1n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.32p ad=3.04p ps=26.16u pd=17.52u
 xen_na_1n en_1n boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xen_nb_1n en_1n cross_1n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoff_1n dump_1n vdd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * 2p steering
-* the enable is a single 12u pmos from a rail that the latch drops, so it rises one gate after
-* the armed crossing. the dump gate takes hit and arm directly and falls with it rather than
+* the enable is a single 24u pmos from a 48u rail that the latch drops, so it rises one gate
+* after the armed crossing; half those widths cost about 15 ps of hand-over at slow_hot. the dump gate takes hit and arm directly and falls with it rather than
 * a gate later, because while both gates are high the node gets only part of the current.
 * its 3u and 6u pull-down matches the fall to the rise of the enable
-xrail_p_2p rail_2p start vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xrail_p_2p rail_2p start vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xrail_n_2p rail_2p start vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xen_p_2p en_2p cross_b_1p rail_2p vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=3.04p ps=17.44u pd=17.52u
+xen_p_2p en_2p cross_b_1p rail_2p vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xen_na_2p en_2p cross_b_1p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xen_nb_2p en_2p start vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdump_pa_2p dump_2p boost_b dump_m_2p vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -96,9 +98,9 @@ xkeep_p_2p start_b start vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p 
 xkeep_n_2p start_b start vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * 2n steering
-xrail_p_2n rail_2n stop vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xrail_p_2n rail_2n stop vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u
 xrail_n_2n rail_2n stop vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xen_p_2n en_2n cross_b_1n rail_2n vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=3.04p ps=17.44u pd=17.52u
+xen_p_2n en_2n cross_b_1n rail_2n vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xen_na_2n en_2n cross_b_1n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xen_nb_2n en_2n stop vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdump_pa_2n dump_2n boost_b dump_m_2n vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
