@@ -10,15 +10,20 @@ xnphn ph_n ph vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u p
 xppht ph_true ph_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnpht ph_true ph_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.8u/0.4u and 1.8u/0.9u: together as fast as the ph_n stage
+* 2.2u of cap_cmim on ph_comp_1 holds ph_comp about 0.1 ns behind ph_true at slow_cold. the
+* sequencer's ph is high about 0.1 ns less than it is low there, which put phase B's samples
+* 0.2 ns further ahead of its boost than phase A's and cut phase B's windows below 1 ns
 xpphc1 ph_comp_1 ph vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xnphc1 ph_comp_1 ph vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcphc1 ph_comp_1 vss cap_cmim w=2.2u l=2.2u
 xpphc2 ph_comp_2 ph_comp_1 vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 xnphc2 ph_comp_2 ph_comp_1 vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 xpphc ph_comp ph_comp_2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnphc ph_comp ph_comp_2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * late phase, 0.8 ns, the delay line's stage pair so it follows vsn and vsp
-* late: nmos starved stage, 5 cap units delay the rising edge
+* late: nmos starved stage, 3 cap units delay the rising edge
+* with 5, go_a fell about 0.2 ns later than go_b at slow_cold, which shortened phase A's code 15 window
 xplater late_rise ph_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnlater late_rise ph_n late_rise_src vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnlaters late_rise_src vsn vss vss sg13_lv_nmos w=1.85u l=0.5u as=0.629p ad=0.629p ps=4.38u pd=4.38u
@@ -35,8 +40,6 @@ xnlatefi late_comp late_fall vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.1
 xclate_rise0 late_rise vss cap_cmim w=1.8u l=1.8u
 xclate_rise1 late_rise vss cap_cmim w=1.8u l=1.8u
 xclate_rise2 late_rise vss cap_cmim w=1.8u l=1.8u
-xclate_rise3 late_rise vss cap_cmim w=1.8u l=1.8u
-xclate_rise4 late_rise vss cap_cmim w=1.8u l=1.8u
 xclate_fall0 late_fall vss cap_cmim w=1.8u l=1.8u
 xclate_fall1 late_fall vss cap_cmim w=1.8u l=1.8u
 xclate_fall2 late_fall vss cap_cmim w=1.8u l=1.8u
@@ -141,19 +144,20 @@ xnconvb conv_b conv_b_2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p
 
 * busy, 30 fF of track gate inputs
 * a copy of conv whose 0.8u series nmos keep its rise clear of the code 15 sample and
-* whose weak pull-down puts its fall 20 to 40 ps after the tapered conv's
+* whose 0.7u pull-down puts its fall just after the tapered conv's. with 0.5u the channel-1
+* windows opened about 0.2 ns after the reset and fell below 1 ns at the slow corners
 xpbusyaa busy_a_n ph_comp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpbusyab busy_a_n reset_2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnbusyaa busy_a_n ph_comp busya_mid vss sg13_lv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnbusyab busya_mid reset_2 vss vss sg13_lv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpbusya busy_a busy_a_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xnbusya busy_a busy_a_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnbusya busy_a busy_a_n vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xpbusyba busy_b_n ph_true vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpbusybb busy_b_n reset_1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnbusyba busy_b_n ph_true busyb_mid vss sg13_lv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnbusybb busyb_mid reset_1 vss vss sg13_lv_nmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpbusyb busy_b busy_b_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xnbusyb busy_b busy_b_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnbusyb busy_b busy_b_n vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * clr while ph and ph_f differ, 1 ns after the next frame starts, 10 fF of latch inputs
 xpclraa clra_mid ph_comp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
