@@ -508,3 +508,91 @@ counts 64 frames, and the whole-circuit runs start past it by ``.ic`` on the seq
 enable rises 261 ns after release, the servo settles within 1 % at 177 ns, and none of the 29
 frames after the enable takes longer than 1.2 ns to convert (extracted array, commit 3f9392e,
 2026-12-21). The three extra flops add 102 MOS to every whole-circuit run.
+
+Conversion time at the slow corners
+-----------------------------------
+
+The timing bench read conversion_time 1.329 ns at slow_hot and 1.256 ns at slow_cold (timing
+bench, extracted array, 2026-12-21), as in CI. In phase A's worst frame at slow_hot, channel 1's
+high node crossed 0.704 ns after conv and channel 2's 1.328 ns after it, and the 100 MHz ripple
+moved the last crossing by about 0.13 ns from frame to frame. Three trials were made.
+
+- Sources of 28.2u with 38.3u of rsil were tried first, for 18 % more current at the same drop
+  and current density. The drawn array then had boost shorted to vss, and 38.3u of rsil with
+  the 24u sources did the same, so neither was simulated. The layout script takes both sizes
+  from the netlist and is not fitted to them.
+- Both enable pmos of channel 1 at 16u instead of 8u, and channel 2's enable at 24u on a 48u rail
+  instead of 12u on 24u, brought channel 1's crossings about 43 ps sooner and channel 2's about
+  58 ps. conversion_time read 1.270 ns at slow_hot (timing bench, extracted array, 2026-12-21).
+- With those enables, the servo's two converter outputs are 6.8u instead of 5.7u, which gives
+  20 % more reference current, and each source's rsil is 1.2u wide instead of 1u, so it drops the
+  same voltage at the higher current. The reference's rsil is 621u instead of 745u for the same
+  reason. conversion_time read 1.170 ns at slow_hot with headroom 248.9 mV and rail 105.2 mV.
+  With the edge_gen changes of the next entry it reads 1.177 ns at slow_hot and 1.101 ns at
+  slow_cold (timing bench, extracted array, 2026-12-21). The last crossing still comes later
+  than 0.1 ns before the reset, where the force acts, in all 24 full-scale frames of the bench
+  at slow_hot and in 6 of 24 at slow_cold, so those conversions end forced.
+
+The noise bench takes a fixed reference in place of the servo, which was raised from 46.7 to
+55.7 uA to follow the larger outputs. It read 289.4 uV at slow_hot against 296.3 uV before, and
+258.4, 245.7 and 280.5 uV at tt, slow_cold and fast_hot (noise bench, schematic, 2026-12-21). The
+drop across the degeneration is kept, so the source term does not rise.
+
+Track windows of the two phases
+-------------------------------
+
+track_time read 0.915 ns at slow_cold and 0.960 ns at slow_hot (timing bench, extracted array,
+2026-12-21). The window that set it was phase B's channel 1 window with the 52 % clock duty,
+which opens on busy_b, and not phase A's channel 2 window at code 15, which read 1.020 and
+1.145 ns in the same runs. Phase B sampled about 0.2 ns further ahead of its boost than phase A
+in every frame, with start margins of 322 to 562 ps against 81 to 352 ps at slow_cold. Phase A's
+boost came 1.900 ns after phase B's and phase B's samples 2.115 ns before phase A's, while the
+resets, which follow ph_f, stayed 2 ns apart. The sequencer's ph is therefore high about 0.1 ns
+less than it is low at slow_cold. go_a also carries three lines against go_b's two, which delays
+it by about 40 ps (edge_gen deck with ideal ph at slow_cold). In the lock run, whose phases come
+from bench sources, the channel 1 windows of the two phases agree within 20 ps.
+
+Three trials were made at slow_cold. The first two ran the timing bench's own script on the
+netlist of the run above with only edge_gen and delay_line replaced (extracted array,
+2026-12-21).
+
+- Two of the five units were taken off the nmos-starved late stage, which lets go_a fall about
+  0.14 ns sooner and lengthens phase A's code 15 window alone. 2.2u of cap_cmim on ph_comp_1
+  delays ph_comp by about 0.1 ns (edge_gen deck), which moves phase A's boost and phase B's
+  sampling edges later, and the servo lengthens the line to follow phase A's boost. The lines'
+  reset pmos was also cut to 4u for the delay step (see Delay step at slow_cold). The start
+  margins of the two phases came to 148 and 153 ps, but track_time read only 0.950 ns. The
+  shorter code 0 delay had moved every channel 1 sample earlier, and the smaller pmos slowed
+  the code 15 falling edge in the lock run from 1.87 to 2.12 ns, which opened the channel 2
+  windows later.
+- Without the reset pmos change and with busy's pull-down at 1u instead of 0.5u, track_time read
+  1.159 ns and start_margin 126 ps. The channel 1 windows opened 66 ps after the reset against
+  about 0.19 ns with 0.5u, but busy then fell about 30 ps before conv in the edge_gen deck, which
+  an earlier cut of the converter control found to open the windows before the reset.
+- busy's pull-down is now 0.7u, which puts its fall 7 ps after conv's in the edge_gen deck.
+  track_time reads 1.104 ns at slow_cold, 1.149 ns at slow_hot and 1.146 ns at tt, with
+  start_margin 125.7, 114.4 and 162.9 ps, headroom 320.9, 248.4 and 212.6 mV, and no edge error
+  or early crossing (timing bench, extracted array, with the converter changes of the entry
+  above, 2026-12-21). conversion_time reads 0.699 ns at tt against 0.791 ns before. The fast
+  corners were not run.
+
+Delay step at slow_cold
+-----------------------
+
+delay_step read 79.37 ps at slow_cold in CI. The servo holds the code 15 replica at a fixed
+distance before phase A's boost, and at slow_cold the unscaled gate delays around the line take
+more of the period, so the code 15 delay fell to 1.788 ns against 1.864 ns at tt, with a code 0
+delay of 597 ps.
+
+- The reset pmos at the input of each line (xpa) was cut from 8u to 4u, which takes about 17 fF
+  off each go input and about 4 fF off the ramp node. The code 0 delay fell to 548 ps and the
+  step rose to 83.7 ps (lock and codes decks of the notch bench on the timing bench's netlist of
+  the unchanged design, with edge_gen and delay_line replaced, slow_cold, 2026-12-21). The slower reset of the ramp node
+  delayed the code 15 falling edge and shortened the channel 2 windows (see Track windows of the
+  two phases), so the change was dropped.
+- The 0.1 ns on ph_comp of that entry moves phase A's boost later, and the servo lengthens the
+  code 15 delay to follow it, from 1.757 to 1.833 ns in the lock run. The notch bench's code
+  sweep now reads a code 0 delay of 613 ps, a code 15 delay of 1.860 ns, a mean step of 83.08 ps,
+  8.17 % of step error and no inversion (notch bench, extracted array, slow_cold, 2026-12-21).
+  The same run reads a null of 40.7 dB with 0.32 % of gain error and 13.8 ps of timing error.
+  With every change of that entry, start_margin rose from 80.7 to 125.7 ps at slow_cold.
