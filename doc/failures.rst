@@ -518,8 +518,8 @@ high node crossed 0.704 ns after conv and channel 2's 1.328 ns after it, and the
 moved the last crossing by about 0.13 ns from frame to frame. Three trials were made.
 
 - Sources of 28.2u with 38.3u of rsil were tried first, for 18 % more current at the same drop
-  and current density. The drawn array then had boost shorted to vss, and 38.3u of rsil with
-  the 24u sources did the same, so neither was simulated. The layout script takes both sizes
+  and current density. The extraction of the drawn array then found boost shorted to vss, and
+  38.3u of rsil with the 24u sources did the same, so neither was simulated. The layout script takes both sizes
   from the netlist and is not fitted to them.
 - Both enable pmos of channel 1 at 16u instead of 8u, and channel 2's enable at 24u on a 48u rail
   instead of 12u on 24u, brought channel 1's crossings about 43 ps sooner and channel 2's about
@@ -536,7 +536,11 @@ moved the last crossing by about 0.13 ns from frame to frame. Three trials were 
 The noise bench takes a fixed reference in place of the servo, which was raised from 46.7 to
 55.7 uA to follow the larger outputs. It read 289.4 uV at slow_hot against 296.3 uV before, and
 258.4, 245.7 and 280.5 uV at tt, slow_cold and fast_hot (noise bench, schematic, 2026-12-21). The
-drop across the degeneration is kept, so the source term does not rise.
+drop across the degeneration is kept, so the source term does not rise. The core bench still
+copies the servo's output device at 5.7u, so its sources run about 17 % below the design's. With
+the wider rsil the core configuration passes DRC and LVS and reads core_headroom 174.8 mV and
+core_rail 302.9 mV (extracted array, 2026-12-21). Power at tt rose from 3.62 to 3.81 mW (power
+bench, extracted array, 2026-12-21).
 
 Track windows of the two phases
 -------------------------------
