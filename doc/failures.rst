@@ -534,12 +534,13 @@ moved the last crossing by about 0.13 ns from frame to frame. Three trials were 
   at slow_hot and in 6 of 24 at slow_cold, so those conversions end forced.
 
 The noise bench takes a fixed reference in place of the servo, which was raised from 46.7 to
-55.7 uA to follow the larger outputs. It read 289.4 uV at slow_hot against 296.3 uV before, and
-258.4, 245.7 and 280.5 uV at tt, slow_cold and fast_hot (noise bench, schematic, 2026-12-21). The
-drop across the degeneration is kept, so the source term does not rise. The core bench still
-copies the servo's output device at 5.7u, so its sources run about 17 % below the design's. With
-the wider rsil the core configuration passes DRC and LVS and reads core_headroom 174.8 mV and
-core_rail 302.9 mV (extracted array, 2026-12-21). Power at tt rose from 3.62 to 3.81 mW (power
+55.7 uA to follow the larger outputs. With the estimate of that time, sources and kT/C alone, it
+read 289.4 uV at slow_hot against 296.3 uV before, and 258.4, 245.7 and 280.5 uV at tt,
+slow_cold and fast_hot (noise bench, schematic, 2026-12-21). The drop across the degeneration is
+kept, so the source term does not rise. With the wider rsil the core configuration of that time,
+whose bench still sampled through the switches and copied the servo's output device at 5.7u,
+passed DRC and LVS and read core_headroom 174.8 mV and core_rail 302.9 mV (extracted array,
+2026-12-21). Power at tt rose from 3.62 to 3.81 mW (power
 bench, extracted array, 2026-12-21).
 
 Track windows of the two phases
