@@ -14,7 +14,7 @@ core: held-node window of the drawn array alone, its controls from bench sources
 
 * the design's reference current with the servo locked (lock deck of the notch bench with
 * vtc_control's reference device as the load of ivtc_a, 150 to 190 ns)
-.param ref_current={corner(54.8u, 53.9u, 52.1u)}
+.param ref_current={corner(63.1u, 61.0u, 60.8u)}
 
 * edges of vtc_control driving the drawn array at that current with these inputs, each from its
 * half-vdd crossing after the boost's: boost_b falls a gate before the boost; channel 1's enables
@@ -105,7 +105,7 @@ rdump_2n dump_2n_src dump_2n 50
 vref_sense vdd ref_src 0
 iref ref_src ref {ref_current}
 xref ref ref ref_deg 0 sg13_lv_nmos w=1.6u l=0.25u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xref_deg ref_deg 0 0 rsil w=1u l=745u
+xref_deg ref_deg 0 0 rsil w=1u l=621u
 xref_cap ref 0 cap_cmim w=18u l=18u
 egate gate_src 0 ref 0 1
 rgate_1p gate_src gate_1p 50
