@@ -142,5 +142,6 @@ alterparam boost_r=1m
 reset
 dc vprobe 0.2 0.9 2m
 wrdata core_dc.txt v(s1p) v(s1n) v(s2p) v(s2n) v(boost) v(hit_1p) v(hit_1n) v(hit_2p) v(hit_2n)
+rusage time
 .endc
 .end

@@ -82,5 +82,6 @@ wrdata handover.txt onoise_spectrum onoise_n.xcore.xcontrol.xen_p_2p.nsg13_lv_pm
 alter vstart dc = $start
 tran 1p 1.2n
 wrdata ramp.txt v(ramp_1p) v(xramp.hit_1p) v(xramp.xcontrol.cross_b_1p) v(xramp.en_2p)
+rusage time
 .endc
 .end

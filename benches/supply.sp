@@ -7,5 +7,6 @@ iprobe 0 vdd dc 0 ac 1
 .control
 pz vdd 0 vdd 0 cur pol
 print all
+rusage time
 .endc
 .end

@@ -47,5 +47,6 @@ wrdata switch.txt in1p in1n s1p s1n track vdd
 + xs1n.gate xs1n.top xs1n.bottom xs1n.pgate xs1n.trkb xs1n.shield
 + xd1p.gate xd1p.top xd1p.bottom xd1p.pgate xd1p.trkb xd1p.shield
 + xd1n.gate xd1n.top xd1n.bottom xd1n.pgate xd1n.trkb xd1n.shield
+rusage time
 .endc
 .end
