@@ -360,7 +360,8 @@ against 1.0409 and start_margin_ps 158.5 against 158.2.
 Blocks
 ------
 
-Power and device counts are from each block's own bench at tt (schematic, 2026-12-19).
+Power is from each block's own bench at tt (schematic, 2026-12-19), and the MOS counts are those of
+the netlists of 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -388,15 +389,15 @@ Power and device counts are from each block's own bench at tt (schematic, 2026-1
    * - sequencer
      - 138
      - 300
-     - 426
+     - 528
    * - edge_gen
      - 283
      - 400
-     - 144
+     - 164
    * - bootstrap_switch, sixteen instances
      - not measured alone
      - 300
-     - 16 x 10
+     - 16 x 12
    * - vtc_array and vtc_control, two instances
      - not measured alone
      - 600
