@@ -198,6 +198,82 @@ The Q rises at slow_hot, where the rsil of the damping branch is at its highest.
 above the 10 mV aimed at, most at fast_hot, and rose with the steered converters, whose channel 2
 sources now draw from the supply from the boost on. Its cause has not been examined further.
 
+Crossed corners
+---------------
+
+The locked corners pair the slow process with the low supply and the fast process with the high
+supply, with the passives at the same side. ``make crossed`` runs the supply, noise, startup and
+timing benches once at six crossings that the specification's ranges allow, outside CI. The
+figures below are from its run on commit 38c54d9 (extracted array, 2026-12-21), and every value
+is in doc/crossed.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS, vdd, temp, passives
+     - Headroom (mV)
+     - Rail (mV)
+     - Conversion (ns)
+     - Track (ns)
+     - Start margin (ps)
+     - Supply Q
+   * - slow_cold_high
+     - ss, 1.32 V, -40 C, wcs
+     - 220
+     - 287
+     - 0.663
+     - 1.123
+     - 149
+     - 0.85
+   * - fast_hot_low
+     - ff, 1.08 V, 125 C, bcs
+     - 217
+     - 105
+     - 0.749
+     - 1.180
+     - 161
+     - 0.92
+   * - slow_hot_fast_passives
+     - ss, 1.08 V, 125 C, bcs
+     - 269
+     - 114
+     - 0.998
+     - 1.163
+     - 142
+     - 0.92
+   * - fast_hot_slow_passives
+     - ff, 1.32 V, 125 C, wcs
+     - 137
+     - 272
+     - 0.588
+     - 1.144
+     - 139
+     - 1.16
+   * - typical_slow_passives
+     - tt, 1.2 V, 27 C, wcs
+     - 216
+     - 191
+     - 0.748
+     - 1.121
+     - 137
+     - 0.95
+   * - typical_fast_passives
+     - tt, 1.2 V, 27 C, bcs
+     - 223
+     - 197
+     - 0.675
+     - 1.152
+     - 167
+     - 0.92
+
+Every crossing converts with one START and one STOP a slot and no early crossing. The headroom at
+the fast MOS with slow passives is 137 mV, below the 150 mV that the specification sets at the
+slow corner only: the fast detectors switch near 0.67 V at 1.32 V, and the slow cap_cmim lifts the
+node less. It is listed in ``signoff/pending`` (crossed_headroom). The noise estimate misses
+300 uV at every crossing, as at the locked corners, from 331 uV (slow_cold_high) to 491 uV
+(slow_hot_fast_passives).
+
 Noise
 -----
 

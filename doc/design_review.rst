@@ -292,17 +292,30 @@ cases added F1 to F5. No requirement was eased.
    * - E6
      - conversion_time 1.256 ns at slow_cold and 1.329 ns at slow_hot.
      - high
-     - CONVERSION
+     - Confirmed on the timing bench. Channel 1's enable pmos are 16u and channel 2's enable is
+       24u on a 48u rail, and the servo's converter outputs are 6.8u for 20 % more current, with
+       each source's rsil 1.2u wide so that it drops the same voltage. The shorter degeneration
+       of the candidate fix could not be drawn. conversion_time reads 1.112 ns at slow_cold,
+       1.188 ns at slow_hot and 0.705 ns at tt (timing bench, extracted array, 2026-12-21), but
+       at full scale the last crossing still comes after the force in most frames at slow_hot.
      - timing bench at slow_cold and slow_hot
    * - E7
      - track_time 0.915 ns at slow_cold, set by phase A's channel-2 window at code 15.
      - medium
-     - TRACK
+     - The binding window was phase B's channel-1 window with the 52 % clock duty, because the
+       sequencer's ph is high about 0.1 ns less than it is low at slow_cold, which put phase B's
+       samples 0.2 ns further ahead of its boost. 2.2u of cap_cmim on ph_comp_1, two fewer units
+       on the nmos-starved late stage and a 0.7u pull-down on busy bring track_time to
+       1.090 ns at slow_cold and 1.134 ns at slow_hot (timing bench, extracted array,
+       2026-12-21).
      - timing bench at slow_cold
    * - E8
      - delay_step 79.37 ps at slow_cold.
      - medium
-     - STEP
+     - The ph_comp delay of E7 moves phase A's boost later, so the servo lengthens the code-15
+       delay from 1.757 to 1.833 ns. Cutting the lines' input pmos raised the step but slowed
+       the code-15 falling edge and was dropped. delay_step reads 83.1 ps at slow_cold (notch
+       bench, extracted array, 2026-12-21, before the switch change) and 87.7 ps at tt.
      - notch bench code sweep at slow_cold
    * - E9
      - The two phases' lines differ by -55 to +72 ps over the mismatch samples.
