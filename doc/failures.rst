@@ -601,3 +601,14 @@ delay of 597 ps.
   8.17 % of step error and no inversion (notch bench, extracted array, slow_cold, 2026-12-21).
   The same run reads a null of 40.7 dB with 0.32 % of gain error and 13.8 ps of timing error.
   With every change of that entry, start_margin rose from 80.7 to 125.7 ps at slow_cold.
+
+Headroom at a crossed corner
+----------------------------
+
+The benches were run once at six crossings that the locked corners leave out (``make crossed``).
+Every block kept working. At ff, 1.32 V and 125 C with the slow passives the lowest held node
+started 136.6 mV above its detector's threshold, against 153.9 mV before the converter current
+rose and the detectors were drawn (timing bench, extracted array, commits b7d9355 and 38c54d9,
+2026-12-21). The fast detectors switch near 0.67 V at 1.32 V, and the slow cap_cmim gives the
+node less lift. The specification sets its 150 mV at the slow corner, where the headroom is
+329 mV, so no change was made and the case is listed.
