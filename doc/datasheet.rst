@@ -267,7 +267,9 @@ is in doc/crossed.csv.
      - 167
      - 0.92
 
-Every crossing converts with one START and one STOP a slot and no early crossing. The headroom at
+Every crossing converts with one START and one STOP a slot and no early crossing. With the 100 ns
+ramp every bias settles within 1 % 74 to 102 ns after the ramp, and the servo holds the code-15
+replica at 1.83 to 1.86 ns. The headroom at
 the fast MOS with slow passives is 137 mV, below the 150 mV that the specification sets at the
 slow corner only: the fast detectors switch near 0.67 V at 1.32 V, and the slow cap_cmim lifts the
 node less. It is listed in ``signoff/pending`` (crossed_headroom). The noise estimate misses
