@@ -29,53 +29,56 @@ mirror ratios.
 
 The whole circuit is simulated on transistors by `signoff`, with the matched converter array
 extracted from its layout and every other block from its schematic. Rows marked CI 12-21 are from
-a run of `.ci/run` in a clean clone on 2026-12-21 (commit 4b00ca4). The worst column is taken over
-every corner, ramp or sample that the row asks for. Rows marked open are listed in
-`signoff/pending` with their reason.
+a run of `.ci/run` in a clean clone with an empty HOME on 2026-12-21 (commit 59a579b). The worst
+column is taken over every corner, ramp or sample that the row asks for. Rows marked open are
+listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
-| null_typ | min 30 dB | 42.3 | 42.3 (tt) | CI 12-21 | met |
-| null_corners | min 26 dB | 42.3 | 35.1 (slow_hot) | CI 12-21 | met |
-| null_mismatch | min 26 dB | 54.9 (sample 1) | 40.2 (tt, sample 8) | CI 12-21 | met |
+| null_typ | min 30 dB | 47.4 | 47.4 (tt) | CI 12-21 | met |
+| null_corners | min 26 dB | 47.4 | 35.7 (slow_hot) | CI 12-21 | met |
+| null_mismatch | min 26 dB | 55.4 (sample 4) | 34.4 (tt, sample 5) | CI 12-21 | met |
 | model_agreement | max 3 dB | not measured | | | open |
-| bf_flatness | max 1 dB | 0.061 | 0.417 (slow_cold) | CI 12-21 | met |
-| ripple_spur | max -40 dBc | -59.6 | -56.6 (slow_hot) | CI 12-21 | met |
-| noise | max 300 uV rms | 261 | 294 (slow_hot) | CI 12-21 | met |
-| bias_startup | max 500 ns | 85.4 (100 ns ramp), 54.7 (10 us ramp) | 139.7 (slow_hot, 100 ns ramp) | CI 12-21 | met |
-| power | max 4 mW | 3.62 | 3.62 (tt) | CI 12-21 | met |
-| headroom | min 150 mV | | 309 (slow_cold) | CI 12-21 | met |
-| rail | min 0 mV | | 278 (fast_hot) | CI 12-21 | met |
-| conversion_time | max 1.2 ns | 0.791 | 1.33 (slow_hot) | CI 12-21 | open |
-| track_time | min 1.0 ns | 1.04 | 0.915 (slow_cold) | CI 12-21 | open |
-| start_margin | min 0 ps | 158 | 80.7 (slow_cold) | CI 12-21 | met |
-| null_typ_stretch | min 40 dB | 42.3 | 42.3 (tt) | CI 12-21 | stretch, met |
+| bf_flatness | max 1 dB | 0.101 | 0.480 (slow_cold) | CI 12-21 | met |
+| ripple_spur | max -40 dBc | -52.6 | -52.6 (tt) | CI 12-21 | met |
+| noise | max 300 uV rms | 383 | 466 (slow_hot) | CI 12-21, estimate | open, out of reach with this converter |
+| bias_startup | max 500 ns | 87.2 (100 ns ramp), 56.9 (10 us ramp) | 131.8 (slow_cold, 100 ns ramp) | CI 12-21 | met |
+| power | max 4 mW | 3.92 | 3.92 (tt) | CI 12-21 | met |
+| headroom | min 150 mV | | 329 (slow_cold) | CI 12-21 | met |
+| rail | min 0 mV | | 277 (fast_hot) | CI 12-21 | met |
+| conversion_time | max 1.2 ns | 0.705 | 1.188 (slow_hot) | CI 12-21 | met |
+| track_time | min 1.0 ns | 1.136 | 1.089 (slow_cold) | CI 12-21 | met |
+| start_margin | min 0 ps | 154 | 96 (slow_hot) | CI 12-21 | met |
+| null_typ_stretch | min 40 dB | 47.4 | 47.4 (tt) | CI 12-21 | stretch, met |
 | sfdr_model_stretch | min 45 dB | not measured | | | stretch, no model yet |
 | logic_bench | max 0 | 0 | 0 (tt) | CI 12-21 | met |
 | logic_reset | max 0 | 0 | 0 (tt) | CI 12-21 | met |
 | flow_setup | min 0 ns | not measured | | | open |
 | flow_hold | min 0 ns | not measured | | | open |
 | flow_violations | max 0 | not measured | | | open |
-| delay_step | min 80 max 120 ps | 85.8 | 79.4 (slow_cold) | CI 12-21 | open |
-| delay_step_uniform | max 30 % | 5.58 | 8.10 (slow_cold) | CI 12-21 | met |
+| delay_step | min 80 max 120 ps | 87.7 | 83.1 (slow_cold) | CI 12-21 | met |
+| delay_step_uniform | max 30 % | 5.54 | 8.17 (slow_cold) | CI 12-21 | met |
 | delay_order | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
-| ripple_delay_spread | max 20 ps | 19.0 | 19.0 (tt) | CI 12-21 | met |
-| servo_one_period | min 1.0 max 2.2 ns | 1.80 | 1.73 to 1.80 (every corner and ramp) | CI 12-21 | met |
+| ripple_delay_spread | max 20 ps | 20.7 | 20.7 (tt) | CI 12-21 | open |
+| servo_one_period | min 1.0 max 2.2 ns | 1.84 | 1.80 to 1.88 (every corner and ramp) | CI 12-21 | met |
 | edge_pairs | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
 | armed_crossings | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
 | supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI 12-21 | met |
-| core_headroom | min 150 mV | | 176.6 (slow_cold) | core bench, array alone, 12-21 | met |
-| core_rail | min 0 mV | | 306.7 (fast_hot) | core bench, array alone, 12-21 | met |
+| switch_stress | max 1.5 V | 1.31 | 1.43 (fast_hot) | CI 12-21 | met |
+| core_headroom | min 150 mV | | 174.7 (slow_cold) | CI 12-21, array alone | met |
+| core_rail | min 0 mV | | 311.0 (fast_hot) | CI 12-21, array alone | met |
 
-The first drawing of the array put channel 2's gain 2.4 % above channel 1's at tt, through the
-coupling between the p and n nodes of each channel, and held the null to 32.2 dB. Each capacitor
-column now pairs two nodes of one polarity. With the faster servo the whole circuit no longer
-drifts between the single-channel and null runs, and the timing error is 3.3 ps at tt and at most
-7.4 ps over the mismatch samples. The threshold inverters are drawn in the array beside their
-nodes, and the core bench holds the extracted array alone, driven from bench sources at the
-times and reference current that the design gives it, so the core rows are judged on the
-extraction alone (`signoff run signoff/core.toml`, 2026-12-21). The datasheet, the design review
-and the notes on design failures are in `doc/`.
+The noise row is an estimate from `.noise` and sampled kT/C, since ngspice has no periodic noise
+analysis. With the threshold detectors and the handover gates in it, the detectors alone give
+274 to 359 uV an element and the other terms 296 uV at slow_hot, so the present converter cannot
+meet 300 uV. The core rows are judged on the drawn array alone, driven from bench sources. The
+datasheet, the design review and the notes on design failures are in `doc/`.
+
+CI took 5126 s (85 min) on 8 cores in that run, against the specification's aim of 30 min. About
+600 CPU-min of simulation go into it, 338 of them in the twelve notch runs, whose 125-sample
+null record alone costs about 20 CPU-min at each corner and sample, and 120 in the eight start-up
+runs. The aim cannot be reached at transistor level on this machine: twelve whole-circuit null
+records need about 45 min of 8 cores by themselves.
 
 ## Ports
 
