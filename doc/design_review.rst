@@ -366,5 +366,9 @@ cases added F1 to F5. No requirement was eased.
    * - F5
      - The 80 min estimate is CPU time over eight cores, and CI ran 1.13 to 1.34 times that.
      - medium
-     - CITIME
+     - CI took 5126 s (85 min) on 8 cores with the settling cut, the larger hold-off and the
+       drawn detectors (clean clone, empty HOME, commit 59a579b, 2026-12-21), above the 80 min
+       planned. The start-up runs, now logged, cost 120 CPU-min. The next cut is one lock run a
+       corner shared by the mode-0 benches, whose figure names the locked limits would then
+       follow, and a cheaper 10 us start-up run.
      - CI log

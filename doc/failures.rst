@@ -612,3 +612,15 @@ rose and the detectors were drawn (timing bench, extracted array, commits b7d935
 2026-12-21). The fast detectors switch near 0.67 V at 1.32 V, and the slow cap_cmim gives the
 node less lift. The specification sets its 150 mV at the slow corner, where the headroom is
 329 mV, so no change was made and the case is listed.
+
+CI time after the preset sequencer
+----------------------------------
+
+Every whole-circuit run now starts past the sequencer's hold-off and settles 16 ns instead of
+44 ns, and mismatch samples skip the code sweep. CI still took 5126 s (85 min) on 8 cores against
+80 min planned (clean clone, empty HOME, commit 59a579b, 2026-12-21). The cut saved less than the
+29 % of whole-circuit time that the settling had been, for three reasons. The 125-sample null
+record, which sets each notch run, only lost 28 of its 297 ns. The three flops of the longer
+hold-off add 102 MOS to every run. The start-up runs, logged for the first time, cost 120 CPU-min,
+18 to 20 of them in each run with the 10 us ramp. The next cut is one lock run a corner shared by
+the mode-0 benches and a cheaper 10 us start-up run.
