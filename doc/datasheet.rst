@@ -20,69 +20,69 @@ Status
 The matched converter array (vtc_array) is drawn, passes DRC and LVS, and is simulated from its
 C-only extraction in every whole-circuit bench. Every other block is simulated from its schematic
 netlist, with junction areas and estimated wire loads, by ngspice through ``signoff``. The
-behavioural model and the sequencer's place and route are not built. Rows that are not met are
-listed in ``signoff/pending``.
+behavioural model and the sequencer's place and route are not built. The noise estimate misses
+the specification's 300 uV at every corner. Rows that are not met are listed in ``signoff/pending``.
 
 Performance
 -----------
 
 The matched array is simulated from its extraction and every other block from its schematic.
 Rows with the source CI 12-21 are from a run of ``.ci/run`` in a clean clone on 2026-12-21 (commit
-4b00ca4).
+59a579b).
 
 .. csv-table::
    :header: "Row", "Limit", "tt", "Worst (where)", "Source", "Status"
 
-   "null_typ", "min 30 dB", "42.3", "42.3 (tt)", "CI 12-21", "met"
-   "null_corners", "min 26 dB", "42.3", "35.1 (slow_hot)", "CI 12-21", "met"
-   "null_mismatch", "min 26 dB", "54.9 (sample 1)", "40.2 (tt, sample 8)", "CI 12-21", "met"
+   "null_typ", "min 30 dB", "47.4", "47.4 (tt)", "CI 12-21", "met"
+   "null_corners", "min 26 dB", "47.4", "35.7 (slow_hot)", "CI 12-21", "met"
+   "null_mismatch", "min 26 dB", "55.4 (sample 4)", "34.4 (tt, sample 5)", "CI 12-21", "met"
    "model_agreement", "max 3 dB", "not measured", "", "", "open"
-   "bf_flatness", "max 1 dB", "0.061", "0.417 (slow_cold)", "CI 12-21", "met"
-   "ripple_spur", "max -40 dBc", "-59.6", "-56.6 (slow_hot)", "CI 12-21", "met"
-   "noise", "max 300 uV rms", "261", "294 (slow_hot)", "CI 12-21", "met"
-   "bias_startup", "max 500 ns", "85.4 (100 ns ramp), 54.7 (10 us ramp)", "139.7 (slow_hot, 100 ns ramp)", "CI 12-21", "met"
-   "power", "max 4 mW", "3.62", "3.62 (tt)", "CI 12-21", "met"
-   "headroom", "min 150 mV", "", "309 (slow_cold)", "CI 12-21", "met"
-   "rail", "min 0 mV", "", "278 (fast_hot)", "CI 12-21", "met"
-   "conversion_time", "max 1.2 ns", "0.791", "1.33 (slow_hot)", "CI 12-21", "open"
-   "track_time", "min 1.0 ns", "1.04", "0.915 (slow_cold)", "CI 12-21", "open"
-   "start_margin", "min 0 ps", "158", "80.7 (slow_cold)", "CI 12-21", "met"
-   "null_typ_stretch", "min 40 dB", "42.3", "42.3 (tt)", "CI 12-21", "stretch, met"
+   "bf_flatness", "max 1 dB", "0.101", "0.480 (slow_cold)", "CI 12-21", "met"
+   "ripple_spur", "max -40 dBc", "-52.6", "-52.6 (tt)", "CI 12-21", "met"
+   "noise", "max 300 uV rms", "383", "466 (slow_hot)", "CI 12-21, estimate", "open"
+   "bias_startup", "max 500 ns", "87.2 (100 ns ramp), 56.9 (10 us ramp)", "131.8 (slow_cold, 100 ns ramp)", "CI 12-21", "met"
+   "power", "max 4 mW", "3.92", "3.92 (tt)", "CI 12-21", "met"
+   "headroom", "min 150 mV", "", "329 (slow_cold)", "CI 12-21", "met"
+   "rail", "min 0 mV", "", "277 (fast_hot)", "CI 12-21", "met"
+   "conversion_time", "max 1.2 ns", "0.705", "1.188 (slow_hot)", "CI 12-21", "met"
+   "track_time", "min 1.0 ns", "1.136", "1.089 (slow_cold)", "CI 12-21", "met"
+   "start_margin", "min 0 ps", "154", "96 (slow_hot)", "CI 12-21", "met"
+   "null_typ_stretch", "min 40 dB", "47.4", "47.4 (tt)", "CI 12-21", "stretch, met"
    "sfdr_model_stretch", "min 45 dB", "not measured", "", "", "stretch, no model yet"
    "logic_bench", "max 0", "0", "0 (tt)", "CI 12-21", "met"
    "logic_reset", "max 0", "0", "0 (tt)", "CI 12-21", "met"
    "flow_setup", "min 0 ns", "not measured", "", "", "open"
    "flow_hold", "min 0 ns", "not measured", "", "", "open"
    "flow_violations", "max 0", "not measured", "", "", "open"
-   "delay_step", "min 80 max 120 ps", "85.8", "79.4 (slow_cold)", "CI 12-21", "open"
-   "delay_step_uniform", "max 30 %", "5.58", "8.10 (slow_cold)", "CI 12-21", "met"
+   "delay_step", "min 80 max 120 ps", "87.7", "83.1 (slow_cold)", "CI 12-21", "met"
+   "delay_step_uniform", "max 30 %", "5.54", "8.17 (slow_cold)", "CI 12-21", "met"
    "delay_order", "max 0", "0", "0 (every corner)", "CI 12-21", "met"
-   "ripple_delay_spread", "max 20 ps", "19.0", "19.0 (tt)", "CI 12-21", "met"
-   "servo_one_period", "min 1.0 max 2.2 ns", "1.80", "1.73 to 1.80 (every corner and ramp)", "CI 12-21", "met"
+   "ripple_delay_spread", "max 20 ps", "20.7", "20.7 (tt)", "CI 12-21", "open"
+   "servo_one_period", "min 1.0 max 2.2 ns", "1.84", "1.80 to 1.88 (every corner and ramp)", "CI 12-21", "met"
    "edge_pairs", "max 0", "0", "0 (every corner)", "CI 12-21", "met"
    "armed_crossings", "max 0", "0", "0 (every corner)", "CI 12-21", "met"
    "supply_q", "max 1.5", "0.869", "1.16 (slow_hot)", "CI 12-21", "met"
-   "core_headroom", "min 150 mV", "", "176.6 (slow_cold)", "core bench, array alone, 12-21", "met"
-   "core_rail", "min 0 mV", "", "306.7 (fast_hot)", "core bench, array alone, 12-21", "met"
+   "switch_stress", "max 1.5 V", "1.31", "1.43 (fast_hot)", "CI 12-21", "met"
+   "core_headroom", "min 150 mV", "", "174.7 (slow_cold)", "CI 12-21, array alone", "met"
+   "core_rail", "min 0 mV", "", "311.0 (fast_hot)", "CI 12-21, array alone", "met"
 
 The ripple spur is a measurement since the array was drawn. With the schematic array START and
 STOP were exactly symmetric and the row read the simulator's zero. The extracted array breaks that
-symmetry, and the spur reads -59.6 dBc at tt, -57.5 dBc at slow_cold, -56.6 dBc at slow_hot and
--65.1 dBc at fast_hot (CI run of 2026-12-21, commit 4b00ca4). ``make spur-mismatch`` runs the spur
+symmetry, and the spur reads -52.6 dBc at tt, -60.1 dBc at slow_cold, -55.3 dBc at slow_hot and
+-60.0 dBc at fast_hot (CI run of 2026-12-21, commit 59a579b). ``make spur-mismatch`` runs the spur
 bench on the eight mismatch samples. Its run on commit 909d455, before the converter, line and
-edge changes of the same day, read -65.3 to -46.2 dBc, the worst in sample 8
+edge changes of that day, read -65.3 to -46.2 dBc, the worst in sample 8
 (doc/spur_mismatch.csv).
 
 The realised delay step, from the code sweep of one line at the servo's locked biases in the same
-CI run, is 85.8 ps at tt, 79.4 ps at slow_cold, 81.6 ps at slow_hot and 86.8 ps at fast_hot, and
-the code-0 delay is 577, 597, 641 and 551 ps. Over the eight mismatch samples the step is 82.1 to
-91.9 ps with at most 6.6 % of step error.
+CI run, is 87.7 ps at tt, 83.1 ps at slow_cold, 85.2 ps at slow_hot and 87.8 ps at fast_hot, and
+the code-0 delay is 585, 613, 657 and 555 ps. The mismatch samples skip the code sweep.
 
 The null residue is split into channel 2's gain error against channel 1 (in phase) and its
 sampling error against the arrival delay (in quadrature). The delay spread is the peak-to-peak
 movement of channel 2's sampling delay over the null run, and the sidebands are those of the
 interferer at 100 MHz less and plus the 96 MHz ripple, relative to one channel alone. All are from
-the CI run of 2026-12-21 (commit 4b00ca4).
+the CI run of 2026-12-21 (commit 59a579b).
 
 .. list-table::
    :header-rows: 1
@@ -94,39 +94,94 @@ the CI run of 2026-12-21 (commit 4b00ca4).
      - Delay spread, p-p (ps)
      - Sideband 4 MHz (dBc)
      - Sideband 196 MHz (dBc)
+     - vdd p-p, no ripple (mV)
    * - tt
-     - 42.3
-     - 0.74
-     - -3.3
-     - 19.0
-     - -48.8
-     - -50.2
+     - 47.4
+     - -0.43
+     - 0.9
+     - 20.7
+     - -47.9
+     - -50.4
+     - 24.6
    * - slow_cold
-     - 38.1
-     - 0.29
-     - -19.1
-     - 106
-     - -34.4
-     - -43.0
+     - 39.1
+     - -0.30
+     - -17.0
+     - 105
+     - -35.6
+     - -44.9
+     - 15.3
    * - slow_hot
-     - 35.1
-     - 1.04
-     - -22.5
-     - 68
-     - -37.4
-     - -51.3
+     - 35.7
+     - 0.88
+     - -21.8
+     - 65
+     - -38.4
+     - -52.5
+     - 19.6
    * - fast_hot
-     - 66.4
-     - 0.00
-     - -0.8
-     - 40
-     - -49.2
-     - -46.7
+     - 48.3
+     - 0.19
+     - -5.3
+     - 50
+     - -50.9
+     - -45.9
+     - 38.1
 
-Over the eight mismatch samples at tt the null is 40.2 to 54.9 dB, with gain errors of 0.15 to
-0.96 % and timing errors of -3.7 to 7.4 ps. Their delay spread is 23 to 126 ps, largely from the
+Over the eight mismatch samples at tt the null is 34.4 to 55.4 dB, with gain errors of -0.77 to
+-0.15 % and timing errors of -6.9 to 30.2 ps. Their delay spread is 29 to 135 ps, largely from the
 difference between the two phases' lines under mismatch, which shows as the interleaving image near
-150 MHz and not at 100 MHz.
+150 MHz and not at 100 MHz. Sample 5, the worst null, carries the largest timing error.
+
+Simulation cost
+---------------
+
+Every ngspice run logs its CPU time: the whole-circuit benches in their command log, the decks
+through ngspice's analysis time. The figures are from the CI run of 2026-12-21 (commit 59a579b),
+with eight runs sharing the 8 cores. Each whole-circuit run starts from the servo's locked
+control and past the sequencer's hold-off, and settles 16 ns before its record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-min
+     - Each (CPU-min)
+   * - notch (lock, code sweep, single channel, null)
+     - 12
+     - 338
+     - 26 to 30
+   * - startup
+     - 8
+     - about 120
+     - 9 to 14 (100 ns ramp), 18 to 21 (10 us ramp)
+   * - spur
+     - 4
+     - 66
+     - 15 to 17
+   * - bf
+     - 4
+     - 47
+     - 11 to 13
+   * - timing
+     - 4
+     - 31
+     - 5 to 10
+   * - power
+     - 1
+     - 7
+     - 7
+   * - noise, switch, supply, core
+     - 13
+     - under 8
+     - under 1
+   * - logic (Icarus)
+     - 1
+     - under 1
+     -
+
+The whole of CI took 5126 s (85 min) against the specification's aim of 30 min.
 
 Frame timing
 ------------
