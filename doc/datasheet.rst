@@ -154,7 +154,7 @@ control and past the sequencer's hold-off, and settles 16 ns before its record.
      - 26 to 30
    * - startup
      - 8
-     - about 120
+     - 123
      - 9 to 14 (100 ns ramp), 18 to 21 (10 us ramp)
    * - spur
      - 4
@@ -166,8 +166,8 @@ control and past the sequencer's hold-off, and settles 16 ns before its record.
      - 11 to 13
    * - timing
      - 4
-     - 31
-     - 5 to 10
+     - 35
+     - 8 to 10
    * - power
      - 1
      - 7

@@ -75,7 +75,7 @@ meet 300 uV. The core rows are judged on the drawn array alone, driven from benc
 datasheet, the design review and the notes on design failures are in `doc/`.
 
 CI took 5126 s (85 min) on 8 cores in that run, against the specification's aim of 30 min. About
-600 CPU-min of simulation go into it, 338 of them in the twelve notch runs, whose 125-sample
+620 CPU-min of simulation go into it, 338 of them in the twelve notch runs, whose 125-sample
 null record alone costs about 20 CPU-min at each corner and sample, and 120 in the eight start-up
 runs. The aim cannot be reached at transistor level on this machine: twelve whole-circuit null
 records need about 45 min of 8 cores by themselves.
