@@ -139,7 +139,7 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
        brought START to 130 to 150 ps after channel 2's crossing, but conversion takes 1.256 ns
        at slow_cold and 1.329 ns at slow_hot, because the detectors still take 140 to 175 ps there
        (timing bench, extracted array, CI run of 2026-12-21).
-     - timing bench, conversion_time; pending (conversion_time)
+     - timing bench, conversion_time, met at every corner since E6; pending (forced_conversions)
    * - C4
      - track_time is 0.975 ns at slow_cold because the reset waits for late conversions.
      - medium
@@ -147,13 +147,13 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
        sets the row is phase A's channel-2 window at code 15, which opens on the falling edge of
        the line output, and track_time is 0.915 ns at slow_cold and 0.960 ns at slow_hot (timing
        bench, extracted array, CI run of 2026-12-21).
-     - timing bench, track_time; pending (track_time)
+     - timing bench, track_time, met at every corner since E7
    * - C5
      - The noise estimate leaves out the detectors, the gate filters and the reference, and no
        run shows that rsil makes noise in .noise.
      - medium
      - Open.
-     - pending (noise_terms)
+     - noise bench, every term printed since E3; pending (noise)
    * - C6
      - ripple_spur reads near -238 dBc, the simulator's zero from exact START and STOP symmetry.
      - medium
@@ -205,13 +205,13 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - The reference is 1:15 of a source, with a 48u node cascode and 45u of rsil that keep
        the source saturated. k is 0.78 to 0.96 ns/V at slow_hot, within 0.78 only at the top
        of the node range (timing bench, schematic, 2026-12-20).
-     - timing bench; pending (conversion_time)
+     - timing bench, conversion_time, met at every corner since E6
    * - D2
      - At 1.08 V and 125 C the current-source term grows and the noise total reaches 300 to
        320 uV.
      - medium
-     - Open, with C5.
-     - pending (noise_terms)
+     - Answered with E3 and F4.
+     - noise bench, every term printed since E3; pending (noise)
    * - D3
      - Twelve notch runs alone exceed the 30 min aimed at for CI.
      - medium
