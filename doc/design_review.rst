@@ -152,7 +152,8 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - The noise estimate leaves out the detectors, the gate filters and the reference, and no
        run shows that rsil makes noise in .noise.
      - medium
-     - Open.
+     - Every term is in the estimate and printed, and the rsil gate filter of one node makes 32
+       to 52 uV in .noise (see E3).
      - noise bench, every term printed since E3; pending (noise)
    * - C6
      - ripple_spur reads near -238 dBc, the simulator's zero from exact START and STOP symmetry.
