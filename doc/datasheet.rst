@@ -340,8 +340,8 @@ window: the sources' noise current over the discharge at each corner's own swing
 each threshold inverter's input-referred density at its switching point up to 1/(2 t_d) as a
 jitter of its crossing over the ramp's slope, and the arm and enable gates of channel 2's
 handover as a term of their own, because START and STOP do not share their jitter. The rsil
-gate filter of one node makes 32 to 52 uV in ``.noise`` (rsil_filter_uv). The figures are per
-element, differential, from the noise bench with the extracted array on 2026-12-21.
+gate filter of one node makes 30 to 50 uV in ``.noise`` (rsil_filter_uv). The figures are per
+element, differential, from the noise bench in the CI run of 2026-12-21 (commit 59a579b).
 
 .. list-table::
    :header-rows: 1
@@ -357,34 +357,34 @@ element, differential, from the noise bench with the extracted array on 2026-12-
      - 166
      - 166
    * - current sources
-     - 186
-     - 194
-     - 231
-     - 184
+     - 182
+     - 190
+     - 226
+     - 181
    * - gate filters and reference
-     - 68
-     - 77
-     - 47
-     - 56
+     - 66
+     - 73
+     - 43
+     - 55
    * - threshold detectors
-     - 274
-     - 359
-     - 358
-     - 293
+     - 295
+     - 388
+     - 366
+     - 313
    * - handover gates
-     - 49
-     - 32
-     - 65
-     - 54
+     - 41
+     - 26
+     - 53
+     - 51
    * - total
-     - 370
-     - 435
-     - 465
-     - 392
+     - 383
+     - 457
+     - 466
+     - 404
 
 The total misses the specification's 300 uV at every corner. Each detector is about 4.2 nV/rtHz
-at its switching point, and the terms without the detectors already come to 296 uV at slow_hot,
-so the row cannot be met by the detectors alone. The trials are in the design failures.
+at its switching point, and the terms without the detectors already come to about 290 uV at
+slow_hot, so the row cannot be met by the detectors alone. The trials are in the design failures.
 
 Sampling switch
 ---------------

@@ -70,7 +70,7 @@ listed in `signoff/pending` with their reason.
 
 The noise row is an estimate from `.noise` and sampled kT/C, since ngspice has no periodic noise
 analysis. With the threshold detectors and the handover gates in it, the detectors alone give
-274 to 359 uV an element and the other terms 296 uV at slow_hot, so the present converter cannot
+295 to 388 uV an element and the other terms about 290 uV at slow_hot, so the present converter cannot
 meet 300 uV. The core rows are judged on the drawn array alone, driven from bench sources. The
 datasheet, the design review and the notes on design failures are in `doc/`.
 
