@@ -268,8 +268,8 @@ cases added F1 to F5. No requirement was eased.
      - The noise estimate leaves out the four threshold detectors.
      - high
      - Every term is printed at each corner: kT/C, sources, gate filters and reference,
-       detectors and handover. With the detectors in, the total is 370 uV at tt and 465 uV at
-       slow_hot (noise bench, extracted array, 2026-12-21). Three trials did not bring it under
+       detectors and handover. With the detectors in, the total is 383 uV at tt and 466 uV at
+       slow_hot (noise bench, CI run of 2026-12-21, commit 59a579b). Three trials did not bring it under
        300 uV.
      - noise bench; pending (noise)
    * - E4
