@@ -359,9 +359,9 @@ def conversions_after(time, boost, hits, begin):
     for edge in timecode.rising_edges(time, boost, VDD / 2):
         if edge <= begin or edge > time[-1] - 1.6e-9:
             continue
+        inside = (time >= edge) & (time <= edge + 1.6e-9)
         last = 0.0
         for hit in hits:
-            inside = (time >= edge) & (time <= edge + 1.6e-9)
             crossings = timecode.rising_edges(time[inside], hit[inside], VDD / 2)
             last = max(last, crossings[0] - edge if len(crossings) else math.inf)
         times.append(last)

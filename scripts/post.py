@@ -181,8 +181,7 @@ def wrdata_names(path):
     path = Path(path)
     if not path.is_file():
         raise timecode.MeasurementError(f"{path}: no such file")
-    header = path.read_text().split("\n", 1)[0].split()
-    return [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in header[1:]]
+    return timecode.column_names(path.read_text().split("\n", 1)[0])[1:]
 
 
 def noise(folder):

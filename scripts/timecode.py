@@ -11,6 +11,11 @@ class MeasurementError(RuntimeError):
     pass
 
 
+def column_names(header):
+    """Names of a wrdata header line, lower case and without v()."""
+    return [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in header.split()]
+
+
 def load_wrdata(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -19,7 +24,7 @@ def load_wrdata(path, names, scale="time"):
     lines = path.read_text().splitlines()
     if not lines:
         raise MeasurementError(f"{path}: empty")
-    header = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
+    header = column_names(lines[0])
     try:
         rows = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
