@@ -442,7 +442,9 @@ in an n-well strip tied to vdd under the vdd bus and its nmos and idle device be
 strip under the bar field; the boost comes down both edges to a bus over the pmos sources. The rest
 of the control (vtc_control) and the switches are not drawn.
 
-The figures below are from ``signoff run signoff/core.toml`` on 2026-12-21, C-only extraction.
+Area, DRC, LVS and the whole array's wiring are from the CI run of 2026-12-21 (commit 59a579b),
+C-only extraction. The wiring and coupling of each node are from a core run of the same day
+before the degeneration resistors were widened from 1u to 1.2u.
 
 .. list-table::
    :header-rows: 1
@@ -456,7 +458,7 @@ The figures below are from ``signoff run signoff/core.toml`` on 2026-12-21, C-on
    * - LVS
      - match
    * - wiring capacitance, whole array
-     - 452 fF
+     - 464 fF
    * - wiring capacitance on s1p, s1n, s2p, s2n
      - 51.6, 52.0, 51.5, 52.3 fF
    * - coupling s1p to s1n, s2p to s2n
@@ -467,7 +469,7 @@ through the switch's kit nmos, drives the boost, boost_b, enables, dumps and gat
 sources through 50 ohm with 50 ps edges at the times that vtc_control gives them, with the gates
 from a bench copy of the reference device at the servo's locked reference current of each
 corner, and compares each node's peak after the boost with its own detector's static threshold.
-The figures are from ``signoff run signoff/core.toml`` on 2026-12-21.
+The figures are from the CI run of 2026-12-21 (commit 59a579b).
 
 .. list-table::
    :header-rows: 1
@@ -477,10 +479,10 @@ The figures are from ``signoff run signoff/core.toml`` on 2026-12-21.
      - Figure
    * - core_headroom, slow_cold
      - min 150 mV
-     - 176.6 mV
+     - 174.7 mV
    * - core_rail, fast_hot
      - min 0 mV
-     - 306.7 mV
+     - 311.0 mV
 
 Drawing the detectors adds 3.4 fF of wiring to each detector output, against a light schematic load
 on channel 2's (one 2u gate), and 28 fF to the boost. In the timing bench at tt (extracted array,

@@ -287,8 +287,8 @@ cases added F1 to F5. No requirement was eased.
      - The four threshold inverters and their idle pull-downs are drawn in vtc_array beside
        their nodes. The core bench holds the drawn array alone and drives its boost, gates,
        enables and dumps from 50 ohm sources with 50 ps edges at the control's times.
-       core_headroom reads 176.6 mV at slow_cold and core_rail 306.7 mV at fast_hot (core bench,
-       extracted array, 2026-12-21), and LVS catches the planted layout fault.
+       core_headroom reads 174.7 mV at slow_cold and core_rail 311.0 mV at fast_hot (core bench,
+       CI run of 2026-12-21, commit 59a579b), and LVS catches the planted layout fault.
      - signoff run of core.toml
    * - E6
      - conversion_time 1.256 ns at slow_cold and 1.329 ns at slow_hot.
