@@ -41,7 +41,7 @@ spur-mismatch: all layout
 	  grep -E '^(row,|ripple_spur)' $(BUILD)/spur_mismatch/spec/values.csv; } > $(BUILD)/spur_mismatch.csv && \
 	cp $(BUILD)/spur_mismatch.csv doc/ && exit $$status
 
-# whole circuit from the supply ramp and reset at slow_hot, about 40 CPU-min, outside CI
+# whole circuit from the supply ramp and reset at slow_hot, about 26 CPU-min, outside CI
 reset-run: all python layout
 	signoff sim --out $(BUILD)/reset_run benches/reset.toml reset --corner slow_hot --samples 0; \
 	status=$$?; \

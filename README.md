@@ -130,9 +130,9 @@ shown by runs outside CI:
 
 | Target | What it runs | Cost | Result |
 |---|---|---|---|
-| `make reset-run` | the whole circuit from a 100 ns supply ramp and reset at slow_hot, until 60 ns after the enable | about 40 CPU-min | doc/reset_run.csv |
+| `make reset-run` | the whole circuit from a 100 ns supply ramp and reset at slow_hot, until 60 ns after the enable | about 26 CPU-min | doc/reset_run.csv |
 | `make spur-mismatch` | the spur bench on the eight mismatch samples | about 3 CPU-hours | doc/spur_mismatch.csv |
-| `make crossed` | the supply, noise, startup and timing benches at six crossings of process, supply, temperature and passives that the locked corners leave out | about 1 CPU-hour | doc/crossed.csv |
+| `make crossed` | the supply, noise, startup and timing benches at six crossings of process, supply, temperature and passives that the locked corners leave out | about 2 CPU-hours | doc/crossed.csv |
 
 The last two use `JOBS` cores (8 unless set).
 
