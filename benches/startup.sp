@@ -1,7 +1,7 @@
 bias and servo start-up from a supply ramp
 * the sequencer holds its phases low in reset, and reset is released as the ramp ends
-* 200 ps maximum step: the 10 us ramp would otherwise take 500k points; edges come from the
-* sources' breakpoints and the truncation error control
+* 2 ns maximum step, because nothing switches during the ramp; once the clocks run, the sources'
+* breakpoints and the truncation error control set the steps
 .param lock_window=700n
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vph ph 0 pulse(0 {vdd} {ramp + 1n} 50p 50p 1.95n 4n)
@@ -20,7 +20,7 @@ xbias preset pbias nbias vdd 0 bias
 xra ivtc_a ivtc_a 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrb ivtc_b ivtc_b 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .save v(xservo.vctl) v(preset) v(pbias) v(nbias) v(vsn) v(vsp) v(go_a) v(rep15)
-.tran 200p {ramp + lock_window}
+.tran 200p {ramp + lock_window} 0 2n
 .control
 run
 set wr_singlescale
