@@ -15,7 +15,7 @@ xdl_a go_a dl_a vdd vdd vdd vdd vsn vsp vdd 0 delay_line
 xrep_b go_b rep_b 0 0 0 0 vsn vsp vdd 0 delay_line
 xdl_b go_b dl_b vdd vdd vdd vdd vsn vsp vdd 0 delay_line
 xline15 go_a rep15 vdd vdd vdd vdd vsn vsp vdd 0 delay_line
-xline15_b go_b rep15_b vdd vdd vdd vdd vsn vsp vdd 0 delay_line
+xreplica_b go_b vsn vdd 0 replica_load
 xservo rep15 conv_a rst_n vsn vsp ivtc_a ivtc_b preset pbias nbias vdd 0 servo
 xbias preset pbias nbias vdd 0 bias
 xra ivtc_a ivtc_a 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -13,6 +13,8 @@ the negative halves the STOP edge, and STOP minus START is k(Vd1 +/- Vd2). Chann
 A servo locks a code-15 replica delay line, plus a margin stage, to the boost edge. It sets the
 starve biases of every line and, through fixed mirror ratios, the converters' reference currents,
 so that the delay step and the slope follow the clock period rather than the rsil bias.
+The replica runs on phase A's go edge, and replica_load, the replica's ramp stage alone, gives
+phase B's go the same load and its ramps the same kick on vsn.
 
 Status
 ------
@@ -517,6 +519,10 @@ the netlists of 2026-12-21.
      - 355
      - 500
      - 5 x 24
+   * - replica_load
+     - not measured alone
+     - none
+     - 7
    * - clock_rx
      - 27
      - 200

@@ -2,10 +2,9 @@
 
 * rising edge, nmos starved into bank a
 * starve devices are about four times the servo diodes, and the wide reset pmos refills bank a quickly at code 15
-* the starve devices are 1u long, four times the area of the first cut, to match the two phases' lines
 xpa sa in vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xna sa in ma vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnas ma vsn vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnas ma vsn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * xnab and xpbb finish each ramp once the following inverter has switched
 xnab ma na vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpai na sa vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -14,7 +13,7 @@ xnai na sa vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.6
 * falling edge, pmos starved into bank b
 * each input edge passes one starved stage only, so a bank ramps within the long part of the frame and the
 * 1.2 ns low pulse keeps its width. the pmos starve width is trimmed so both edges take the same time.
-xpbs mb vsp vdd vdd sg13_lv_pmos w=8.8u l=1u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+xpbs mb vsp vdd vdd sg13_lv_pmos w=4.4u l=0.5u as=1.496p ad=1.496p ps=9.48u pd=9.48u
 xpbb mb nb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpb sb na mb vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnb sb na vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -22,17 +22,16 @@ xpphc ph_comp ph_comp_2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4
 xnphc ph_comp ph_comp_2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * late phase, 0.8 ns, the delay line's stage pair so it follows vsn and vsp
-* every starve device here is 1u long like the lines', so the servo's diodes mirror into all at one ratio
 * late: nmos starved stage, 3 cap units delay the rising edge
 * with 5, go_a fell about 0.2 ns later than go_b at slow_cold, which shortened phase A's code 15 window
 xplater late_rise ph_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnlater late_rise ph_n late_rise_src vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnlaters late_rise_src vsn vss vss sg13_lv_nmos w=3.7u l=1u as=1.258p ad=1.258p ps=8.08u pd=8.08u
+xnlaters late_rise_src vsn vss vss sg13_lv_nmos w=1.85u l=0.5u as=0.629p ad=0.629p ps=4.38u pd=4.38u
 xnlaterb late_rise_src late_mid vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xplateri late_mid late_rise vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnlateri late_mid late_rise vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * late: pmos starved stage, 5 cap units delay the falling edge
-xplatefs late_fall_src vsp vdd vdd sg13_lv_pmos w=23u l=1u as=7.82p ad=7.82p ps=46.68u pd=46.68u
+xplatefs late_fall_src vsp vdd vdd sg13_lv_pmos w=11.5u l=0.5u as=3.91p ad=3.91p ps=23.68u pd=23.68u
 xplatefb late_fall_src late_comp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xplatef late_fall late_mid late_fall_src vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnlatef late_fall late_mid vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -69,7 +68,7 @@ xnphfn ph_f_n ph_f vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * reset: nmos starved stage, 1 cap unit delays the rising edge
 xpresetr reset_rise ph_f vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnresetr reset_rise ph_f reset_rise_src vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnresetrs reset_rise_src vsn vss vss sg13_lv_nmos w=3.8u l=1u as=1.292p ad=1.292p ps=8.28u pd=8.28u
+xnresetrs reset_rise_src vsn vss vss sg13_lv_nmos w=1.9u l=0.5u as=0.646p ad=0.646p ps=4.48u pd=4.48u
 xnresetrb reset_rise_src reset_mid vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpresetri reset_mid reset_rise vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnresetri reset_mid reset_rise vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -78,7 +77,7 @@ xnresetri reset_mid reset_rise vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0
 * slow corners, and phase A's code 15 window fell below 1 ns, so the units are trimmed until both
 * phases reset together. the pmos stage is the stronger at the servo's biases, so it still carries
 * more units than the nmos stage
-xpresetfs reset_fall_src vsp vdd vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xpresetfs reset_fall_src vsp vdd vdd sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xpresetfb reset_fall_src reset_0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpresetf reset_fall reset_mid reset_fall_src vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnresetf reset_fall reset_mid vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

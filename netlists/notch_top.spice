@@ -13,10 +13,10 @@ xrep_b go_b rep_b vss vss vss vss vsn vsp vdd vss delay_line
 xdl_b go_b dl_b c0 c1 c2 c3 vsn vsp vdd vss delay_line
 
 * servo and bias
-* the code-15 replica kicks vsn and vsp on phase A's edges, and a copy on go_b gives phase B's
-* ramps the same kicks and go_b the same load; without it phase A sampled about 8 ps early
+* go_a also drives the code-15 replica, whose ramp kicks vsn in phase A only. replica_load gives
+* go_b the same load and phase B the same kick, without which phase A sampled about 8 ps early
 xline15 go_a rep15 vdd vdd vdd vdd vsn vsp vdd vss delay_line
-xline15_b go_b rep15_b vdd vdd vdd vdd vsn vsp vdd vss delay_line
+xreplica_b go_b vsn vdd vss replica_load
 xservo rep15 conv_a rst_n vsn vsp ivtc_a ivtc_b preset pbias nbias vdd vss servo
 xbias preset pbias nbias vdd vss bias
 

@@ -1,17 +1,17 @@
 .subckt servo rep15 conv_a rst_n vsn vsp ivtc_a ivtc_b preset pbias nbias vdd vss
 
-* margin stages, starved from vsn so their delays hold at lock, starve devices 1u long like the lines'
+* margin stages, starved from vsn so their delays hold at lock
 * the replica side is the slower by enough that rep15 leads conv_a by about 0.29 ns at tt, which
 * leaves the code-15 switch about 0.15 ns to open after its track gate before the boost
 xmp mg rep15 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn mg rep15 ms vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms ms vsn vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms ms vsn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcm0 mg vss cap_cmim w=2u l=7.4u
 xmi1 repd mg vdd vss sg13g2_inv_1
 xmi2 repd_n repd vdd vss sg13g2_inv_1
 xcp1 cg conv_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcn1 cg conv_a cs vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcs1 cs vsn vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcs1 cs vsn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcc0 cg vss cap_cmim w=2u l=2u
 xcc1 cg vss cap_cmim w=2u l=2u
 xcc2 cg vss cap_cmim w=2u l=2u
@@ -58,25 +58,24 @@ xpqs preset por_n pq vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xnq preset preset nq vss sg13_lv_nmos w=2u l=1u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnqs nq por vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* control to starve gates, the vsp diode four fingers of a quarter of a line starve device
-* the diodes are 1u long like every starve device they feed, so the mirror ratios hold. the long starve
-* devices roughly double the gate capacitance on vsp and vsn, so the chain runs four fingers, not two, and
-* keeps the time constants and the loop's damping
-xnvi vsp vctl vss vss sg13_lv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpd vsp vsp vdd vdd sg13_lv_pmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the vsn branch has eight fingers, so vsn holds twice the decoupling of vsp with the same time constant
-xpm vsn vsp vdd vdd sg13_lv_pmos w=2u l=1u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnd vsn vsn vss vss sg13_lv_nmos w=1u l=1u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* control to starve gates, the vsp diode two fingers of a quarter of a line starve device
+* two fingers, not one, double the currents and so halve the time constants of vsp and vsn, which lets the
+* loop run twice as fast with the same damping
+xnvi vsp vctl vss vss sg13_lv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpd vsp vsp vdd vdd sg13_lv_pmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the vsn branch has four fingers, so vsn holds twice the decoupling of vsp with the same time constant
+xpm vsn vsp vdd vdd sg13_lv_pmos w=1u l=0.5u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnd vsn vsn vss vss sg13_lv_nmos w=0.5u l=0.5u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * four more fingers of the chain while por is high, gated from the preset, which equals the control then, so
 * that vsp and vsn reach their start values with it; por is low at any steady supply, so they are off through
 * any later reset and never touch a control set on vctl
 xnvq vsp preset nvq vss sg13_lv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnvqs nvq por vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpdq vsp vsp pdq vdd sg13_lv_pmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpdq vsp vsp pdq vdd sg13_lv_pmos w=1u l=0.5u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdqs pdq por_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpmq vsn vsp pmq vdd sg13_lv_pmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpmq vsn vsp pmq vdd sg13_lv_pmos w=1u l=0.5u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpmqs pmq por_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xndq vsn vsn ndq vss sg13_lv_nmos w=1u l=1u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xndq vsn vsn ndq vss sg13_lv_nmos w=0.5u l=0.5u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xndqs ndq por vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * vtc currents from a second copy of the control
