@@ -624,3 +624,53 @@ record, which sets each notch run, only lost 28 of its 297 ns. The three flops o
 hold-off add 102 MOS to every run. The start-up runs, logged for the first time, cost 120 CPU-min,
 18 to 20 of them in each run with the 10 us ramp. The next cut is one lock run a corner shared by
 the mode-0 benches and a cheaper 10 us start-up run.
+
+Sampling delay difference between the phases
+--------------------------------------------
+
+ripple_delay_spread read 20.7 ps at tt against its 20 ps limit (notch bench, extracted array, CI
+run of 2026-12-21). Each phase alone moved 13.7 ps (A) and 14.7 ps (B) p-p, and the means of the
+two phases lay 5.8 ps apart.
+
+In the lock deck at tt, phase A's sampling delay sat 8.3 ps below phase B's, and vsn was 1.0 mV
+higher during phase A's ramps than during phase B's (lock deck of the notch bench, schematic, tt,
+2026-12-21). The code-15 replica runs on go_a alone, so its ramp kicks vsn in phase A only, and go_a
+drives three lines against go_b's two. A second code-15 line on go_b with its output open brought
+the difference to +0.6 ps and the spread of both phases in that deck from 9.7 to 2.2 ps. Copies of
+the servo's two margin stages for phase B as well moved it to -2.3 ps, so they were left out. The
+bank a stage of the replica alone on go_b, now the cell replica_load, gave -1.1 ps and 2.5 ps.
+
+The lines' starve devices were also drawn at four times their area (xnas 4u/1u, xpbs 8.8u/1u) for
+matching between the phases. At the same gate voltage an nmos of 4u/1u carries 1.44 times the
+current of one of 2u/0.5u at tt and 1.79 times at ss and -40 C (operating point, schematic,
+2026-12-21), so every device mirrored from vsn and vsp must have the same length. With the lines and the servo's diodes alone at 1u, vsn fell by
+47 mV, the margin stage slowed and the servo shortened the line, and the realised delay fell from
+1316 to 1263 ps, about 4 % of the step. With the margin, late and reset stages at 1u as well, the
+gate capacitance on vsp about doubled and vctl still moved 12 mV at 120 ns in the lock deck. The
+servo's chain was then doubled to four and eight fingers, which restored the lock (same deck).
+
+Three trials were made (notch, power and timing benches, extracted array, 2026-12-21).
+
+- Trial 1, the second code-15 line on go_b, every starve device at 1u and the doubled chain.
+  null_realised_spread_ps read 32.72 at tt, with the two phases' means 0.9 ps apart, the null
+  53.6 dB and the step 90.08 ps. The spread came from the start of the null run, where vctl fell
+  3 mV in the first 20 ns and the delay moved 32 ps before it recovered. Within the later frames
+  each phase moved about 13 ps. Power read 4.078 mW against 4 mW, and at slow_cold track_ns read
+  1.0788 and start_margin_ps 117.15. The longer starve devices were withdrawn.
+- Trial 2, the second code-15 line on go_b alone, with the starve devices at 0.5u.
+  null_realised_spread_ps read 18.42 at tt, with phase A's mean 2.2 ps above phase B's and each
+  phase moving 15.9 and 16.8 ps p-p. The null read 47.2 dB and the step 87.39 ps. Power read
+  4.033 mW against 3.923 mW without the line (power bench, tt), so the full line was dropped.
+- Trial 3, replica_load on go_b, with the starve devices at 0.5u. null_realised_spread_ps reads
+  15.62 at tt, with the phases' means 0.4 ps apart and each phase moving 14.4 (A) and 15.5 ps
+  (B) p-p. The null reads 46.5 dB with 0.46 % of gain error, and the step 87.45 ps at tt and
+  82.97 ps at slow_cold (lock and code runs of the notch bench, whose whole-circuit runs at
+  slow_cold were not completed). Power reads 3.976 mW. At slow_cold the timing bench reads track_ns 1.0970
+  and start_margin_ps 110.76, and at slow_hot 1.1540 and 74.59 ps, with conversion_ns 1.1876 and
+  no edge error or early crossing. The smallest margin at slow_hot is phase B's, whose go edge
+  now drives replica_load as well.
+
+replica_load is kept. The lines' starve devices stay at 0.5u, so the difference between the
+phases under mismatch is as before. Drawing them at 1u needs every device mirrored from vsn and
+vsp at 1u and a faster vsn and vsp, and the servo chain that gives that draws about 64 uW more
+(operating point of the chain at tt, schematic, 2026-12-21).
