@@ -667,8 +667,11 @@ Three trials were made (notch, power and timing benches, extracted array, 2026-1
   82.97 ps at slow_cold (lock and code runs of the notch bench, whose whole-circuit runs at
   slow_cold were not completed). Power reads 3.976 mW. At slow_cold the timing bench reads track_ns 1.0970
   and start_margin_ps 110.76, and at slow_hot 1.1540 and 74.59 ps, with conversion_ns 1.1876 and
-  no edge error or early crossing. The smallest margin at slow_hot is phase B's, whose go edge
-  now drives replica_load as well.
+  no edge error or early crossing. The same bench on the netlists without replica_load reads
+  start_margin_ps 96.00 and track_ns 1.1342 at slow_hot. Every one of phase B's margins there
+  fell by 20 to 23 ps and phase A's did not move, because go_b now drives replica_load's
+  input as well and phase B samples later. A smaller reset pmos in replica_load would lighten
+  go_b, but was not tried.
 
 replica_load is kept. The lines' starve devices stay at 0.5u, so the difference between the
 phases under mismatch is as before. Drawing them at 1u needs every device mirrored from vsn and
