@@ -321,8 +321,13 @@ cases added F1 to F5. No requirement was eased.
    * - E9
      - The two phases' lines differ by -55 to +72 ps over the mismatch samples.
      - low
-     - Open. The starve devices are not yet sized for matching.
-     - pending (phase_delay_match)
+     - Partly answered. At tt phase A sampled about 8 ps early because the code-15 replica loads
+       go_a and kicks vsn in phase A alone. replica_load gives phase B the same load and kick, and
+       the phases' means now lie 0.4 ps apart, with ripple_delay_spread at 15.62 ps (notch bench,
+       extracted array, 2026-12-21). Starve devices at four times their area were tried and
+       withdrawn, because every device mirrored from vsn and vsp then needs the same length and
+       the servo a faster chain, which took power to 4.078 mW.
+     - notch bench (ripple_delay_spread); pending (phase_delay_match, replica_margin)
    * - E10
      - With the bench lead at 2 nH the null rises from 42.3 to 51.5 dB, so the IP's own ringing
        still sets the gain match, and the crossings move -0.50 and -0.89 ns/V with vdd.
