@@ -185,6 +185,14 @@ control and past the sequencer's hold-off, and settles 16 ns before its record.
 
 The whole of CI took 5126 s (85 min) against the specification's aim of 30 min.
 
+The start-up deck caps its time step at 2 ns, since nothing switches during the ramp. The 10 us
+ramp then costs 524 CPU-s at slow_cold and 562 CPU-s at tt, against 846 and 797 CPU-s with the
+former 200 ps cap (startup bench, schematic, 2026-12-21). After the ramp the steps follow the clock
+edges, so the cap changes little there. With the 100 ns ramp at slow_cold the settling reads
+126.7, 131.8 and 129.6 ns with caps of 20 ps, 200 ps and 2 ns. With the 10 us ramp at slow_cold it
+reads 69.7 ns against 37.6 ns with the 200 ps cap, because vsp's last millivolt of dither falls
+on either side of the 1 % band, and at tt both caps read 56.9 ns.
+
 Frame timing
 ------------
 
