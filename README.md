@@ -77,8 +77,8 @@ datasheet, the design review and the notes on design failures are in `doc/`.
 CI took 2630 s (44 min) on 8 cores in that run, against the specification's aim of 30 min. About
 336 CPU-min of simulation go into it, 211 of them in the twelve notch runs, whose 125-sample null
 record alone costs 10 to 13 CPU-min at each corner and sample, and 44 in the eight start-up runs.
-The same benches took 0.5 to 0.6 times the CPU time that they took in the previous CI run (85 min,
-commit 59a579b, on another machine), so most of the drop is the machine. The start-up deck's
+Each bench took 0.5 to 0.6 times the CPU time of the previous CI run (85 min, commit 59a579b)
+with nearly the same netlists, so most of the drop is in the machine's speed, not in the benches. The start-up deck's
 coarser step in the supply ramp saved about 4 to 5 CPU-min a 10 us run. The aim is not reached:
 the simulations alone keep 8 cores busy for about 42 min, 26 of them in the notch runs.
 
