@@ -30,37 +30,37 @@ Performance
 
 The matched array is simulated from its extraction and every other block from its schematic.
 Rows with the source CI 12-21 are from a run of ``.ci/run`` in a clean clone on 2026-12-21 (commit
-59a579b).
+fe6684b).
 
 .. csv-table::
    :header: "Row", "Limit", "tt", "Worst (where)", "Source", "Status"
 
-   "null_typ", "min 30 dB", "47.4", "47.4 (tt)", "CI 12-21", "met"
-   "null_corners", "min 26 dB", "47.4", "35.7 (slow_hot)", "CI 12-21", "met"
-   "null_mismatch", "min 26 dB", "55.4 (sample 4)", "34.4 (tt, sample 5)", "CI 12-21", "met"
+   "null_typ", "min 30 dB", "46.5", "46.5 (tt)", "CI 12-21", "met"
+   "null_corners", "min 26 dB", "46.5", "36.0 (slow_hot)", "CI 12-21", "met"
+   "null_mismatch", "min 26 dB", "52.2 (sample 6)", "39.3 (tt, sample 5)", "CI 12-21", "met"
    "model_agreement", "max 3 dB", "not measured", "", "", "open"
-   "bf_flatness", "max 1 dB", "0.101", "0.480 (slow_cold)", "CI 12-21", "met"
-   "ripple_spur", "max -40 dBc", "-52.6", "-52.6 (tt)", "CI 12-21", "met"
+   "bf_flatness", "max 1 dB", "0.107", "0.472 (slow_cold)", "CI 12-21", "met"
+   "ripple_spur", "max -40 dBc", "-52.0", "-52.0 (tt)", "CI 12-21", "met"
    "noise", "max 300 uV rms", "383", "466 (slow_hot)", "CI 12-21, estimate", "open"
-   "bias_startup", "max 500 ns", "87.2 (100 ns ramp), 56.9 (10 us ramp)", "131.8 (slow_cold, 100 ns ramp)", "CI 12-21", "met"
-   "power", "max 4 mW", "3.92", "3.92 (tt)", "CI 12-21", "met"
+   "bias_startup", "max 500 ns", "86.9 (100 ns ramp), 56.5 (10 us ramp)", "104.0 (fast_hot, 10 us ramp)", "CI 12-21", "met"
+   "power", "max 4 mW", "3.98", "3.98 (tt)", "CI 12-21", "met"
    "headroom", "min 150 mV", "", "329 (slow_cold)", "CI 12-21", "met"
    "rail", "min 0 mV", "", "277 (fast_hot)", "CI 12-21", "met"
-   "conversion_time", "max 1.2 ns", "0.705", "1.188 (slow_hot)", "CI 12-21", "met"
-   "track_time", "min 1.0 ns", "1.136", "1.089 (slow_cold)", "CI 12-21", "met"
-   "start_margin", "min 0 ps", "154", "96 (slow_hot)", "CI 12-21", "met"
-   "null_typ_stretch", "min 40 dB", "47.4", "47.4 (tt)", "CI 12-21", "stretch, met"
+   "conversion_time", "max 1.2 ns", "0.704", "1.188 (slow_hot)", "CI 12-21", "met"
+   "track_time", "min 1.0 ns", "1.145", "1.097 (slow_cold)", "CI 12-21", "met"
+   "start_margin", "min 0 ps", "149", "75 (slow_hot)", "CI 12-21", "met"
+   "null_typ_stretch", "min 40 dB", "46.5", "46.5 (tt)", "CI 12-21", "stretch, met"
    "sfdr_model_stretch", "min 45 dB", "not measured", "", "", "stretch, no model yet"
    "logic_bench", "max 0", "0", "0 (tt)", "CI 12-21", "met"
    "logic_reset", "max 0", "0", "0 (tt)", "CI 12-21", "met"
    "flow_setup", "min 0 ns", "not measured", "", "", "open"
    "flow_hold", "min 0 ns", "not measured", "", "", "open"
    "flow_violations", "max 0", "not measured", "", "", "open"
-   "delay_step", "min 80 max 120 ps", "87.7", "83.1 (slow_cold)", "CI 12-21", "met"
-   "delay_step_uniform", "max 30 %", "5.54", "8.17 (slow_cold)", "CI 12-21", "met"
+   "delay_step", "min 80 max 120 ps", "87.5", "83.0 (slow_cold)", "CI 12-21", "met"
+   "delay_step_uniform", "max 30 %", "5.56", "8.15 (slow_cold)", "CI 12-21", "met"
    "delay_order", "max 0", "0", "0 (every corner)", "CI 12-21", "met"
-   "ripple_delay_spread", "max 20 ps", "20.7", "20.7 (tt)", "CI 12-21", "open"
-   "servo_one_period", "min 1.0 max 2.2 ns", "1.84", "1.80 to 1.88 (every corner and ramp)", "CI 12-21", "met"
+   "ripple_delay_spread", "max 20 ps", "15.6", "15.6 (tt)", "CI 12-21", "met"
+   "servo_one_period", "min 1.0 max 2.2 ns", "1.85", "1.80 to 1.87 (every corner and ramp)", "CI 12-21", "met"
    "edge_pairs", "max 0", "0", "0 (every corner)", "CI 12-21", "met"
    "armed_crossings", "max 0", "0", "0 (every corner)", "CI 12-21", "met"
    "supply_q", "max 1.5", "0.869", "1.16 (slow_hot)", "CI 12-21", "met"
@@ -70,21 +70,21 @@ Rows with the source CI 12-21 are from a run of ``.ci/run`` in a clean clone on 
 
 The ripple spur is a measurement since the array was drawn. With the schematic array START and
 STOP were exactly symmetric and the row read the simulator's zero. The extracted array breaks that
-symmetry, and the spur reads -52.6 dBc at tt, -60.1 dBc at slow_cold, -55.3 dBc at slow_hot and
--60.0 dBc at fast_hot (CI run of 2026-12-21, commit 59a579b). ``make spur-mismatch`` runs the spur
+symmetry, and the spur reads -52.0 dBc at tt, -60.3 dBc at slow_cold, -55.2 dBc at slow_hot and
+-59.6 dBc at fast_hot (CI run of 2026-12-21, commit fe6684b). ``make spur-mismatch`` runs the spur
 bench on the eight mismatch samples. Its run on commit 909d455, before the converter, line and
 edge changes of that day, read -65.3 to -46.2 dBc, the worst in sample 8
 (doc/spur_mismatch.csv).
 
 The realised delay step, from the code sweep of one line at the servo's locked biases in the same
-CI run, is 87.7 ps at tt, 83.1 ps at slow_cold, 85.2 ps at slow_hot and 87.8 ps at fast_hot, and
-the code-0 delay is 585, 613, 657 and 555 ps. The mismatch samples skip the code sweep.
+CI run, is 87.5 ps at tt, 83.0 ps at slow_cold, 85.1 ps at slow_hot and 87.6 ps at fast_hot, and
+the code-0 delay is 585, 613, 657 and 554 ps. The mismatch samples skip the code sweep.
 
 The null residue is split into channel 2's gain error against channel 1 (in phase) and its
 sampling error against the arrival delay (in quadrature). The delay spread is the peak-to-peak
 movement of channel 2's sampling delay over the null run, and the sidebands are those of the
 interferer at 100 MHz less and plus the 96 MHz ripple, relative to one channel alone. All are from
-the CI run of 2026-12-21 (commit 59a579b).
+the CI run of 2026-12-21 (commit fe6684b).
 
 .. list-table::
    :header-rows: 1
@@ -98,40 +98,40 @@ the CI run of 2026-12-21 (commit 59a579b).
      - Sideband 196 MHz (dBc)
      - vdd p-p, no ripple (mV)
    * - tt
-     - 47.4
-     - -0.43
-     - 0.9
-     - 20.7
-     - -47.9
-     - -50.4
-     - 24.6
+     - 46.5
+     - -0.46
+     - 2.0
+     - 15.6
+     - -48.1
+     - -49.7
+     - 24.8
    * - slow_cold
-     - 39.1
-     - -0.30
-     - -17.0
-     - 105
-     - -35.6
-     - -44.9
+     - 39.4
+     - -0.34
+     - -16.1
+     - 106
+     - -35.7
+     - -44.7
      - 15.3
    * - slow_hot
-     - 35.7
-     - 0.88
-     - -21.8
-     - 65
-     - -38.4
-     - -52.5
+     - 36.0
+     - 0.84
+     - -21.4
+     - 66
+     - -38.5
+     - -52.2
      - 19.6
    * - fast_hot
-     - 48.3
-     - 0.19
-     - -5.3
-     - 50
+     - 48.1
+     - 0.17
+     - -5.7
+     - 39
      - -50.9
-     - -45.9
-     - 38.1
+     - -45.5
+     - 38.2
 
-Over the eight mismatch samples at tt the null is 34.4 to 55.4 dB, with gain errors of -0.77 to
--0.15 % and timing errors of -6.9 to 30.2 ps. Their delay spread is 29 to 135 ps, largely from the
+Over the eight mismatch samples at tt the null is 39.3 to 52.2 dB, with gain errors of -0.75 to
+0.08 % and timing errors of -6.2 to 13.6 ps. Their delay spread is 21 to 131 ps, largely from the
 difference between the two phases' lines under mismatch, which shows as the interleaving image near
 150 MHz and not at 100 MHz. Sample 5, the worst null, carries the largest timing error.
 
@@ -139,7 +139,7 @@ Simulation cost
 ---------------
 
 Every ngspice run logs its CPU time: the whole-circuit benches in their command log, the decks
-through ngspice's analysis time. The figures are from the CI run of 2026-12-21 (commit 59a579b),
+through ngspice's analysis time. The figures are from the CI run of 2026-12-21 (commit fe6684b),
 with eight runs sharing the 8 cores. Each whole-circuit run starts from the servo's locked
 control and past the sequencer's hold-off, and settles 16 ns before its record.
 
@@ -152,42 +152,44 @@ control and past the sequencer's hold-off, and settles 16 ns before its record.
      - Each (CPU-min)
    * - notch (lock, code sweep, single channel, null)
      - 12
-     - 338
-     - 26 to 30
+     - 211
+     - 14.6 to 19.7
    * - startup
      - 8
-     - 123
-     - 9 to 14 (100 ns ramp), 18 to 21 (10 us ramp)
+     - 44
+     - 4.0 to 6.6 (100 ns ramp), 4.6 to 7.0 (10 us ramp)
    * - spur
      - 4
-     - 66
-     - 15 to 17
+     - 33
+     - 7.7 to 8.9
    * - bf
      - 4
-     - 47
-     - 11 to 13
+     - 25
+     - 5.7 to 6.6
    * - timing
      - 4
-     - 35
-     - 8 to 10
+     - 18
+     - 4.0 to 4.8
    * - power
      - 1
-     - 7
-     - 7
+     - 3
+     - 3
    * - noise, switch, supply, core
      - 13
-     - under 8
+     - under 4
      - under 1
    * - logic (Icarus)
      - 1
      - under 1
      -
 
-The whole of CI took 5126 s (85 min) against the specification's aim of 30 min.
+The whole of CI took 2630 s (44 min) against the specification's aim of 30 min. Each bench took
+0.5 to 0.6 times the CPU time of the CI run on commit 59a579b, which took 85 min with nearly the
+same netlists, so most of that drop is in the machine's speed.
 
 The start-up deck caps its time step at 2 ns, since nothing switches during the ramp. The 10 us
 ramp then costs 524 CPU-s at slow_cold and 562 CPU-s at tt, against 846 and 797 CPU-s with the
-former 200 ps cap (startup bench, schematic, 2026-12-21). After the ramp the steps follow the clock
+former 200 ps cap (startup bench, schematic, netlists before replica_load, 2026-12-21). After the ramp the steps follow the clock
 edges, so the cap changes little there. With the 100 ns ramp at slow_cold the settling reads
 126.7, 131.8 and 129.6 ns with caps of 20 ps, 200 ps and 2 ns. With the 10 us ramp at slow_cold it
 reads 69.7 ns against 37.6 ns with the 200 ps cap, because vsp's last millivolt of dither falls
