@@ -324,7 +324,8 @@ cases added F1 to F5. No requirement was eased.
      - Partly answered. At tt phase A sampled about 8 ps early because the code-15 replica loads
        go_a and kicks vsn in phase A alone. replica_load gives phase B the same load and kick, and
        the phases' means now lie 0.4 ps apart, with ripple_delay_spread at 15.62 ps (notch bench,
-       extracted array, 2026-12-21). Starve devices at four times their area were tried and
+       extracted array, CI run of 2026-12-21, commit fe6684b). Under mismatch the phases still
+       differ by -24.7 to +56.2 ps (lock runs of the same CI run). Starve devices at four times their area were tried and
        withdrawn, because every device mirrored from vsn and vsp then needs the same length and
        the servo a faster chain, which took power to 4.078 mW.
      - notch bench (ripple_delay_spread); pending (phase_delay_match, replica_margin)
@@ -374,7 +375,10 @@ cases added F1 to F5. No requirement was eased.
      - medium
      - CI took 5126 s (85 min) on 8 cores with the settling cut, the larger hold-off and the
        drawn detectors (clean clone, empty HOME, commit 59a579b, 2026-12-21), above the 80 min
-       planned. The start-up runs, now logged, cost 120 CPU-min. The next cut is one lock run a
-       corner shared by the mode-0 benches, whose figure names the locked limits would then
-       follow, and a cheaper 10 us start-up run.
-     - CI log
+       planned. The start-up deck now caps its step at 2 ns, so its 10 us ramp costs about what
+       the 100 ns ramp does. CI then took 2630 s (44 min) on commit fe6684b (clean clone, empty
+       HOME, 2026-12-21), with each bench at 0.5 to 0.6 times its earlier CPU time, mostly from
+       the machine. One lock run a corner shared by the mode-0 benches is not built, because
+       the locked limits read bf, spur, power and timing from four benches and benches share no
+       results.
+     - CI log; pending (ci_time)
