@@ -126,9 +126,10 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
        which sets a ceiling near 41 dB on the null and puts sidebands at 4 and 196 MHz.
      - medium
      - Bank a of each line returns to vdd through pmos switches, so its ramp keeps its distance
-       from vdd, and vsn carries 1.2 pF with 32 fF from vdd. The spread is 19.0 ps at tt and the
-       sidebands -48.8 and -50.2 dBc (notch bench, extracted array, CI run of 2026-12-21). It is
-       106 ps at slow_cold and 68 ps at slow_hot, where the null is 38.1 and 35.1 dB.
+       from vdd, and vsn carries 1.2 pF with 32 fF from vdd. replica_load balances the two
+       phases (E9). The spread is 15.6 ps at tt and the sidebands -48.1 and -49.7 dBc (notch
+       bench, extracted array, CI run of 2026-12-21, commit fe6684b). It is 106 ps at slow_cold
+       and 66 ps at slow_hot, where the null is 39.4 and 36.0 dB.
      - notch bench, project row ripple_delay_spread; pending (line_ripple_corners)
    * - C3
      - At slow_cold channel 2's ramp starts about 0.3 ns after channel 1's crossing and each
