@@ -323,9 +323,10 @@ cases added F1 to F5. No requirement was eased.
      - The two phases' lines differ by -55 to +72 ps over the mismatch samples.
      - low
      - Partly answered. At tt phase A sampled about 8 ps early because the code-15 replica loads
-       go_a and kicks vsn in phase A alone. replica_load gives phase B the same load and kick, and
-       the phases' means now lie 0.4 ps apart, with ripple_delay_spread at 15.62 ps (notch bench,
-       extracted array, CI run of 2026-12-21, commit fe6684b). Under mismatch the phases still
+       go_a and kicks vsn in phase A alone. replica_load gives phase B the same load and kick.
+       The phases' means lay 0.4 ps apart in the null run of a scratch notch bench at tt and
+       1.0 ps apart in the lock run of the CI run of 2026-12-21 (commit fe6684b), where
+       ripple_delay_spread read 15.62 ps (extracted array). Under mismatch the phases still
        differ by -24.7 to +56.2 ps (lock runs of the same CI run). Starve devices at four times their area were tried and
        withdrawn, because every device mirrored from vsn and vsp then needs the same length and
        the servo a faster chain, which took power to 4.078 mW.
