@@ -468,6 +468,17 @@ track inverter takes back about half of the trk load but slows the gate fall by 
 so it was not kept. The margin can be won back in edge_gen's trk drivers or the servo's margin
 stage.
 
+xshield was first 8u at 0.45 um, the shortest length of the kit's model, while the SG13G2 Process
+Specification (section 2.4, HV-NMOS) rates the thick oxide for 3.3 V from 0.6 um. At 0.6 um and
+10.5u the gate fell 23.5 ps later at slow_cold (135.3 against 111.8 ps), and at 16u in four fingers
+8 ps later (120 ps), with 6u on xoff 6 ps later (118.1 ps). xshield is now 16u at 0.6 um over the
+4u xoff. The thick device sees at most 1.74 V and the thin devices 1.43 V at fast_hot (switch bench,
+schematic, 2026-12-21). The timing bench reads a start margin of 74.49 ps at slow_hot and 110.85 ps
+at slow_cold against 74.59 and 111.2 ps before, and track_time 1.0971 ns at slow_cold against 1.097.
+The notch bench at tt reads a null of 48.7 dB with -0.35 % of gain error and 1.6 ps of timing error,
+against 46.5 dB, -0.46 % and 2.0 ps in the CI run on commit fe6684b (extracted array, tt, both
+runs of 2026-12-21).
+
 Detector noise
 --------------
 
