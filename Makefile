@@ -11,7 +11,7 @@ JOBS ?= 8
 
 export PDK_ROOT
 
-.PHONY: all python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core clean
+.PHONY: all python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core plots clean
 
 all: $(BUILD)/sequencer.spice
 
@@ -75,6 +75,13 @@ $(BUILD)/gds/vtc_array.gds: layout/vtc_array.py netlists/vtc_array.spice | $(BUI
 
 doc/vtc_array.png: $(BUILD)/gds/vtc_array.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
+# model's null sweep, drawn from the table that make null-sweep records
+PLOTS := doc/null_frequency.png doc/null_angle.png doc/bf_gain.png
+plots: $(PLOTS)
+
+$(PLOTS) &: doc/null_sweep.csv scripts/plots.py | $(BUILD)/python.stamp
+	$(PYTHON) scripts/plots.py doc/null_sweep.csv doc
 
 $(BUILD)/sequencer.json: rtl/sequencer.sv flow/synth.tcl | $(BUILD)
 	BUILD=$(BUILD) yosys -q -l $(BUILD)/synth.log -c flow/synth.tcl
