@@ -12,8 +12,8 @@ import os
 import sys
 
 import numpy as np
-from scipy import integrate
 
+import blockpower
 import post
 import spicerun
 import timecode
@@ -234,12 +234,25 @@ def power():
     vctl, _, _, _, _ = lock(15, 0)
     frames = 4
     params = base(vctl, mode=0, ripple=0, freqa=20e6, amp1a=0.5, amp2a=0.5)
-    _, path = whole("power", params, SETTLE + frames * FRAME + 1e-9)
-    wave = timecode.load_wrdata(path, ["vdd", "i(vsupply)"])
-    window = (wave["time"] >= SETTLE) & (wave["time"] <= SETTLE + frames * FRAME)
-    t = wave["time"][window]
-    energy = integrate.trapezoid(-wave["i(vsupply)"][window] * VDD, t)
-    print(f"power_mw = {energy / (t[-1] - t[0]) * 1e3:.4f}")
+
+    # the blocks' supply pins are split in a bench copy of the top level, each fed from the one
+    # vdd node through its own 0 V source, which leaves the circuit as it is
+    folder = spicerun.environment()[2]
+    top, pins = blockpower.metered_top((spicerun.ROOT / "netlists" / "notch_top.spice").read_text())
+    (folder / "notch_metered.spice").write_text(top)
+    deck = folder / "power_metered.sp"
+    deck.write_text(blockpower.metered_deck((spicerun.ROOT / "benches" / "whole.sp").read_text(), pins,
+                                            "notch_metered.spice"))
+    spicerun.run("power", "whole", {**params, "stop": SETTLE + frames * FRAME + 1e-9}, minutes=60, source=deck)
+
+    begin, end = SETTLE, SETTLE + frames * FRAME
+    wave = timecode.load_wrdata(folder / "whole.txt", ["vdd", "i(vsupply)"])
+    total = blockpower.average_power(wave["time"], -wave["i(vsupply)"], VDD, begin, end)
+    blocks = blockpower.block_power(folder / "blocks.txt", pins, VDD, begin, end)
+    blockpower.check_sum(blocks, total)
+    print(f"power_mw = {total * 1e3:.4f}")
+    for cell, value in blocks.items():
+        print(f"{blockpower.figure_name(cell)} = {value * 1e3:.4f}")
 
 
 NODES = ["1p", "1n", "2p", "2n"]

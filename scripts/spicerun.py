@@ -37,11 +37,11 @@ def deck_text(deck, params):
     return text
 
 
-def run(name, deck, params=None, minutes=30):
-    """Simulate benches/DECK.sp as NAME in the sign-off folder and return the 'name = value' lines
-    it printed."""
+def run(name, deck, params=None, minutes=30, source=None):
+    """Simulate benches/DECK.sp, or the deck at source, as NAME in the sign-off folder and return
+    the 'name = value' lines it printed."""
     header, netlist, folder = environment()
-    title, body = deck_text(ROOT / "benches" / f"{deck}.sp", params or {}).split("\n", 1)
+    title, body = deck_text(source or ROOT / "benches" / f"{deck}.sp", params or {}).split("\n", 1)
     lines = [f"{title} ({name})", header.read_text(), f".include {netlist}",
              f".include {ROOT}/netlists/vtc_core.spice", f".include {ROOT}/netlists/notch_top.spice", body]
     path = folder / f"{name}.sp"
