@@ -102,7 +102,7 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 failure is on the pending list and the design is not finished.
 
 Both commands below start from a fresh clone. Each installs the Python packages of
-`requirements.txt` (numpy, scipy, pytest and klayout) with pip and builds what it reads.
+`requirements.txt` (numpy, scipy, pytest, klayout and matplotlib) with pip and builds what it reads.
 
 Main job, the null depth at typical with the whole circuit on transistors:
 
@@ -123,7 +123,8 @@ Tests of the measurement code and the logic benches:
 `make` synthesises the sequencer to the kit's standard cells and writes its SPICE netlist into
 `build/`. `make layout` draws the matched converter array into `build/gds/vtc_array.gds`, which
 every notch bench then simulates extracted, and `make core` runs the core bench on it at
-slow_cold. `make doc/vtc_array.png` redraws the layout picture in `doc/`.
+slow_cold. `make doc/vtc_array.png` redraws the layout picture in `doc/`, and `make plots` draws the
+model's null sweep from doc/null_sweep.csv once that table is recorded.
 
 Every whole-circuit run starts with the servo at the control that a lock run of the timing blocks
 found and with the sequencer past its hold-off, both set by `.ic`, and settles 16 ns before its
