@@ -45,6 +45,14 @@ corners and the null run at slow_hot took about ten steps after a breakpoint tha
 time did not resolve, and the measurement refused the repeated times. Of the rows that print the
 same time, the last one now stands. The block decks were left on gear.
 
+The start-up deck caps its time step at 2 ns, since nothing switches during the ramp. The 10 us
+ramp then costs 524 CPU-s at slow_cold and 562 CPU-s at tt, against 846 and 797 CPU-s with the
+former 200 ps cap (startup bench, schematic, netlists before replica_load, 2026-12-21). After the
+ramp the steps follow the clock edges, so the cap changes little there. With the 100 ns ramp at
+slow_cold the settling reads 126.7, 131.8 and 129.6 ns with caps of 20 ps, 200 ps and 2 ns. With
+the 10 us ramp at slow_cold it reads 69.7 ns against 37.6 ns with the 200 ps cap, because vsp's
+last millivolt of dither falls on either side of the 1 % band, and at tt both caps read 56.9 ns.
+
 Sampling margin at code 15
 --------------------------
 
@@ -277,6 +285,18 @@ Metal1 straps were extended. With the first routing the held nodes of one conver
 6.8 and 9.7 fF. The first core bench read each threshold at its detector's crossing during the
 ramp, which lags the node by 50 to 100 mV and read 450 mV at slow_cold against 521 mV from a
 static sweep. The threshold now comes from a .dc sweep of each detector after the transient.
+
+Drawing the detectors added 3.4 fF of wiring to each detector output, against a light schematic
+load on channel 2's (one 2u gate), and 28 fF to the boost. In the timing bench at tt (extracted
+array, 2026-12-21) the boost came 1.3 ps later after conv and channel 1's crossings followed it,
+while channel 2's came 4 ps later still, because its detectors switch 8 mV further down their
+nodes' ramps. conversion_ns read 0.7984 against 0.7913 with the detectors on their schematic in
+vtc_control, headroom_mv 214.6 against 208.6, rail_margin_mv 190.6 against 188.9, track_ns 1.0415
+against 1.0409 and start_margin_ps 158.5 against 158.2.
+
+With the schematic array START and STOP were exactly symmetric, and the ripple spur read the
+simulator's zero. The extracted array breaks that symmetry, so the spur has been a measurement
+since the array was drawn.
 
 Channel gain error of the extracted array
 -----------------------------------------

@@ -20,9 +20,9 @@ direction while the shared supply ripples.
  vdd --> supply_decap: 54 pF of cap_cmim and a damping branch of rsil and 108 pF
 ```
 
-The time between START and STOP is k(Vd1 +/- Vd2), with k near 0.7 ns/V at tt. The servo holds the
-delay of a code-15 replica line to one clock period less a margin, so the delay step follows
-the clock period at every corner. The converters' current follows the same servo through fixed
+The time between START and STOP is k(Vd1 +/- Vd2), with k 0.47 ns/V at tt (spur bench, extracted,
+2026-12-21). The servo holds the delay of a code-15 replica line to one clock period less a
+margin, so the delay step follows the clock period at every corner. The converters' current follows the same servo through fixed
 mirror ratios.
 
 ## Results
