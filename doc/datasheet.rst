@@ -573,9 +573,10 @@ commit 59a579b).
      - 466
      - 404
 
-Each detector is about 4.2 nV/rtHz at its switching point. The terms without the detectors
-already come to about 290 uV at slow_hot, so the 300 uV limit cannot be met by the detectors
-alone. The trials are recorded in the design failures.
+The rsil gate filter of one node makes 30 to 50 uV in ``.noise`` (rsil_filter_uv). Each detector
+is about 4.2 nV/rtHz at its switching point. The terms without the detectors already come to
+about 290 uV at slow_hot, so the 300 uV limit cannot be met by the detectors alone. The trials
+are recorded in the design failures.
 
 Sampling switch
 ---------------
