@@ -11,9 +11,9 @@ JOBS ?= 8
 
 export PDK_ROOT
 
-.PHONY: all python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core plots clean
+.PHONY: all model null-sweep error-budget python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core plots clean
 
-all: $(BUILD)/sequencer.spice
+all: $(BUILD)/sequencer.spice model
 
 
 # python packages that the measurement code, the tests and the layout script import
@@ -24,7 +24,7 @@ $(BUILD)/python.stamp: requirements.txt | $(BUILD)
 	touch $@
 
 # measurement code and logic benches
-test: python logic-reset logic-bench
+test: python model logic-reset logic-bench
 	$(PYTHON) -m pytest -q tests
 
 logic-figures: logic-reset logic-bench
@@ -60,6 +60,24 @@ crossed: all python layout
 	  cat $(BUILD)/crossed/spec/values.csv; grep -v '^row,' $(BUILD)/crossed_startup/spec/values.csv; } > $(BUILD)/crossed.csv && \
 	cp $(BUILD)/crossed.csv doc/ && exit $$status
 
+# the model's null over band, code and arrival, and its beamforming gain, on the parameters of
+# one model bench at tt, outside CI
+null-sweep: all python layout
+	signoff sim --out $(BUILD)/model_tt signoff/notch.toml model --corner tt --samples 0; \
+	status=$$?; \
+	$(PYTHON) scripts/model_sweeps.py null-sweep $(BUILD)/model_tt tt $(BUILD)/null_sweep.csv \
+	  --header "written by make null-sweep on $$(date -u +%F): real-number model, parameters from the model bench at tt (extracted array), no ripple" && \
+	cp $(BUILD)/null_sweep.csv doc/ && exit $$status
+
+# rejection loss of each effect alone, on the parameters of the model bench at every corner, outside CI
+MODEL_CORNERS := tt,slow_cold,slow_hot,fast_hot
+error-budget: all python layout
+	signoff sim -j $(JOBS) --out $(BUILD)/model_corners signoff/notch.toml model --corner $(MODEL_CORNERS) --samples 0; \
+	status=$$?; \
+	$(PYTHON) scripts/model_sweeps.py error-budget $(BUILD)/model_corners $(MODEL_CORNERS) $(BUILD)/error_budget.csv \
+	  --header "written by make error-budget on $$(date -u +%F): real-number model, code 15, 100 MHz, parameters from the model bench at each corner (extracted array)" && \
+	cp $(BUILD)/error_budget.csv doc/ && exit $$status
+
 # drawn core at slow_cold, extracted
 core: layout
 	signoff sim signoff/core.toml core --corner slow_cold --samples 0
@@ -88,6 +106,12 @@ $(BUILD)/sequencer.json: rtl/sequencer.sv flow/synth.tcl | $(BUILD)
 
 $(BUILD)/sequencer.spice: $(BUILD)/sequencer.json flow/netlist.py
 	$(PYTHON) flow/netlist.py $< $(KIT_SPICE) $@
+
+# real-number model, run by the notch and model benches
+model: $(BUILD)/notch_run.vvp
+
+$(BUILD)/notch_run.vvp: model/notch_model.sv model/notch_run.sv | $(BUILD)
+	$(IVERILOG) -o $@ $^
 
 # logic benches
 $(BUILD)/sequencer_reset_tb.vvp: tests/sequencer_reset_tb.sv rtl/sequencer.sv | $(BUILD)

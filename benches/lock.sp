@@ -2,7 +2,9 @@ timing blocks alone until the servo locks, sequencer phases from the bench
 * the switches' window inputs and the converters' reference mirrors stand in as their own
 * kit devices, so the servo sees its real loads
 .param code=15 mode=1 stop=190n
-vsupply vdd 0 {vdd}
+* a supply step at step_at, after the lock, gives the lines' delay per volt; 0 leaves it out
+.param step=0 step_at=190n
+vsupply vdd 0 pwl(0 {vdd} {step_at} {vdd} {step_at + 50p} {vdd + step})
 vph ph 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 vphf ph_f 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
 vreset rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
@@ -33,17 +35,24 @@ xw6 trk2x_b 0 cap_cmim w=3.6u l=3.6u
 xw7 conv_a 0 cap_cmim w=4.5u l=4.5u
 xw8 conv_b 0 cap_cmim w=4.5u l=4.5u
 
-* reference mirrors
-xra ivtc_a ivtc_a 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrb ivtc_b ivtc_b 0 0 sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* reference mirrors; phase A's is vtc_control's own reference device, whose current is read
+vref_sense ivtc_a ref_a 0
+xra ref_a ref_a ref_deg_a 0 sg13_lv_nmos w=1.6u l=0.25u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xra_deg ref_deg_a 0 0 rsil w=1u l=621u
+xra_cap ref_a 0 cap_cmim w=18u l=18u
+xrb ivtc_b ivtc_b ref_deg_b 0 sg13_lv_nmos w=1.6u l=0.25u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xrb_deg ref_deg_b 0 0 rsil w=1u l=621u
+xrb_cap ivtc_b 0 cap_cmim w=18u l=18u
 
-.save v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(xservo.vctl) v(go_a) v(rep15) v(vsn) v(vsp)
+.save v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(conv_b) v(xservo.vctl) v(go_a) v(rep15) v(vsn)
++ v(vsp) v(ph) v(vdd) i(vref_sense)
 .option klu
 .tran 20p {stop}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata lock.txt v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(xservo.vctl) v(go_a) v(rep15) v(vsn) v(vsp)
+wrdata lock.txt v(trk1_a) v(trk2s_a) v(trk2x_a) v(trk1_b) v(trk2s_b) v(trk2x_b) v(conv_a) v(conv_b) v(xservo.vctl) v(go_a)
++ v(rep15) v(vsn) v(vsp) v(ph) v(vdd) i(vref_sense)
 .endc
 .end

@@ -14,6 +14,7 @@ import sys
 import numpy as np
 
 import blockpower
+import notchmodel
 import post
 import spicerun
 import timecode
@@ -33,30 +34,42 @@ SERVO_CONTROL = "xnotch.xservo.vctl"
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 
-def lock(code, mode):
+def lock_run(code, mode, step=0.0):
+    """Lock run of the timing blocks, and the end of its lock window; a supply step of step volts
+    follows that window and lengthens the run by four frames."""
+    end = LOCK_TIME + 40e-9
+    params = {"code": code, "mode": mode, "stop": end}
+    if step:
+        params.update(step=step, step_at=end, stop=end + 4 * FRAME)
+    _, folder = spicerun.run("lock", "lock", params, minutes=30)
+    names = ["trk1_a", "trk2s_a", "trk2x_a", "trk1_b", "trk2s_b", "trk2x_b", "conv_a", "conv_b", "xservo.vctl", "go_a",
+             "rep15", "vsn", "vsp", "ph", "i(vref_sense)"]
+    return timecode.load_wrdata(folder / "lock.txt", names), end, params["stop"]
+
+
+def lock_figures(wave, mode, end):
     """Servo's locked control and the realised delay, channel 2 minus channel 1, of both phases."""
-    stop = LOCK_TIME + 40e-9
-    values, folder = spicerun.run("lock", "lock", {"code": code, "mode": mode, "stop": stop}, minutes=30)
-    names = ["trk1_a", "trk2s_a", "trk2x_a", "trk1_b", "trk2s_b", "trk2x_b", "conv_a", "xservo.vctl", "go_a", "rep15",
-             "vsn", "vsp"]
-    wave = timecode.load_wrdata(folder / "lock.txt", names)
-    time_axis = wave["time"]
-    late = time_axis > LOCK_TIME
+    late = (wave["time"] > LOCK_TIME) & (wave["time"] < end)
     control = float(np.mean(wave["xservo.vctl"][late]))
     drift = float(np.ptp(wave["xservo.vctl"][late]))
-    delays = sampling_delays(wave, "", mode, LOCK_TIME)
+    delays = sampling_delays(wave, "", mode, LOCK_TIME, end)
     biases = {name: float(np.mean(wave[name][late])) for name in ("vsn", "vsp")}
     return control, drift, float(np.mean(delays)), float(np.ptp(delays)), biases
 
 
-def sampling_delays(wave, prefix, mode, begin):
-    """Channel 2's sampling instant less channel 1's, every frame of both phases after begin."""
+def lock(code, mode):
+    wave, end, _ = lock_run(code, mode)
+    return lock_figures(wave, mode, end)
+
+
+def sampling_delays(wave, prefix, mode, begin, end=math.inf):
+    """Channel 2's sampling instant less channel 1's, every frame of both phases from begin to end."""
     channel2 = "trk2x" if mode else "trk2s"
     delays = []
     for phase in "ab":
         first = timecode.falling_edges(wave["time"], wave[f"{prefix}trk1_{phase}"], VDD / 2)
         second = timecode.falling_edges(wave["time"], wave[f"{prefix}{channel2}_{phase}"], VDD / 2)
-        for edge in first[first > begin]:
+        for edge in first[(first > begin) & (first < end)]:
             following = second[(second > edge - 0.2e-9) & (second < edge + 1.9e-9)]
             if len(following) == 1:
                 delays.append(following[0] - edge)
@@ -146,12 +159,48 @@ def base(vctl, **changes):
     return params
 
 
+def model_parameters(wave, code, step, end, stop):
+    """The model's parameters from this bench's lock run and code sweep and a converter run at
+    the lock run's reference current, each printed."""
+    params, current = notchmodel.lock_parameters(wave, 1, code, step, VDD, LOCK_TIME, end, stop)
+    params.update(notchmodel.converter_run(current, VDD))
+    slope1, slope2 = notchmodel.slopes(params)
+    print(f"model_reference_ua = {current * 1e6:.3f}")
+    print(f"model_k1_ns_per_v = {slope1 * 1e9:.4f}")
+    print(f"model_k2_ns_per_v = {slope2 * 1e9:.4f}")
+    print(f"model_gain_error_pct = {(slope2 / slope1 - 1) * 100:.3f}")
+    for name, value in notchmodel.figures(params).items():
+        print(f"{name} = {value:.6g}")
+    return params
+
+
+def model_null(params, code):
+    folder = spicerun.environment()[2]
+    depth = notchmodel.null_depth(params, folder, code)
+    print(f"model_realised_delay_ps = {notchmodel.realised_delay(params, code) * 1e12:.2f}")
+    print(f"model_null_depth_db = {depth:.3f}")
+    print(f"model_sfdr_db = {notchmodel.sfdr(params, folder):.2f}")
+    return depth
+
+
+def model():
+    code = line_code(os.environ.get("SIGNOFF_CODE", "15"))
+    wave, end, stop = lock_run(code, 1, notchmodel.LOCK_STEP)
+    _, _, _, _, biases = lock_figures(wave, 1, end)
+    step, _, _ = step_figures(code_delays(biases))
+    print(f"step_ps = {step * 1e12:.2f}")
+    model_null(model_parameters(wave, code, step, end, stop), code)
+
+
 def notch():
     code = line_code(os.environ.get("SIGNOFF_CODE", "15"))
-    vctl, drift, tau, spread, biases = lock(code, 1)
+    # a mismatch sample has no code sweep, so it gets no model either; no row reads the model
+    # or the sweep at a sample
+    seeded = bool(os.environ.get("SIGNOFF_SEED"))
+    lock_wave, end, lock_stop = lock_run(code, 1, 0.0 if seeded else notchmodel.LOCK_STEP)
+    vctl, drift, tau, spread, biases = lock_figures(lock_wave, 1, end)
 
-    # no row reads the code sweep of a mismatch sample
-    if not os.environ.get("SIGNOFF_SEED"):
+    if not seeded:
         delays = code_delays(biases)
         step, error, inversions = step_figures(delays)
         print(f"line_code0_ps = {delays[0] * 1e12:.2f}")
@@ -202,7 +251,12 @@ def notch():
     print(f"residue_ps = {abs(residue) * 1e12:.4f}")
     print(f"gain_error_pct = {gain_error * 100:.3f}")
     print(f"timing_error_ps = {timing_error * 1e12:.3f}")
-    print(f"null_depth_db = {timecode.ratio_db(abs(single), abs(residue)):.3f}")
+    depth = timecode.ratio_db(abs(single), abs(residue))
+    print(f"null_depth_db = {depth:.3f}")
+
+    if not seeded:
+        model_depth = model_null(model_parameters(lock_wave, code, step, end, lock_stop), code)
+        print(f"agreement_db = {abs(model_depth - depth):.3f}")
 
 
 def bf():
@@ -401,7 +455,7 @@ def reset():
     print(f"conversion_after_enable_ns = {np.max(conversions) * 1e9:.4f}")
 
 
-BENCHES = {"notch": notch, "bf": bf, "spur": spur, "power": power, "timing": timing, "reset": reset}
+BENCHES = {"notch": notch, "model": model, "bf": bf, "spur": spur, "power": power, "timing": timing, "reset": reset}
 
 if __name__ == "__main__":
     try:
