@@ -59,7 +59,7 @@ xwires in1p in1n in2p in2n s1p_a s1n_a s2p_a s2n_a 0 0 0 0
 + 0 conv_a force_a clr_a 0 0 0 0 0 ivtc_a 0 0
 + 0 0 en 0 0 0 0 0 start_a 0 stop_a 0 0 wire_loads
 
-.save v(conv_a) v(xvtc_a.hit_1p) v(xvtc_a.hit_1n) v(start) v(stop)
+.save v(conv_a) v(xvtc_a.hit_1p) v(xvtc_a.hit_1n) v(start) v(stop) i(vsupply)
 .option klu
 .tran 10p 48.5n
 .control
@@ -68,6 +68,6 @@ let points = length(time)
 echo "points = $&points"
 set wr_singlescale
 set wr_vecnames
-wrdata vtc.txt v(conv_a) v(xvtc_a.hit_1p) v(xvtc_a.hit_1n) v(start) v(stop)
+wrdata vtc.txt v(conv_a) v(xvtc_a.hit_1p) v(xvtc_a.hit_1n) v(start) v(stop) i(vsupply)
 .endc
 .end

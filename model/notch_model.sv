@@ -33,6 +33,12 @@ module notch_model (
   // crossing of the same half; c[0] holds the detector's delay
   real c1p[4], c1n[4], c2p[4], c2n[4];
 
+  // the ip's own supply swing, a Fourier series over the 4 ns frame from phase A's ph edge
+  localparam int HARMONICS = 40;
+  localparam real FRAME = 4e-9;
+  real own_cos[1:HARMONICS], own_sin[1:HARMONICS];
+  real origin = 0.0;
+
   // stimulus: a tone on both channels, channel 2 arriving later, and supply ripple
   real frequency, amplitude1, amplitude2, arrival;
   real ripple, ripple_hz;
@@ -54,7 +60,11 @@ module notch_model (
   endfunction
 
   function automatic real supply(input real t);
-    return ripple * $sin(2 * PI * ripple_hz * t);
+    real swing;
+    swing = ripple * $sin(2 * PI * ripple_hz * t);
+    for (int k = 1; k <= HARMONICS; k++)
+      swing += own_cos[k] * $cos(2 * PI * k * (t - origin) / FRAME) + own_sin[k] * $sin(2 * PI * k * (t - origin) / FRAME);
+    return swing;
   endfunction
 
   function automatic real cubic(input real c0, c1, c2, c3, x);
@@ -104,10 +114,12 @@ module notch_model (
 
   // phase A on rising ph, phase B on falling ph, each with its own code and mode
   always @(posedge ph)
-    if (en)
+    if (en) begin
+      origin = $realtime / PS;
       fork
         frame($realtime / PS, sample_a, boost_a, offset_a, code_a, mode_a, 1'b0);
       join_none
+    end
 
   always @(negedge ph)
     if (en)

@@ -3,7 +3,8 @@
 module notch_run;
 
   localparam real PERIOD = 2000.0;
-  localparam int NAMES = 37;
+  localparam int HARMONICS = 40;
+  localparam int NAMES = 37 + 2 * HARMONICS;
 
   logic ck = 1'b0;
   logic ph = 1'b0;
@@ -19,7 +20,8 @@ module notch_run;
   );
 
   string parameter_file, edge_file, line, name;
-  string names[NAMES] = '{
+  string names[NAMES];
+  string fixed[37] = '{
     "sample_a", "sample_b", "boost_a", "boost_b", "offset_a", "offset_b", "delay_step",
     "line1", "line2", "shift1", "shift2",
     "c1p0", "c1p1", "c1p2", "c1p3", "c1n0", "c1n1", "c1n2", "c1n3",
@@ -31,6 +33,14 @@ module notch_run;
   real value;
   real slots, lead;
   int file, edges, count, index;
+
+  initial begin
+    foreach (fixed[i]) names[i] = fixed[i];
+    for (int k = 1; k <= HARMONICS; k++) begin
+      names[35 + 2 * k] = $sformatf("own_cos_%0d", k);
+      names[36 + 2 * k] = $sformatf("own_sin_%0d", k);
+    end
+  end
 
   function automatic int position(string key);
     for (int i = 0; i < NAMES; i++)
@@ -65,12 +75,15 @@ module notch_run;
       34: mode = x != 0.0;
       35: slots = x;
       36: lead = x;
-      default: ;
+      default:
+        if (i % 2) model.own_cos[(i - 35) / 2] = x;
+        else model.own_sin[(i - 36) / 2] = x;
     endcase
   endtask
 
   // parameters and stimulus, one "name value" a line
   initial begin
+    #0;
     if (!$value$plusargs("params=%s", parameter_file) || !$value$plusargs("edges=%s", edge_file))
       $fatal(1, "usage: vvp notch_run.vvp +params=FILE +edges=FILE");
     file = $fopen(parameter_file, "r");

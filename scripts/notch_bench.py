@@ -163,8 +163,10 @@ def model_parameters(wave, code, step, end, stop):
     """The model's parameters from this bench's lock run and code sweep and a converter run at
     the lock run's reference current, each printed."""
     params, current = notchmodel.lock_parameters(wave, 1, code, step, VDD, LOCK_TIME, end, stop)
-    params.update(notchmodel.converter_run(current, VDD))
+    params.update(notchmodel.converter_run(current, VDD, params["boost_a"], params["boost_b"]))
     slope1, slope2 = notchmodel.slopes(params)
+    swing = notchmodel.swing_waveform(params, np.arange(400) * FRAME / 400)
+    print(f"model_own_swing_pp_mv = {np.ptp(swing) * 1e3:.2f}")
     print(f"model_reference_ua = {current * 1e6:.3f}")
     print(f"model_k1_ns_per_v = {slope1 * 1e9:.4f}")
     print(f"model_k2_ns_per_v = {slope2 * 1e9:.4f}")
@@ -176,8 +178,11 @@ def model_parameters(wave, code, step, end, stop):
 
 def model_null(params, code):
     folder = spicerun.environment()[2]
-    depth = notchmodel.null_depth(params, folder, code)
+    depth, single, residue = notchmodel.null_phasors(params, folder, code)
+    gain_error, timing_error = timecode.residue_split(single, residue, 100e6)
     print(f"model_realised_delay_ps = {notchmodel.realised_delay(params, code) * 1e12:.2f}")
+    print(f"model_null_gain_error_pct = {gain_error * 100:.3f}")
+    print(f"model_null_timing_error_ps = {timing_error * 1e12:.3f}")
     print(f"model_null_depth_db = {depth:.3f}")
     print(f"model_sfdr_db = {notchmodel.sfdr(params, folder):.2f}")
     return depth

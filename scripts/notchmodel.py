@@ -23,12 +23,17 @@ FRAME = 4e-9
 FULL_SCALE = 0.5
 COMMON_MODE = 0.6
 
+HARMONICS = 40
+
 # parameters of the model file, each with the unit and scale of its printed figure
 UNITS = {"sample_a": "ps", "sample_b": "ps", "boost_a": "ps", "boost_b": "ps", "offset_a": "ps", "offset_b": "ps",
          "delay_step": "ps", "line1": "ps_per_v", "line2": "ps_per_v", "shift1": "ps_per_v", "shift2": "ps_per_v"}
 for half in ("c1p", "c1n", "c2p", "c2n"):
     UNITS.update({f"{half}0": "ps", f"{half}1": "ps_per_v", f"{half}2": "ps_per_v2", f"{half}3": "ps_per_v3"})
+for harmonic in range(1, HARMONICS + 1):
+    UNITS.update({f"own_cos_{harmonic}": "mv", f"own_sin_{harmonic}": "mv"})
 PARAMETERS = list(UNITS)
+SCALES = {"ps": 1e12, "mv": 1e3}
 
 # held levels of the converter deck a frame, single-ended above common mode on the p side
 # (channel 1, channel 2); the n side holds the negative. The supply steps between frames 10 and 11
@@ -46,9 +51,13 @@ def figure_name(name):
     return f"model_{name}_{UNITS[name]}"
 
 
+def scale(name):
+    return SCALES[UNITS[name].split("_")[0]]
+
+
 def figures(params):
-    """Printed figures of the parameters, in picoseconds."""
-    return {figure_name(name): params[name] * 1e12 for name in PARAMETERS}
+    """Printed figures of the parameters, in picoseconds and millivolts."""
+    return {figure_name(name): params[name] * scale(name) for name in PARAMETERS}
 
 
 def from_figures(values):
@@ -56,7 +65,7 @@ def from_figures(values):
     missing = [figure_name(name) for name in PARAMETERS if figure_name(name) not in values]
     if missing:
         raise timecode.MeasurementError("no figure " + ", ".join(missing))
-    return {name: float(values[figure_name(name)]) * 1e-12 for name in PARAMETERS}
+    return {name: float(values[figure_name(name)]) / scale(name) for name in PARAMETERS}
 
 
 def cubic_fit(levels, times):
@@ -111,12 +120,41 @@ def slopes(params):
     return [(params[f"c{channel}p1"] + params[f"c{channel}n1"]) / 2 for channel in (1, 2)]
 
 
-def converter_run(ref_current, vdd):
+def own_swing(time, drawn, frequencies, impedance, boost_a, boost_b, begin=40e-9):
+    """Fourier coefficients (cos, sin) of the ip's own supply swing over a frame, from phase A's
+    ph edge: the current that one phase draws over frame 10 of the converter deck, again 2 ns
+    later for phase B, each placed on its own boost, through the supply impedance."""
+    grid = begin + np.arange(400) * FRAME / 400
+    spectrum = np.fft.rfft(np.interp(grid, time, drawn)) / len(grid)
+    harmonics = np.arange(1, HARMONICS + 1)
+    if len(frequencies) != HARMONICS or not np.allclose(frequencies, harmonics / FRAME, rtol=1e-6):
+        raise timecode.MeasurementError("the impedance is not given at the frame harmonics")
+    omega = 2 * np.pi * harmonics / FRAME
+    phases = np.exp(-1j * omega * (boost_a - BOOST)) + np.exp(-1j * omega * (FRAME / 2 + boost_b - BOOST))
+    swing = -impedance * spectrum[1:HARMONICS + 1] * phases
+    params = {}
+    for harmonic, value in zip(harmonics, swing):
+        params[f"own_cos_{harmonic}"] = 2 * value.real
+        params[f"own_sin_{harmonic}"] = -2 * value.imag
+    return params
+
+
+def swing_waveform(params, time):
+    return sum(params[f"own_cos_{k}"] * np.cos(2 * np.pi * k * time / FRAME)
+               + params[f"own_sin_{k}"] * np.sin(2 * np.pi * k * time / FRAME) for k in range(1, HARMONICS + 1))
+
+
+def converter_run(ref_current, vdd, boost_a, boost_b):
     _, folder = spicerun.run("vtc", "vtc", {"ref_current": ref_current, "step": VTC_STEP}, minutes=20)
-    wave = timecode.load_wrdata(folder / "vtc.txt", ["conv_a", "xvtc_a.hit_1p", "xvtc_a.hit_1n", "start", "stop"])
-    wave = {"time": wave["time"], "conv": wave["conv_a"], "hit_1p": wave["xvtc_a.hit_1p"],
-            "hit_1n": wave["xvtc_a.hit_1n"], "start": wave["start"], "stop": wave["stop"]}
-    return converter_parameters(converter_frames(wave, vdd))
+    wave = timecode.load_wrdata(folder / "vtc.txt", ["conv_a", "xvtc_a.hit_1p", "xvtc_a.hit_1n", "start", "stop", "i(vsupply)"])
+    edges = {"time": wave["time"], "conv": wave["conv_a"], "hit_1p": wave["xvtc_a.hit_1p"],
+             "hit_1n": wave["xvtc_a.hit_1n"], "start": wave["start"], "stop": wave["stop"]}
+    params = converter_parameters(converter_frames(edges, vdd))
+    _, folder = spicerun.run("supply_ac", "supply_ac", minutes=5)
+    impedance = timecode.load_wrdata(folder / "impedance.txt", ["impedance_re", "impedance_im"], scale="frequency")
+    params.update(own_swing(wave["time"], -wave["i(vsupply)"], impedance["frequency"],
+                            impedance["impedance_re"] + 1j * impedance["impedance_im"], boost_a, boost_b))
+    return params
 
 
 def preceding(edges, instants):
@@ -226,6 +264,11 @@ def realised_delay(params, code):
 
 def null_depth(params, folder, code=15, frequency=100e6, arrival=None, ripple=0.03, ripple_hz=96e6, mode=1, tag="model"):
     """Output with both channels against channel 1 alone, dB; positive is rejection."""
+    return null_phasors(params, folder, code, frequency, arrival, ripple, ripple_hz, mode, tag)[0]
+
+
+def null_phasors(params, folder, code=15, frequency=100e6, arrival=None, ripple=0.03, ripple_hz=96e6, mode=1, tag="model"):
+    """Null depth, and the phasors of channel 1 alone and of the residue."""
     if arrival is None:
         arrival = realised_delay(params, code)
     record, reference = run(params, folder, f"{tag}_single", 25, frequency=frequency, amplitude1=FULL_SCALE,
@@ -236,7 +279,7 @@ def null_depth(params, folder, code=15, frequency=100e6, arrival=None, ripple=0.
                             code=code, mode=mode)
     tones = [frequency] + ([ripple_hz, abs(frequency - ripple_hz), frequency + ripple_hz] if ripple else [])
     residue = timecode.tone_phasors(record, tones, RATE, reference)[0]
-    return timecode.ratio_db(abs(single), abs(residue))
+    return timecode.ratio_db(abs(single), abs(residue)), single, residue
 
 
 def spurious_free_range(record, bin_index):

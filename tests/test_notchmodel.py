@@ -22,6 +22,8 @@ def ideal_parameters(slope1=0.7e-9, slope2=0.7e-9):
         for half in "pn":
             params.update({f"c{channel}{half}0": 0.3e-9, f"c{channel}{half}1": slope,
                            f"c{channel}{half}2": 0.0, f"c{channel}{half}3": 0.0})
+    for harmonic in range(1, notchmodel.HARMONICS + 1):
+        params.update({f"own_cos_{harmonic}": 0.0, f"own_sin_{harmonic}": 0.0})
     return params
 
 
@@ -117,6 +119,32 @@ def test_lock_parameters_known_timing():
     assert params["line2"] == pytest.approx(3e-12 / notchmodel.LOCK_STEP, rel=1e-3)
     assert params["line1"] == pytest.approx(0.0, abs=1e-12)
     assert current == pytest.approx(62e-6)
+
+
+# the ip's own supply swing
+
+def harmonics():
+    return np.arange(1, notchmodel.HARMONICS + 1) / notchmodel.FRAME
+
+
+@pytest.mark.parametrize("harmonic, factor", [(2, 2.0), (3, 0.0)])
+def test_own_swing_of_a_known_current(harmonic, factor):
+    """A drawn current at an even harmonic adds up over the two phases, 2 ns apart, and at an
+    odd one cancels; a resistive supply turns it into a drop."""
+    time = np.arange(0, 48e-9, 5e-12)
+    drawn = 1e-3 * np.cos(2 * np.pi * harmonic * (time - 40e-9) / notchmodel.FRAME)
+    impedance = np.full(notchmodel.HARMONICS, 2.0 + 0j)
+    params = notchmodel.own_swing(time, drawn, harmonics(), impedance, notchmodel.BOOST, notchmodel.BOOST)
+    swing = notchmodel.swing_waveform(params, np.array([0.0, 0.5e-9]))
+    expected = -2.0 * factor * 1e-3 * np.cos(2 * np.pi * harmonic * np.array([0.0, 0.5e-9]) / notchmodel.FRAME)
+    assert swing == pytest.approx(expected, abs=1e-9)
+
+
+def test_own_swing_needs_the_frame_harmonics():
+    time = np.arange(0, 48e-9, 5e-12)
+    with pytest.raises(timecode.MeasurementError):
+        notchmodel.own_swing(time, np.zeros_like(time), harmonics()[:-1], np.ones(notchmodel.HARMONICS - 1),
+                             notchmodel.BOOST, notchmodel.BOOST)
 
 
 # model runs and their records
