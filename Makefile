@@ -11,7 +11,7 @@ JOBS ?= 8
 
 export PDK_ROOT
 
-.PHONY: all model null-sweep error-budget python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core plots clean
+.PHONY: all model null-sweep error-budget python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core plots clean model-corners
 
 all: $(BUILD)/sequencer.spice model
 
@@ -60,23 +60,23 @@ crossed: all python layout
 	  cat $(BUILD)/crossed/spec/values.csv; grep -v '^row,' $(BUILD)/crossed_startup/spec/values.csv; } > $(BUILD)/crossed.csv && \
 	cp $(BUILD)/crossed.csv doc/ && exit $$status
 
-# the model's null over band, code and arrival, and its beamforming gain, on the parameters of
-# one model bench at tt, outside CI
-null-sweep: all python layout
-	signoff sim --out $(BUILD)/model_tt signoff/notch.toml model --corner tt --samples 0; \
-	status=$$?; \
-	$(PYTHON) scripts/model_sweeps.py null-sweep $(BUILD)/model_tt tt $(BUILD)/null_sweep.csv \
-	  --header "written by make null-sweep on $$(date -u +%F): real-number model, parameters from the model bench at tt (extracted array), no ripple" && \
-	cp $(BUILD)/null_sweep.csv doc/ && exit $$status
-
-# rejection loss of each effect alone, on the parameters of the model bench at every corner, outside CI
+# model bench at every corner, whose printed parameters both sweeps below read; outside CI
 MODEL_CORNERS := tt,slow_cold,slow_hot,fast_hot
-error-budget: all python layout
+model-corners: all python layout
 	signoff sim -j $(JOBS) --out $(BUILD)/model_corners signoff/notch.toml model --corner $(MODEL_CORNERS) --samples 0; \
-	status=$$?; \
+	echo $$? > $(BUILD)/model_corners.status
+
+# the model's null over band, code and arrival, and its beamforming gain, tt parameters
+null-sweep: model-corners
+	$(PYTHON) scripts/model_sweeps.py null-sweep $(BUILD)/model_corners tt $(BUILD)/null_sweep.csv \
+	  --header "written by make null-sweep on $$(date -u +%F): real-number model, parameters from the model bench at tt (extracted array), no ripple" && \
+	cp $(BUILD)/null_sweep.csv doc/ && exit $$(cat $(BUILD)/model_corners.status)
+
+# rejection loss of each effect alone at code 15 and 100 MHz, parameters from each corner
+error-budget: model-corners
 	$(PYTHON) scripts/model_sweeps.py error-budget $(BUILD)/model_corners $(MODEL_CORNERS) $(BUILD)/error_budget.csv \
 	  --header "written by make error-budget on $$(date -u +%F): real-number model, code 15, 100 MHz, parameters from the model bench at each corner (extracted array)" && \
-	cp $(BUILD)/error_budget.csv doc/ && exit $$status
+	cp $(BUILD)/error_budget.csv doc/ && exit $$(cat $(BUILD)/model_corners.status)
 
 # drawn core at slow_cold, extracted
 core: layout

@@ -1,7 +1,9 @@
 vtc: one phase's converters at held input levels, and a supply step
 * the reference current is the locked servo's, read from the lock deck by the bench
 .param ref_current=60u step=0.03
-* frames are 4 ns and every input level is held for one frame, changed at 2 ns while the
+* channel 2 is sampled hold2 before the boost, as the lock run places it at the bench's code
+.param hold2=0.2n
+* frames are 4 ns and every input level is held for one frame, changed at 3 ns while the
 * switches hold. Frame 0 settles from the operating point, frames 1 to 5 step channel 1 and
 * frames 6 to 9 channel 2 through 0, +/-0.125 and +/-0.25 V differential, frames 10 and 11
 * hold both at zero, and the supply steps between them
@@ -10,28 +12,29 @@ vtc: one phase's converters at held input levels, and a supply step
 vsupply vdd 0 pwl(0 {vdd} {step_at} {vdd} {step_at + 50p} {vdd + step})
 
 * inputs on 0.6 V common mode through 50 ohm a side
-vin1p in1p_src 0 pwl(0 0.6 2n 0.6 2.05n 0.475 6n 0.475 6.05n 0.5375 10n 0.5375 10.05n 0.6 14n 0.6
-+ 14.05n 0.6625 18n 0.6625 18.05n 0.725 22n 0.725 22.05n 0.6)
-vin1n in1n_src 0 pwl(0 0.6 2n 0.6 2.05n 0.725 6n 0.725 6.05n 0.6625 10n 0.6625 10.05n 0.6 14n 0.6
-+ 14.05n 0.5375 18n 0.5375 18.05n 0.475 22n 0.475 22.05n 0.6)
-vin2p in2p_src 0 pwl(0 0.6 22n 0.6 22.05n 0.475 26n 0.475 26.05n 0.5375 30n 0.5375 30.05n 0.6625
-+ 34n 0.6625 34.05n 0.725 38n 0.725 38.05n 0.6)
-vin2n in2n_src 0 pwl(0 0.6 22n 0.6 22.05n 0.725 26n 0.725 26.05n 0.6625 30n 0.6625 30.05n 0.5375
-+ 34n 0.5375 34.05n 0.475 38n 0.475 38.05n 0.6)
+vin1p in1p_src 0 pwl(0 0.6 3n 0.6 3.05n 0.475 7n 0.475 7.05n 0.5375 11n 0.5375 11.05n 0.6 15n 0.6
++ 15.05n 0.6625 19n 0.6625 19.05n 0.725 23n 0.725 23.05n 0.6)
+vin1n in1n_src 0 pwl(0 0.6 3n 0.6 3.05n 0.725 7n 0.725 7.05n 0.6625 11n 0.6625 11.05n 0.6 15n 0.6
++ 15.05n 0.5375 19n 0.5375 19.05n 0.475 23n 0.475 23.05n 0.6)
+vin2p in2p_src 0 pwl(0 0.6 23n 0.6 23.05n 0.475 27n 0.475 27.05n 0.5375 31n 0.5375 31.05n 0.6625
++ 35n 0.6625 35.05n 0.725 39n 0.725 39.05n 0.6)
+vin2n in2n_src 0 pwl(0 0.6 23n 0.6 23.05n 0.725 27n 0.725 27.05n 0.6625 31n 0.6625 31.05n 0.5375
++ 35n 0.5375 35.05n 0.475 39n 0.475 39.05n 0.6)
 rin1p in1p_src in1p 50
 rin1n in1n_src in1n 50
 rin2p in2p_src in2p 50
 rin2n in2n_src in2n 50
 
-* frame edges through 50 ohm with 50 ps edges, at the times of the frame timing: tracking from
-* 0.05 to 1.2 ns, boost at 2.7 ns, force at 3.85 ns, reset at 3.95 ns, clear 0.3 to 1.3 ns into
-* the next frame
+* frame edges through 50 ohm with 50 ps edges, at the times of the frame timing: channel 1
+* tracking from 0.05 to 1.2 ns and channel 2 for as long up to hold2 before the boost, boost at
+* 2.7 ns, force at 3.85 ns, reset at 3.95 ns, clear 0.3 to 1.3 ns into the next frame
 vtrk trk_src 0 pulse(0 {vdd} 25p 50p 50p 1.1n 4n)
+vtrk2 trk2_src 0 pulse(0 {vdd} {2.7n - hold2 - 1.175n} 50p 50p 1.1n 4n)
 vconv conv_src 0 pulse(0 {vdd} 2.675n 50p 50p 1.2n 4n)
 vforce force_src 0 pulse(0 {vdd} 3.825n 50p 50p 50p 4n)
 vclr clr_src 0 pulse(0 {vdd} 4.275n 50p 50p 0.95n 4n)
 rtrk trk_src trk1_a 50
-rtrk2 trk_src trk2s_a 50
+rtrk2 trk2_src trk2s_a 50
 rconv conv_src conv_a 50
 rforce force_src force_a 50
 rclr clr_src clr_a 50

@@ -14,14 +14,13 @@ module notch_model (
 
   localparam real PI = 3.14159265358979;
   localparam real PS = 1e12;
-  localparam real COMMON_MODE = 0.6;
   localparam real PULSE = 0.5e-9;
 
   // frame timing after the phase's own ph edge, in seconds
   real sample_a, sample_b;        // channel 1 sampling instant
   real boost_a, boost_b;          // boost step, start of conversion
   real offset_a, offset_b;        // channel 2 sampling delay at code 0
-  real delay_step;                    // delay per code
+  real delay_step;                // delay per code
 
   // supply coupling, seconds per volt
   real line1;                     // channel 1 sampling instant

@@ -163,7 +163,7 @@ def model_parameters(wave, code, step, end, stop):
     """The model's parameters from this bench's lock run and code sweep and a converter run at
     the lock run's reference current, each printed."""
     params, current = notchmodel.lock_parameters(wave, 1, code, step, VDD, LOCK_TIME, end, stop)
-    params.update(notchmodel.converter_run(current, VDD, params["boost_a"], params["boost_b"]))
+    params.update(notchmodel.converter_run(current, VDD, params, code))
     slope1, slope2 = notchmodel.slopes(params)
     swing = notchmodel.swing_waveform(params, np.arange(400) * FRAME / 400)
     print(f"model_own_swing_pp_mv = {np.ptp(swing) * 1e3:.2f}")

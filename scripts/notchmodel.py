@@ -41,7 +41,8 @@ VTC_LEVELS = [(0, 0), (-0.125, 0), (-0.0625, 0), (0, 0), (0.0625, 0), (0.125, 0)
               (0, -0.125), (0, -0.0625), (0, 0.0625), (0, 0.125), (0, 0), (0, 0)]
 VTC_STEP = 0.03
 BOOST = 2.7e-9
-CONVERSION = 1.3e-9
+# full-scale edges at slow_cold come up to 1.5 ns after the boost, and the next clear is at 1.6 ns
+CONVERSION = 1.55e-9
 
 # supply step of the lock deck, after the lock window
 LOCK_STEP = 0.03
@@ -144,8 +145,13 @@ def swing_waveform(params, time):
                + params[f"own_sin_{k}"] * np.sin(2 * np.pi * k * time / FRAME) for k in range(1, HARMONICS + 1))
 
 
-def converter_run(ref_current, vdd, boost_a, boost_b):
-    _, folder = spicerun.run("vtc", "vtc", {"ref_current": ref_current, "step": VTC_STEP}, minutes=20)
+def converter_run(ref_current, vdd, lock, code):
+    """Converter and impedance parameters; channel 2 is sampled as long before the boost as in
+    phase A of the lock run at this code."""
+    hold = lock["boost_a"] - lock["sample_a"] - lock["offset_a"] - code * lock["delay_step"]
+    if not 0.05e-9 < hold < BOOST - 1.3e-9:
+        raise timecode.MeasurementError(f"channel 2 samples {hold * 1e9:.3f} ns before the boost")
+    _, folder = spicerun.run("vtc", "vtc", {"ref_current": ref_current, "step": VTC_STEP, "hold2": hold}, minutes=20)
     wave = timecode.load_wrdata(folder / "vtc.txt", ["conv_a", "xvtc_a.hit_1p", "xvtc_a.hit_1n", "start", "stop", "i(vsupply)"])
     edges = {"time": wave["time"], "conv": wave["conv_a"], "hit_1p": wave["xvtc_a.hit_1p"],
              "hit_1n": wave["xvtc_a.hit_1n"], "start": wave["start"], "stop": wave["stop"]}
@@ -153,7 +159,7 @@ def converter_run(ref_current, vdd, boost_a, boost_b):
     _, folder = spicerun.run("supply_ac", "supply_ac", minutes=5)
     impedance = timecode.load_wrdata(folder / "impedance.txt", ["impedance_re", "impedance_im"], scale="frequency")
     params.update(own_swing(wave["time"], -wave["i(vsupply)"], impedance["frequency"],
-                            impedance["impedance_re"] + 1j * impedance["impedance_im"], boost_a, boost_b))
+                            impedance["impedance_re"] + 1j * impedance["impedance_im"], lock["boost_a"], lock["boost_b"]))
     return params
 
 
