@@ -708,3 +708,40 @@ replica_load is kept. The lines' starve devices stay at 0.5u, so the difference 
 phases under mismatch is as before. Drawing them at 1u needs every device mirrored from vsn and
 vsp at 1u and a faster vsn and vsp, and the servo chain that gives that draws about 64 uW more
 (operating point of the chain at tt, schematic, 2026-12-21).
+
+Model agreement on the null
+---------------------------
+
+The real-number model's null at tt missed the transistors' by more than the 3 dB that
+model_agreement allows. Each attempt below keeps the model's own parameters from block runs and
+changes what those runs or the model contain, never a factor fitted to the transistor result.
+The transistor figures are from the notch bench at tt on commit c71f261 (extracted array,
+2026-12-21): null_depth_db 46.54, gain_error_pct -0.455, timing_error_ps 1.96.
+
+- Attempt 1, converter deck on an ideal supply and no supply swing of the IP's own. Channel 2's
+  slope came out 2.77 % below channel 1's, and the model's null read 33.1 dB, 13.4 dB from the
+  transistors (model bench at tt, 2026-12-21). The whole circuit's own supply rings 24.8 mV p-p,
+  and a crossing moves by -0.42 ns/V (channel 1) and -0.87 ns/V (channel 2) of supply, so a
+  ringing that differs at the two channels' crossings changes their slopes by percents.
+- Attempt 2, the IP's own swing added to the model's supply. It is the current that one phase's
+  converters, switches and output stage draw over a frame of the converter deck, again 2 ns
+  later for the other phase, through the impedance of the bench lead and supply_decap at the 40
+  first harmonics of the frame. The swing reads 24.0 mV p-p against the whole circuit's 24.8 mV.
+  The model's null reads 41.12 dB with -0.88 % of gain error and 0.20 ps of timing error, and
+  agreement_db 5.42 (notch bench at tt, commit c71f261).
+- Attempt 3, channel 2 sampled in the converter deck as long before the boost as the lock run
+  places it at the bench's code (0.21 ns at code 15, tt), where attempts 1 and 2 sampled both
+  channels 1.5 ns before it. The block slope of channel 2 moved from -2.77 to -2.57 % against
+  channel 1, and the own swing's share in the frame moved with the switch's edge. The model's
+  null reads 60.79 dB with -0.09 % of gain error and 0.09 ps of timing error, and agreement_db
+  14.25 (notch bench at tt, commit 9831c99, extracted array, 2026-12-21), where the transistor
+  figures were as above.
+
+Between attempts 2 and 3 the model's effective gain error moved by 0.8 % while its block slopes
+moved by 0.2 %, so most of the change came from the own swing. In every attempt the null is the
+small difference of two terms of about 2.5 % each, the slope mismatch on an ideal supply and the
+gain that the own swing adds at the two channels' crossings. The swing is built from one phase's
+converters, switches and output stage and leaves out the lines, edge_gen, the servo and the
+sequencer, which draw from the same supply. Agreement within 3 dB at a 46.5 dB null needs the
+residue within about 40 %, which is 0.2 % of gain, and the swing is not known to that accuracy
+from block runs. The model is kept with attempt 3, and model_agreement stays open.

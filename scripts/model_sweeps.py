@@ -1,5 +1,4 @@
-"""Null across band and arrival angle, beamforming gain across band, and the error budget, from
-the real-number model with the parameters that a model bench printed at each corner."""
+"""Sweeps of the real-number model on the parameters that the model bench printed."""
 
 import argparse
 import re

@@ -1,10 +1,4 @@
-"""Parameters of the real-number notch model from block runs, and runs of the model in Icarus.
-
-The model's parameters come from three block runs at the bench's own corner and sample: the
-lock deck (sampling instants, realised delay of each phase, their shift with a supply step, the
-converters' reference current), the code sweep (delay step) and the converter deck (crossing
-time of each half against its held level, and its shift with a supply step).
-"""
+"""Parameters of the real-number notch model from block runs, and runs of the model in Icarus."""
 
 import math
 import subprocess
@@ -41,8 +35,9 @@ VTC_LEVELS = [(0, 0), (-0.125, 0), (-0.0625, 0), (0, 0), (0.0625, 0), (0.125, 0)
               (0, -0.125), (0, -0.0625), (0, 0.0625), (0, 0.125), (0, 0), (0, 0)]
 VTC_STEP = 0.03
 BOOST = 2.7e-9
-# full-scale edges at slow_cold come up to 1.5 ns after the boost, and the next clear is at 1.6 ns
-CONVERSION = 1.55e-9
+# full-scale edges at slow_hot come up to 1.56 ns after the deck's boost, and its next clear
+# starts at 1.6 ns
+CONVERSION = 1.58e-9
 
 # supply step of the lock deck, after the lock window
 LOCK_STEP = 0.03
