@@ -1,0 +1,132 @@
+Real-number model
+=================
+
+The model (model/notch_model.sv) computes the START and STOP edges of every frame from the held
+inputs, in real arithmetic, and runs in Icarus Verilog. Phase A starts a frame on each rising
+edge of ph and phase B on each falling edge, each with its own code and mode. In a frame, channel
+1 is sampled a fixed time after the ph edge and channel 2 a realised delay later, which is the
+line's offset at code 0 plus the code times the step. Nulling swaps channel 2's halves. Each
+half of channel 1 crosses its detector a time after the boost that is a cubic in its held level
+above common mode, and the same half of channel 2 crosses a cubic of its own level after that.
+The positive halves give START and the negative halves STOP, so the slope of each channel and its
+mismatch, the curvature that sets the SFDR and the detectors' delay all come from the four cubics.
+
+The supply enters as the bench ripple plus the IP's own swing over a frame. Each sampling instant
+and each crossing moves by its own sensitivity in seconds per volt times the supply at that
+instant. The own swing is the current that one phase's converters and switches draw over a
+frame, again 2 ns later for the other phase, through the impedance of the bench supply lead with
+the IP's decoupling.
+
+Ports
+-----
+
+=========================  =========  =====================================================
+Port                       Direction  Description
+=========================  =========  =====================================================
+ck                         input      500 MHz clock, not used by the model itself
+ph                         input      frame phase, A on its rising and B on its falling edge
+en                         input      frames start only while asserted
+code_a, code_b [3:0]       input      delay code of each phase
+mode_a, mode_b             input      1 nulling, 0 beamforming, per phase
+start, stop                output     rising edges carry the sample, pulses of 0.5 ns
+=========================  =========  =====================================================
+
+The run top (model/notch_run.sv) drives these ports from a 500 MHz clock and a divider, reads
+the parameters and the stimulus from the file given by +params, one ``name value`` pair a line,
+and writes every rising edge of START and STOP to the file given by +edges. A missing, repeated,
+unknown or unreadable parameter stops the run with a non-zero exit. ``make model`` builds it.
+
+Parameters
+----------
+
+Every parameter comes from block runs that the calling bench makes at its own corner and sample.
+
+==================  =======================================================  ====================
+Parameter           Meaning                                                  Run
+==================  =======================================================  ====================
+sample_a, sample_b  channel 1 sampling instant after the phase's ph edge     lock deck
+boost_a, boost_b    boost edge after the phase's ph edge                     lock deck
+offset_a, offset_b  realised delay at the lock code less code x step         lock deck
+delay_step          mean step of the 16 codes                                code sweep
+line1, line2        channel 1 instant and realised delay per volt of supply  lock deck, 30 mV step
+c1p, c1n            channel 1 crossing after the boost against held level    converter deck
+c2p, c2n            channel 2 crossing after channel 1's against its level   converter deck
+shift1, shift2      crossing shift per volt of supply, each channel          converter deck, 30 mV step
+own_cos, own_sin    40 harmonics of the IP's own supply swing                converter deck, supply_ac
+==================  =======================================================  ====================
+
+The lock deck (benches/lock.sp) is the notch bench's own lock run. With a step it goes on for
+four frames after the lock window with the supply 30 mV higher, and it reads the reference
+current into a copy of vtc_control's reference device. The converter deck (benches/vtc.sp) holds
+one phase's vtc_core, its eight bootstrap switches, the output stage and the phase's wire loads
+at that current, on an ideal supply. Channel 2 is sampled as long before the boost as in the
+lock run at the bench's code. The deck holds each channel at 0, +/-0.125 and +/-0.25 V
+differential for one frame each and steps the supply by 30 mV between its last two frames.
+benches/supply_ac.sp gives the impedance at the supply pins at the frame's harmonics.
+
+Benches and rows
+----------------
+
+The model bench (``signoff sim signoff/notch.toml model``) makes the lock run, the code sweep and
+the converter and impedance decks, about 5 CPU-min at tt, and prints every parameter and the
+model's null under the conditions of null_corners. Its row model_null holds that null to 26 dB at
+every corner, so a circuit slip that moves a parameter fails a bench of a few minutes. The
+planted fault channel2_wire_load enters 50 fF in place of 5 fF on channel 2's held nodes of phase
+A. Channel 2's block slope then reads 6.36 % above channel 1's, and the model's null falls to
+21.07 dB at tt against 60.79 dB without it (model bench on a patched copy of commit edc1ef5,
+extracted array, 2026-12-21).
+
+The notch bench makes the same block runs and prints agreement_db against its own transistor null,
+and model_sfdr_db from a coherent 256-sample record of one full-scale channel at 23/256 of the
+sample rate. A mismatch sample skips the code sweep, so it runs no model, and no row judges the
+model or the sweep at a sample.
+
+Results
+-------
+
+The model bench at each corner (commit 9831c99, extracted array, 2026-12-21) gave the figures
+below. The block slope mismatch is channel 2's slope on the ideal supply of the converter deck
+against channel 1's, and the gain error at the null is the part of the model's residue in phase
+with the signal. A model bench costs 5.1 to 5.5 CPU-min, most of it the lock run.
+
+===================================  ======  =========  ========  ========
+Figure                               tt      slow_cold  slow_hot  fast_hot
+===================================  ======  =========  ========  ========
+delay step (ps)                      87.45   82.97      85.14     87.54
+reference current (uA)               63.19   61.00      47.27     60.96
+channel 1 slope (ns/V)               0.4948  0.6008     0.7723    0.4520
+block slope mismatch (%)             -2.57   -5.62      -1.83     -0.27
+own supply swing (mV p-p)            24.26   17.53      20.29     32.95
+gain error at the null (%)           -0.09   -0.81      1.14      -0.79
+timing error at the null (ps)        0.09    4.89       1.72      -0.18
+model null, model_null (dB)          60.79   41.25      38.83     42.10
+model SFDR, full scale (dB)          40.80   36.95      39.46     45.49
+===================================  ======  =========  ========  ========
+
+The first run at slow_hot stopped because a full-scale output edge of the converter deck came
+1.56 ns after the deck's boost, past the 1.55 ns that the bench then searched. Its column is from
+a second run on commit edc1ef5, which searches to 1.58 ns, the deck's next clear being at 1.6 ns.
+
+The notch bench at tt on the same commit read a transistor null of 46.54 dB (-0.455 % of gain
+error, 1.96 ps of timing error) against the model's 60.79 dB, so agreement_db is 14.25 and
+model_agreement is not met. The design failures record the three attempts and the reason. The
+planted fault channel2_wire_load, on the final code, is described under Benches and rows.
+
+The null sweep (doc/null_sweep.csv, make null-sweep) runs every code at 10 to 200 MHz with the
+arrival on the realised delay and a quarter and half a step off it, without ripple, on the tt
+parameters. On the code the null at 100 MHz reads 61.4 dB, and half a step off it 31.1 dB. The
+beamforming gain over one channel reads 5.78 to 5.86 dB from 10 to 200 MHz. The error budget
+(doc/error_budget.csv, make error-budget) reruns the null at code 15 and 100 MHz with each of
+gain mismatch, half a step of delay quantisation, the phases' own timing and supply coupling
+alone. The largest single loss is half a step of quantisation, 31.0 to 31.7 dB at every corner.
+Gain mismatch alone gives 32.9 to 38.1 dB and supply coupling alone 33.3 to 43.0 dB, and the two
+partly cancel, so every effect together on the code gives 38.8 to 60.8 dB. The phases' own
+timing alone stays above 81 dB.
+
+Caveats
+-------
+
+The crossing sensitivities are taken from a supply step that is held for a frame and applied at
+the instant of each crossing. The own swing counts the converters, switches and output stage of
+one phase, and leaves out the lines, edge_gen, the servo and the sequencer. The realised delay is
+measured in nulling mode, and beamforming uses the same figure.
