@@ -83,6 +83,7 @@ module notch_run;
 
   // parameters and stimulus, one "name value" a line
   initial begin
+    // the name table is filled by another initial block at time 0, so start after it
     #0;
     if (!$value$plusargs("params=%s", parameter_file) || !$value$plusargs("edges=%s", edge_file))
       $fatal(1, "usage: vvp notch_run.vvp +params=FILE +edges=FILE");

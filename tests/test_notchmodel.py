@@ -224,8 +224,7 @@ def test_model_refuses_a_missing_parameter(tmp_path):
     del params["shift2"]
     with pytest.raises(KeyError):
         notchmodel.run(params, tmp_path, "missing", 25)
-    path = tmp_path / "short.params"
-    path.write_text((CASES / "model_params_missing.txt").read_text())
-    result = notchmodel.subprocess.run(["vvp", "-n", str(notchmodel.MODEL), f"+params={path}", f"+edges={tmp_path / 'e'}"],
-                                       capture_output=True, text=True)
-    assert result.returncode != 0
+    for case in ("model_params_missing.txt", "model_params_garbled.txt"):
+        result = notchmodel.subprocess.run(["vvp", "-n", str(notchmodel.MODEL), f"+params={CASES / case}",
+                                            f"+edges={tmp_path / 'e'}"], capture_output=True, text=True)
+        assert result.returncode != 0
