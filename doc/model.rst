@@ -72,9 +72,19 @@ the converter and impedance decks, about 5 CPU-min at tt, and prints every param
 model's null under the conditions of null_corners. Its row model_null holds that null to 26 dB at
 every corner, so a circuit slip that moves a parameter fails a bench of a few minutes. The
 planted fault channel2_wire_load enters 50 fF in place of 5 fF on channel 2's held nodes of phase
-A. Channel 2's block slope then reads 6.36 % above channel 1's, and the model's null falls to
-21.07 dB at tt against 60.79 dB without it (model bench on a patched copy of commit edc1ef5,
-extracted array, 2026-12-21).
+A. Channel 2's block slope then reads 3.6 to 8.2 % above channel 1's, and the model's null falls
+to the figures below (model bench under the fault, run by signoff's fault check on commit
+fda1927, extracted array, 2026-12-22). The fault check's rerun of the clean rows, which includes
+the whole-circuit notch benches, was stopped and did not finish.
+
+==========  ===============  ================
+Corner      model_null (dB)  under the fault
+==========  ===============  ================
+tt          60.79            21.07
+slow_cold   41.25            22.18
+slow_hot    38.83            20.01
+fast_hot    42.10            22.29
+==========  ===============  ================
 
 The notch bench makes the same block runs and prints agreement_db against its own transistor null,
 and model_sfdr_db from a coherent 256-sample record of one full-scale channel at 23/256 of the
