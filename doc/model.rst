@@ -74,7 +74,7 @@ every corner, so a circuit slip that moves a parameter fails a bench of a few mi
 planted fault channel2_wire_load enters 50 fF in place of 5 fF on channel 2's held nodes of phase
 A. Channel 2's block slope then reads 3.6 to 8.2 % above channel 1's, and the model's null falls
 to the figures below (model bench under the fault, run by signoff's fault check on commit
-fda1927, extracted array, 2026-12-22). The fault check's rerun of the clean rows, which includes
+99335e4, extracted array, 2026-12-22). The fault check's rerun of the clean rows, which includes
 the whole-circuit notch benches, was stopped and did not finish.
 
 ==========  ===============  ================
@@ -97,7 +97,7 @@ Results
 The model bench at each corner (commit 9831c99, extracted array, 2026-12-21) gave the figures
 below. The block slope mismatch is channel 2's slope on the ideal supply of the converter deck
 against channel 1's, and the gain error at the null is the part of the model's residue in phase
-with the signal. A model bench costs 5.1 to 5.5 CPU-min, most of it the lock run.
+with the signal. A model bench costs 4.1 to 5.2 CPU-min, most of it the lock run.
 
 ===================================  ======  =========  ========  ========
 Figure                               tt      slow_cold  slow_hot  fast_hot
