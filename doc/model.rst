@@ -128,7 +128,7 @@ parameters. On the code the null at 100 MHz reads 61.4 dB, and half a step off i
 beamforming gain over one channel reads 5.78 to 5.86 dB from 10 to 200 MHz. The error budget
 (doc/error_budget.csv, make error-budget) reruns the null at code 15 and 100 MHz with each of
 gain mismatch, half a step of delay quantisation, the phases' own timing and supply coupling
-alone. The largest single loss is half a step of quantisation, 31.0 to 31.7 dB at every corner.
+alone. The largest single loss is half a step of quantisation, 31.2 to 31.7 dB at every corner.
 Gain mismatch alone gives 32.9 to 38.1 dB and supply coupling alone 33.3 to 43.0 dB, and the two
 partly cancel, so every effect together on the code gives 38.8 to 60.8 dB. The phases' own
 timing alone stays above 81 dB.
