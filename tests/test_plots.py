@@ -13,23 +13,23 @@ def test_reader_takes_the_source_line_and_typed_rows():
     source, rows = plots.read_sweep(CASES / "null_sweep.csv")
     assert source.startswith("made-up case")
     assert len(rows) == 14
-    assert rows[0] == {"mode": 1, "corner": "tt", "code": 15, "offset_steps": 0.0, "frequency_mhz": 200.0,
-                       "gain_db": -31.0}
+    assert rows[0] == {"mode": "null", "corner": "tt", "code": 15, "offset_steps": 0.0, "frequency_mhz": 200.0,
+                       "figure_db": 31.0}
 
 
 def test_null_curve_is_sorted_by_frequency_at_code_15():
     _, rows = plots.read_sweep(CASES / "null_sweep.csv")
     curve = plots.null_across_frequency(rows)
-    assert curve["tt"] == [(20.0, -52.0), (100.0, -40.0), (200.0, -31.0)]
+    assert curve["tt"] == [(20.0, 52.0), (100.0, 40.0), (200.0, 31.0)]
     assert set(curve) == {"tt", "slow_hot"}
 
 
 def test_angle_curve_keeps_the_sign_of_the_offset():
     _, rows = plots.read_sweep(CASES / "null_sweep.csv")
-    assert plots.null_across_angle(rows)["tt"] == [(-1.0, -18.5), (0.0, -40.0), (1.0, -18.0)]
+    assert plots.null_across_angle(rows)["tt"] == [(-1.0, 18.5), (0.0, 40.0), (1.0, 18.0)]
 
 
-def test_beamforming_curve_takes_mode_0_only():
+def test_beamforming_curve_takes_beamforming_rows_only():
     _, rows = plots.read_sweep(CASES / "null_sweep.csv")
     assert plots.gain_across_frequency(rows)["slow_hot"] == [(20.0, 6.0), (200.0, 5.4)]
 
@@ -59,8 +59,8 @@ def test_missing_source_line_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "null_sweep.csv"
-    path.write_text("# a run\nmode,corner,code,frequency_mhz,gain_db\n1,tt,15,100,-40\n")
-    with pytest.raises(plots.SweepError, match="no column offset_steps"):
+    path.write_text("# a run\ncorner,mode,code,frequency_mhz,arrival_ps,figure_db\ntt,null,15,100,1300,40\n")
+    with pytest.raises(plots.SweepError, match="no column arrival_off_code_steps"):
         plots.read_sweep(path)
 
 
@@ -73,5 +73,5 @@ def test_header_alone_fails(tmp_path):
 
 def test_sweep_without_the_asked_rows_fails():
     _, rows = plots.read_sweep(CASES / "null_sweep.csv")
-    with pytest.raises(plots.SweepError, match="no rows of mode 0"):
-        plots.gain_across_frequency([row for row in rows if row["mode"] == 1])
+    with pytest.raises(plots.SweepError, match="no rows of mode beamforming"):
+        plots.gain_across_frequency([row for row in rows if row["mode"] == "null"])
