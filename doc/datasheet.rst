@@ -89,8 +89,7 @@ Performance
 
 The matched converter array (vtc_array) is drawn, passes DRC and LVS, and every bench that holds
 it simulates its C-only extraction. Every other block is simulated from its schematic, with
-junction areas and estimated wire loads, by ngspice through ``signoff``. The behavioural model and
-the sequencer's place and route are not built.
+junction areas and estimated wire loads, by ngspice through ``signoff``.
 
 The source names the view of the devices that a row measures. It is extracted where they include
 the drawn array, schematic where they do not, and RTL for the sequencer in Icarus. CI 12-21 is the
@@ -128,9 +127,9 @@ with their reason.
      - met
    * - model_agreement
      - max 3 dB
-     - not measured
-     -
-     - model, not built
+     - 14.3
+     - 14.3 (tt, other corners not run)
+     - model against extracted, notch bench 2026-12-21
      - open
    * - bf_flatness
      - max 1 dB
@@ -200,10 +199,10 @@ with their reason.
      - stretch, met
    * - sfdr_model_stretch
      - min 45 dB
-     - not measured
-     -
-     - model, not built
-     - stretch, open
+     - 40.8
+     - 37.0 (slow_cold)
+     - model, model bench 2026-12-21
+     - stretch, not met
    * - logic_bench
      - max 0
      - 0
@@ -753,15 +752,71 @@ switch near 0.67 V at 1.32 V and the slow cap_cmim lifts the node less. The nois
 Behavioural model
 -----------------
 
-The real-number model is not built. Its error budget, which splits the loss of rejection among
-gain mismatch, delay quantisation and supply coupling, is not yet recorded, and neither are its
-agreement with the transistors and its single-channel SFDR.
+The real-number model (model/notch_model.sv, described in the model reference) runs in Icarus
+Verilog on parameters that the calling bench measures at its own corner: each channel's crossing
+times against its held level from a converter deck, the realised delay step from the code sweep,
+and the supply sensitivity of the sampling instants and the crossings from a 30 mV supply step.
+It does not reproduce the transistors' null. At tt it reads 60.8 dB where the whole circuit reads
+46.5 dB (notch bench, extracted array, 2026-12-21), because the null is the difference of the
+slope mismatch between the channels and the gain that the IP's own supply ringing adds, about
+2.5 % each, and the block runs do not give either to the 0.2 % that 3 dB of agreement needs.
+model_agreement is open, with three attempts recorded in the design failures.
 
-``make plots`` draws the null depth across frequency (null_frequency.png) and across arrival angle
-at 100 MHz (null_angle.png), and the beamforming gain across frequency (bf_gain.png), from the
-model's sweep table doc/null_sweep.csv. Every plot is at code 15, has a curve for each corner and
-carries the table's first line, which names the run that wrote it. No sweep table is recorded
-yet, so no plot is shown here.
+The error budget reruns the model at code 15 and 100 MHz with one effect at a time (make
+error-budget, model on the parameters of the model bench at each corner, extracted array,
+2026-12-21). Half a step of delay quantisation is the largest loss at every corner.
+
+.. list-table:: Null with one effect alone (dB)
+   :header-rows: 1
+
+   * - Corner
+     - Gain mismatch
+     - Half a step of quantisation
+     - Supply coupling
+     - Phase timing
+     - All, on the code
+   * - tt
+     - 36.1
+     - 31.2
+     - 36.7
+     - 111
+     - 60.8
+   * - slow_cold
+     - 32.9
+     - 31.7
+     - 36.8
+     - 81.3
+     - 41.3
+   * - slow_hot
+     - 38.1
+     - 31.5
+     - 33.3
+     - 97.1
+     - 38.8
+   * - fast_hot
+     - 36.6
+     - 31.2
+     - 43.0
+     - 102
+     - 42.1
+
+The single-channel SFDR of the model with a full-scale tone is 40.8 dB at tt, 37.0 dB at
+slow_cold, 39.5 dB at slow_hot and 45.5 dB at fast_hot (model bench, same runs), below the 45 dB
+stretch figure except at fast_hot.
+
+``make plots`` draws the plots below from the model's sweep table doc/null_sweep.csv (make
+null-sweep, model on the tt parameters, no ripple, 2026-12-21). On the code the null at 100 MHz is
+61.4 dB, and half a step off it 31.1 dB. The beamforming gain over one channel is 5.78 to 5.86 dB
+from 10 to 200 MHz.
+
+.. image:: null_frequency.png
+   :width: 60 %
+
+.. image:: null_angle.png
+   :width: 60 %
+
+.. image:: bf_gain.png
+   :width: 60 %
 
 Planted faults
 --------------
@@ -778,9 +833,14 @@ Planted faults
    * - undamped_decap (``signoff/notch.toml``)
      - the damping branch's capacitors placed on vdd, which leaves its rsil hanging
      - supply_q, at every corner
+   * - channel2_wire_load (``signoff/notch.toml``)
+     - 50 fF in place of 5 fF on channel 2's held nodes of phase A in the wire loads
+     - model_null, at every corner, through the model's parameters
 
 With undamped_decap applied the supply bench reads a highest pole Q of 2.36 to 2.61 over the four
-corners against 0.85 to 1.16 without it (schematic, 2026-12-21, commit f9dce3c).
+corners against 0.85 to 1.16 without it (schematic, 2026-12-21, commit f9dce3c). With
+channel2_wire_load applied the model bench reads a null of 20.0 to 22.3 dB against 38.8 to
+60.8 dB without it (model on the extracted array's block runs, 2026-12-22).
 
 Simulation cost
 ---------------
