@@ -287,6 +287,12 @@ with their reason.
      - 1.43 (fast_hot)
      - schematic, CI 12-21
      - met
+   * - model_null
+     - min 26 dB
+     - 60.8
+     - 38.8 (slow_hot)
+     - model, model bench 2026-12-21
+     - met
    * - core_headroom
      - min 150 mV
      -
