@@ -6,8 +6,10 @@ module sequencer (
   output logic       ph,
   output logic       ph_f,
   output logic       en,
-  output logic [3:0] code_q,
-  output logic       mode_q
+  output logic [3:0] code_a,
+  output logic [3:0] code_b,
+  output logic       mode_a,
+  output logic       mode_b
 );
 
   // reset synchroniser
@@ -29,34 +31,43 @@ module sequencer (
     if (!rst_sync_n) ph_f <= 1'b0;
     else             ph_f <= ph;
 
-  // frame register, clocked by ph to save an enable mux on every bit
-  always_ff @(posedge ph or negedge rst_sync_n)
+  // A copy of ph enables the registers below, because the ten enable inputs on ph itself
+  // delayed its edges into edge_gen by about 0.15 ns.
+  logic frame;
+
+  always_ff @(posedge ck or negedge rst_sync_n)
+    if (!rst_sync_n) frame <= 1'b0;
+    else             frame <= !frame;
+
+  // frame registers, one copy a phase
+  // Phase A's frame starts at the edge where ph rises and phase B's where it falls. Each copy
+  // loads only at its own phase's edge, so a code or mode change never reaches the other phase's
+  // bank or select while that phase is tracking.
+  always_ff @(posedge ck or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      code_q <= 4'd0;
-      mode_q <= 1'b0;
-    end else begin
-      code_q <= code;
-      mode_q <= mode;
+      code_a <= 4'd0;
+      mode_a <= 1'b0;
+    end else if (!frame) begin
+      code_a <= code;
+      mode_a <= mode;
     end
 
-  // hold-off of 64 frames, rippled from the falling edges of ph
-  // 256 ns outlasts the servo's slowest lock after release (about 140 ns at slow_hot).
-  // en rises 128 clock periods after release and up to a few ns after its clock edge, so it is
-  // never timed against ck
+  always_ff @(posedge ck or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      code_b <= 4'd0;
+      mode_b <= 1'b0;
+    end else if (frame) begin
+      code_b <= code;
+      mode_b <= mode;
+    end
+
+  // hold-off of 64 frames
+  // 256 ns outlasts the servo's slowest settling after release (about 177 ns at slow_hot). The
+  // count stops at zero once en is set, which is the state that the whole-circuit benches preset.
   logic [5:0] frames;
 
-  always_ff @(negedge ph or negedge rst_sync_n)
-    if (!rst_sync_n) frames[0] <= 1'b0;
-    else             frames[0] <= !frames[0];
-
-  for (genvar stage = 1; stage < 6; stage++) begin : ripple
-    always_ff @(negedge frames[stage - 1] or negedge rst_sync_n)
-      if (!rst_sync_n) frames[stage] <= 1'b0;
-      else             frames[stage] <= !frames[stage];
-  end
-
-  always_ff @(negedge frames[5] or negedge rst_sync_n)
-    if (!rst_sync_n) en <= 1'b0;
-    else             en <= 1'b1;
+  always_ff @(posedge ck or negedge rst_sync_n)
+    if (!rst_sync_n)    {en, frames} <= 7'd0;
+    else if (frame && !en) {en, frames} <= {en, frames} + 7'd1;
 
 endmodule
