@@ -24,7 +24,7 @@ $(BUILD)/python.stamp: requirements.txt | $(BUILD)
 	touch $@
 
 # measurement code and logic benches
-test: python model logic-reset logic-bench
+test: all python model logic-reset logic-bench
 	$(PYTHON) -m pytest -q tests
 
 logic-figures: logic-reset logic-bench
