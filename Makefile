@@ -11,7 +11,7 @@ JOBS ?= 8
 
 export PDK_ROOT
 
-.PHONY: all model null-sweep error-budget python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core plots clean model-corners
+.PHONY: all model null-sweep error-budget python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core plots clean model-corners flow
 
 all: $(BUILD)/sequencer.spice model
 
@@ -28,6 +28,10 @@ test: all python model logic-reset logic-bench
 	$(PYTHON) -m pytest -q tests
 
 logic-figures: logic-reset logic-bench
+
+# sequencer placed and routed by the stock OpenROAD flow, slack at its slow and fast corners
+flow:
+	$(PYTHON) flow/route.py
 
 # null depth at typical, whole circuit on transistors
 notch: all python layout
