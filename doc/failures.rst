@@ -745,3 +745,45 @@ converters, switches and output stage and leaves out the lines, edge_gen, the se
 sequencer, which draw from the same supply. Agreement within 3 dB at a 46.5 dB null needs the
 residue within about 40 %, which is 0.2 % of gain, and the swing is not known to that accuracy
 from block runs. The model is kept with attempt 3, and model_agreement stays open.
+
+One frame register for both phases
+----------------------------------
+
+The sequencer held the delay code and the mode in one register, clocked by ph, so it loaded at
+phase A's frame edge. Phase B was still tracking then, and a change of code or mode switched its
+bank or its input half in the middle of its frame. The same register and the hold-off counter,
+which rippled from ph and its own bits, gave the flow generated clocks to constrain. Every flop
+is now clocked by ck. Each phase has its own copy of code and mode, loaded at the clock edge that
+opens its frame (ph rising for A, falling for B), and the hold-off counts 64 frames through an
+enable. The logic bench changes code and mode one clock period before each phase A edge and
+checks that phase B's copy holds through its frame, for all 32 values and their complements.
+
+The first cut took the register enables from ph itself. Its ten extra inputs delayed ph by about
+0.15 ns into edge_gen (clock_rx and sequencer deck, tt, schematic, 2026-12-21), so a second
+toggle flop, equal to ph, now drives the enables and ph keeps its old load.
+
+Clock load of the synchronous sequencer
+---------------------------------------
+
+The sequencer went from 528 to 936 MOS and from 4 to 22 clock pins, about 65 fF with the wire. With
+the 4u/2u driver of clock_rx the ck edges slowed from 32 to 128 ps (clock_rx and sequencer deck,
+tt, schematic, 2026-12-21). The driver is now 12u/6u and the input inverter 6u/2u. In the same deck
+the ck edges take 44 ps rising and 33 ps falling, ph rises 14 ps and falls 5 ps earlier after its
+clock edge than before, and ph_f moves 4 ps later.
+
+The timing bench at tt read track_ns 1.0984 against 1.1358 before the change and start_margin_ps
+115.07 against 153.62, with headroom_mv 224.77 against 219.52, rail_margin_mv 193.15 against
+192.73, conversion_ns 0.7061 against 0.705, and still no edge error or early crossing (timing
+bench, extracted array, tt, 2026-12-21, both runs). The start margin is phase B's, whose boost now
+comes about 40 ps earlier against its samples than phase A's does.
+
+Density of the routed sequencer
+-------------------------------
+
+The sequencer routes with no violation, but the kit's KLayout deck reports 13, one for each of its
+global density rules of Activ, GatPoly and Metal1 to Metal5 (flow bench, routed, 2026-12-21).
+Without fill it also missed the TopMetal1 and TopMetal2 rules. With the flow's metal fill the die
+of 105 by 105 um holds 12.3 % Activ, 8.7 % GatPoly, 10 to 20 % of Metal1 to Metal5 and 32 % of each
+top metal (shape areas of the final GDS, same run), against at least 35 % for Activ and the lower
+metals and 15 % for GatPoly. The power ring and its margin take more than half of the die. The
+kit's own filler script, run on the final GDS, added no shape. The row stays open.

@@ -1,8 +1,8 @@
 .subckt clock_rx clk ck vdd vss
 
 * input inverter, small so the 50 ohm source sees about 8 fF
-* 6u/2u: the strong pull-up keeps ph_f within 20 ps of ph's edge spacing of the 4u/2u driver
-* with the sequencer's four clock pins
+* 6u/2u: with 3u/1.5u ph_f came 38 ps later against ph than with the old 4u/2u driver on
+* four clock pins, and the stronger pull-up halves that
 xpin ckb clk vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnin ckb clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
