@@ -5,6 +5,10 @@
 * within 6 ps of each other; a pass gate from ph_n held ph_comp through two devices at zero
 * drain-source voltage and stopped the solver
 * 1.2u/0.6u: ph_true 122 ps after ph at tt
+* 2.8u of cap_cmim stands in for the register clock pins that ph drove when these stages were
+* sized. Without it ph's edges took 70 ps instead of 160 ps and go_a came 61 ps early, which cut
+* phase A's channel 1 window below 1 ns at slow_cold
+xcph ph vss cap_cmim w=2.8u l=2.8u
 xpphn ph_n ph vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xnphn ph_n ph vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xppht ph_true ph_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -31,7 +31,7 @@ module sequencer (
     if (!rst_sync_n) ph_f <= 1'b0;
     else             ph_f <= ph;
 
-  // A copy of ph enables the registers below, because the ten enable inputs on ph itself
+  // A copy of ph enables the registers below, because their enable inputs on ph itself
   // delayed its edges into edge_gen by about 0.15 ns.
   logic frame;
 
@@ -67,7 +67,7 @@ module sequencer (
   logic [5:0] frames;
 
   always_ff @(posedge ck or negedge rst_sync_n)
-    if (!rst_sync_n)    {en, frames} <= 7'd0;
+    if (!rst_sync_n)       {en, frames} <= 7'd0;
     else if (frame && !en) {en, frames} <= {en, frames} + 7'd1;
 
 endmodule
