@@ -771,11 +771,9 @@ tt, schematic, 2026-12-21). The driver is now 12u/6u and the input inverter 6u/2
 the ck edges take 44 ps rising and 33 ps falling, ph rises 14 ps and falls 5 ps earlier after its
 clock edge than before, and ph_f moves 4 ps later.
 
-The timing bench at tt read track_ns 1.0984 against 1.1358 before the change and start_margin_ps
-115.07 against 153.62, with headroom_mv 224.77 against 219.52, rail_margin_mv 193.15 against
-192.73, conversion_ns 0.7061 against 0.705, and still no edge error or early crossing (timing
-bench, extracted array, tt, 2026-12-21, both runs). The start margin is phase B's, whose boost now
-comes about 40 ps earlier against its samples than phase A's does.
+Before the cap on ph of the next entry, the timing bench at tt read track_ns 1.0984 against 1.1358
+before the change and start_margin_ps 115.07 against 153.62, with no edge error or early crossing
+(timing bench, extracted array, tt, 2026-12-21, both runs).
 
 Density of the routed sequencer
 -------------------------------
@@ -787,3 +785,26 @@ of 105 by 105 um holds 12.3 % Activ, 8.7 % GatPoly, 10 to 20 % of Metal1 to Meta
 top metal (shape areas of the final GDS, same run), against at least 35 % for Activ and the lower
 metals and 15 % for GatPoly. The power ring and its margin take more than half of the die. The
 kit's own filler script, run on the final GDS, added no shape. The row stays open.
+
+Edges of ph without the register clock pins
+-------------------------------------------
+
+With the synchronous sequencer the timing bench read track_ns 0.9862 at slow_cold against the 1 ns
+limit (timing bench, extracted array, slow_cold, 2026-12-21), where the CI run of commit 59a579b
+read 1.089. The short window was phase A's channel 1 window in the overrange run. ph no longer
+drives the clock pins of the five frame registers and the counter's inverter, so its edges took 70
+and 56 ps instead of 161 and 112 ps, and edge_gen, sized with the slower edges, put go_a 61 ps and
+go_b 40 ps earlier while the resets, which follow ph_f, stayed within 5 ps (whole circuit, timing
+bench's overrange deck cut to 26 ns with ph, ph_f and go saved, tt, 2026-12-21). The samples moved
+with go and the windows opened on time, so the windows shortened. Going back to the 4u/2u clock
+driver made it worse, 0.9767 ns (timing bench, slow_cold, 2026-12-21). edge_gen now loads ph with
+2.8u of cap_cmim, which gives edges of 120 and 96 ps and puts every go edge within 14 ps of where
+it was (same deck). 3.4u put them 22 to 33 ps late.
+
+With the cap the timing bench at slow_cold reads track_ns 1.0954, start_margin_ps 116.41,
+headroom_mv 331.29, rail_margin_mv 101.5, conversion_ns 1.1133 and no edge error or early crossing
+(timing bench, extracted array, slow_cold, 2026-12-21). At tt it reads track_ns 1.14 against 1.1358
+before the change, start_margin_ps 134.7 against 153.62, headroom_mv 219.22 against 219.52,
+rail_margin_mv 193.36 against 192.73 and conversion_ns 0.706 against 0.705, again with no edge
+error or early crossing (timing bench, extracted array, tt, 2026-12-21, both runs). The start
+margin at tt is phase B's.
