@@ -808,3 +808,15 @@ before the change, start_margin_ps 134.7 against 153.62, headroom_mv 219.22 agai
 rail_margin_mv 193.36 against 192.73 and conversion_ns 0.706 against 0.705, again with no edge
 error or early crossing (timing bench, extracted array, tt, 2026-12-21, both runs). The start
 margin at tt is phase B's.
+
+Null after the synchronous sequencer
+------------------------------------
+
+The notch bench at tt reads a null of 43.01 dB with -0.706 % of gain error, -0.46 ps of timing
+error and 21.81 ps of delay spread, against 47.4 dB, -0.43 %, 0.9 ps and 20.7 ps in the CI run of
+commit 59a579b (notch bench, extracted array, tt, 2026-12-21, with the cap on ph). Before the cap
+it read 44.52 dB with -0.578 % of gain error and 22.46 ps of spread (same bench and date). The rows
+null_typ and null_typ_stretch are still met, but the loss comes from gain error, which the
+sequencer does not set directly, and its cause is not yet found. The candidates are the supply
+current of the 22 flops and the stronger clock driver at every clock edge, and the mode selects of
+each phase now on their own net.
