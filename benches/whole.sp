@@ -43,22 +43,21 @@ cstop stop 0 100f
 * servo at its locked control
 .ic v(xnotch.xservo.vctl)={vctl}
 
-* sequencer past its hold-off, phases as in reset with the count stopped at zero, and both
+* sequencer past its hold-off, phases as in reset with the count stopped at all ones, and both
 * phases' registers holding code and mode
 * each flop is set on its slave (net5, equal to q) and its master (net6, the inverse), so the
 * operating point cannot settle either latch the other way
-.ic v(xnotch.xsequencer.xff_sync0.net5)={vdd} v(xnotch.xsequencer.xff_sync0.net6)=0
 .ic v(xnotch.xsequencer.xff_rst_sync_n.net5)={vdd} v(xnotch.xsequencer.xff_rst_sync_n.net6)=0
 .ic v(xnotch.xsequencer.xff_en.net5)={vdd} v(xnotch.xsequencer.xff_en.net6)=0
 .ic v(xnotch.xsequencer.xff_ph.net5)=0 v(xnotch.xsequencer.xff_ph.net6)={vdd}
 .ic v(xnotch.xsequencer.xff_ph_f.net5)=0 v(xnotch.xsequencer.xff_ph_f.net6)={vdd}
-.ic v(xnotch.xsequencer.xff_frame.net5)=0 v(xnotch.xsequencer.xff_frame.net6)={vdd}
-.ic v(xnotch.xsequencer.xff_frames0.net5)=0 v(xnotch.xsequencer.xff_frames0.net6)={vdd}
-.ic v(xnotch.xsequencer.xff_frames1.net5)=0 v(xnotch.xsequencer.xff_frames1.net6)={vdd}
-.ic v(xnotch.xsequencer.xff_frames2.net5)=0 v(xnotch.xsequencer.xff_frames2.net6)={vdd}
-.ic v(xnotch.xsequencer.xff_frames3.net5)=0 v(xnotch.xsequencer.xff_frames3.net6)={vdd}
-.ic v(xnotch.xsequencer.xff_frames4.net5)=0 v(xnotch.xsequencer.xff_frames4.net6)={vdd}
-.ic v(xnotch.xsequencer.xff_frames5.net5)=0 v(xnotch.xsequencer.xff_frames5.net6)={vdd}
+.ic v(xnotch.xsequencer.xff_count0.net5)={vdd} v(xnotch.xsequencer.xff_count0.net6)=0
+.ic v(xnotch.xsequencer.xff_count1.net5)={vdd} v(xnotch.xsequencer.xff_count1.net6)=0
+.ic v(xnotch.xsequencer.xff_count2.net5)={vdd} v(xnotch.xsequencer.xff_count2.net6)=0
+.ic v(xnotch.xsequencer.xff_count3.net5)={vdd} v(xnotch.xsequencer.xff_count3.net6)=0
+.ic v(xnotch.xsequencer.xff_count4.net5)={vdd} v(xnotch.xsequencer.xff_count4.net6)=0
+.ic v(xnotch.xsequencer.xff_count5.net5)={vdd} v(xnotch.xsequencer.xff_count5.net6)=0
+.ic v(xnotch.xsequencer.xff_count6.net5)={vdd} v(xnotch.xsequencer.xff_count6.net6)=0
 .ic v(xnotch.xsequencer.xff_code_a0.net5)={vdd * (code - 2 * floor(code / 2))}
 + v(xnotch.xsequencer.xff_code_a0.net6)={vdd * (1 - code + 2 * floor(code / 2))}
 .ic v(xnotch.xsequencer.xff_code_a1.net5)={vdd * (floor(code / 2) - 2 * floor(code / 4))}

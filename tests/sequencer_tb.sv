@@ -3,8 +3,8 @@
 module sequencer_tb;
 
   localparam real PERIOD = 2.0;
-  localparam int SYNC = 2;
-  localparam int HOLD_OFF = 128;
+  localparam int SYNC = 1;
+  localparam int HOLD_OFF = 127;
 
   logic       ck = 1'b0;
   logic       rst_n = 1'b0;
@@ -55,15 +55,16 @@ module sequencer_tb;
       edges <= edges + 1;
       if (edges + 1 > SYNC) begin
         ph_model <= !ph_model;
-        // phase A's frame edge is the one where ph rises, phase B's the one where it falls
+        // phase A's frame edge is the one where ph rises, phase B's the one where it falls,
+        // and phase B takes phase A's copy
         if (!ph_model) begin
           edge_a = $realtime;
           code_a_model <= code;
           mode_a_model <= mode;
         end else begin
           edge_b = $realtime;
-          code_b_model <= code;
-          mode_b_model <= mode;
+          code_b_model <= code_a_model;
+          mode_b_model <= mode_a_model;
         end
       end
       if (edges + 1 >= SYNC + HOLD_OFF) en_model <= 1'b1;
@@ -123,8 +124,8 @@ module sequencer_tb;
     if (watch_b) fail("phase B's bank or select moved inside its frame");
 
   task automatic phase_b_frame(logic [3:0] first_code, logic first_mode, logic [3:0] next_code, logic next_mode);
-    // set up ahead of a phase B edge
-    wait (ph === 1'b1);
+    // set up ahead of a phase A edge, so that both copies hold it
+    @(negedge ph);
     @(negedge ck);
     code = first_code;
     mode = first_mode;
