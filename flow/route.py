@@ -32,6 +32,11 @@ export HOLD_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 
+# The deck's density rules are global. Metal3 in the core stays near 10 %, so a 70 um margin of kit
+# fill around it is what brings every layer of the die above 35 %.
+export CORE_MARGIN = 70
+export IO_CONSTRAINTS = {WORK}/io.tcl
+
 # the Liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
@@ -61,6 +66,13 @@ set_load 0.015 [all_outputs]
 set_false_path -from [get_ports rst_n]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
+"""
+
+# Pins spread along whole edges left their wires across the margin on Metal3 and kept the die
+# below the kit's 35 % global density, so they are gathered near the middle of two edges.
+IO = """\
+set_io_pin_constraint -direction input -region left:60-84
+set_io_pin_constraint -direction output -region right:60-84
 """
 
 TRACKS = "\n".join(
@@ -118,9 +130,9 @@ def route_violations(logs):
     return int(metrics[key])
 
 
-def drc_violations(reports):
-    """Violations of the KLayout deck, and how many of them are of its global density rules."""
-    database = ElementTree.parse(reports / "6_drc.lyrdb").getroot()
+def drc_violations(report):
+    """Violations of the KLayout deck, and how many of them are of its density rules."""
+    database = ElementTree.parse(report).getroot()
     items = database.find("items")
     if items is None:
         sys.exit("KLayout report has no items list")
@@ -136,20 +148,29 @@ def main():
     flow_home = Path(os.environ["FLOW_HOME"])
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
-    for name, text in (("config.mk", CONFIG), ("sequencer.sdc", SDC), ("tracks.tcl", TRACKS),
+    for name, text in (("config.mk", CONFIG), ("sequencer.sdc", SDC), ("io.tcl", IO), ("tracks.tcl", TRACKS),
                        ("fastroute.tcl", FASTROUTE), ("slack.tcl", SLACK)):
         (WORK / name).write_text(text)
 
-    # stock flow to the routed, filled layout, then its KLayout DRC
+    # stock flow to the routed layout with the platform's metal fill
     make = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={WORK}/config.mk", f"WORK_HOME={WORK}"]
     run(make + ["finish"], WORK / "finish.log")
-    run(make + ["drc"], WORK / "drc.log")
 
+    # kit fill, then the platform's KLayout deck on the filled layout
     tail = Path(PLATFORM) / "sequencer" / "base"
-    slack = {corner: corner_slack(corner, WORK / "results" / tail, flow_home / "platforms" / PLATFORM)
-             for corner in CORNERS}
+    platform_dir = flow_home / "platforms" / PLATFORM
+    klayout = {"KLAYOUT_PATH": str(Path(os.environ["PDK_ROOT"]) / PLATFORM / "libs.tech" / "klayout"),
+               "PDK": PLATFORM}
+    filled = WORK / "sequencer_filled.gds"
+    run(["klayout", "-zz", "-n", "sg13g2", "-rd", f"output_file={filled}", "-r", str(ROOT / "flow" / "fill.py"),
+         str(WORK / "results" / tail / "6_final.gds")], WORK / "fill.log", **klayout)
+    report = WORK / "drc.lyrdb"
+    run(["klayout", "-zz", "-rd", f"in_gds={filled}", "-rd", f"report_file={report}",
+         "-r", str(platform_dir / "drc" / "sg13g2_minimal.lydrc")], WORK / "drc.log", **klayout)
+
+    slack = {corner: corner_slack(corner, WORK / "results" / tail, platform_dir) for corner in CORNERS}
     routed = route_violations(WORK / "logs" / tail)
-    drc, density = drc_violations(WORK / "reports" / tail)
+    drc, density = drc_violations(report)
 
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slack[corner]['setup']:.4f}")
