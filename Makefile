@@ -11,7 +11,7 @@ JOBS ?= 8
 
 export PDK_ROOT
 
-.PHONY: all model null-sweep error-budget python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core plots clean model-corners flow
+.PHONY: all model null-sweep error-budget python test logic-reset logic-bench logic-figures notch spur-mismatch reset-run crossed layout core plots clean model-corners
 
 all: $(BUILD)/sequencer.spice model
 
@@ -24,14 +24,10 @@ $(BUILD)/python.stamp: requirements.txt | $(BUILD)
 	touch $@
 
 # measurement code and logic benches
-test: all python model logic-reset logic-bench
+test: python model logic-reset logic-bench
 	$(PYTHON) -m pytest -q tests
 
 logic-figures: logic-reset logic-bench
-
-# sequencer placed and routed by the stock OpenROAD flow, slack at its slow and fast corners
-flow:
-	$(PYTHON) flow/route.py
 
 # null depth at typical, whole circuit on transistors
 notch: all python layout
@@ -121,7 +117,7 @@ $(BUILD)/notch_run.vvp: model/notch_model.sv model/notch_run.sv | $(BUILD)
 $(BUILD)/sequencer_reset_tb.vvp: tests/sequencer_reset_tb.sv rtl/sequencer.sv | $(BUILD)
 	$(IVERILOG) -o $@ $^
 
-$(BUILD)/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv model/notch_model.sv | $(BUILD)
+$(BUILD)/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv | $(BUILD)
 	$(IVERILOG) -o $@ $^
 
 logic-reset: $(BUILD)/sequencer_reset_tb.vvp

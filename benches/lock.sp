@@ -8,13 +8,13 @@ vsupply vdd 0 pwl(0 {vdd} {step_at} {vdd} {step_at + 50p} {vdd + step})
 vph ph 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 vphf ph_f 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
 vreset rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
-vmode mode 0 {vdd * mode}
+vmode mode_q 0 {vdd * mode}
 vc0 c0 0 {vdd * (code - 2 * floor(code / 2))}
 vc1 c1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vc2 c2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vc3 c3 0 {vdd * floor(code / 8)}
 
-xedges ph ph_f mode mode rep_a dl_a rep_b dl_b vsn vsp go_a go_b
+xedges ph ph_f mode_q rep_a dl_a rep_b dl_b vsn vsp go_a go_b
 + trk1_a trk2s_a trk2x_a trk1_b trk2s_b trk2x_b conv_a conv_b force_a force_b clr_a clr_b vdd 0 edge_gen
 xrep_a go_a rep_a 0 0 0 0 vsn vsp vdd 0 delay_line
 xdl_a go_a dl_a c0 c1 c2 c3 vsn vsp vdd 0 delay_line

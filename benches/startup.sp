@@ -7,8 +7,8 @@ vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vph ph 0 pulse(0 {vdd} {ramp + 1n} 50p 50p 1.95n 4n)
 vphf ph_f 0 pulse(0 {vdd} {ramp + 2n} 50p 50p 1.95n 4n)
 vreset rst_n 0 pwl(0 0 {ramp} 0 {ramp + 50p} {vdd})
-vmode mode 0 0
-xedges ph ph_f mode mode rep_a dl_a rep_b dl_b vsn vsp go_a go_b
+vmode mode_q 0 0
+xedges ph ph_f mode_q rep_a dl_a rep_b dl_b vsn vsp go_a go_b
 + trk1_a trk2s_a trk2x_a trk1_b trk2s_b trk2x_b conv_a conv_b force_a force_b clr_a clr_b vdd 0 edge_gen
 xrep_a go_a rep_a 0 0 0 0 vsn vsp vdd 0 delay_line
 xdl_a go_a dl_a vdd vdd vdd vdd vsn vsp vdd 0 delay_line

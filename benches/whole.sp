@@ -43,39 +43,22 @@ cstop stop 0 100f
 * servo at its locked control
 .ic v(xnotch.xservo.vctl)={vctl}
 
-* sequencer past its hold-off, phases as in reset with the count stopped at all ones, and both
-* phases' registers holding code and mode
+* sequencer past its hold-off, phases as in reset, registers holding code and mode
 * each flop is set on its slave (net5, equal to q) and its master (net6, the inverse), so the
 * operating point cannot settle either latch the other way
+.ic v(xnotch.xsequencer.xff_sync0.net5)={vdd} v(xnotch.xsequencer.xff_sync0.net6)=0
 .ic v(xnotch.xsequencer.xff_rst_sync_n.net5)={vdd} v(xnotch.xsequencer.xff_rst_sync_n.net6)=0
 .ic v(xnotch.xsequencer.xff_en.net5)={vdd} v(xnotch.xsequencer.xff_en.net6)=0
 .ic v(xnotch.xsequencer.xff_ph.net5)=0 v(xnotch.xsequencer.xff_ph.net6)={vdd}
 .ic v(xnotch.xsequencer.xff_ph_f.net5)=0 v(xnotch.xsequencer.xff_ph_f.net6)={vdd}
-.ic v(xnotch.xsequencer.xff_count0.net5)={vdd} v(xnotch.xsequencer.xff_count0.net6)=0
-.ic v(xnotch.xsequencer.xff_count1.net5)={vdd} v(xnotch.xsequencer.xff_count1.net6)=0
-.ic v(xnotch.xsequencer.xff_count2.net5)={vdd} v(xnotch.xsequencer.xff_count2.net6)=0
-.ic v(xnotch.xsequencer.xff_count3.net5)={vdd} v(xnotch.xsequencer.xff_count3.net6)=0
-.ic v(xnotch.xsequencer.xff_count4.net5)={vdd} v(xnotch.xsequencer.xff_count4.net6)=0
-.ic v(xnotch.xsequencer.xff_count5.net5)={vdd} v(xnotch.xsequencer.xff_count5.net6)=0
-.ic v(xnotch.xsequencer.xff_count6.net5)={vdd} v(xnotch.xsequencer.xff_count6.net6)=0
-.ic v(xnotch.xsequencer.xff_code_a0.net5)={vdd * (code - 2 * floor(code / 2))}
-+ v(xnotch.xsequencer.xff_code_a0.net6)={vdd * (1 - code + 2 * floor(code / 2))}
-.ic v(xnotch.xsequencer.xff_code_a1.net5)={vdd * (floor(code / 2) - 2 * floor(code / 4))}
-+ v(xnotch.xsequencer.xff_code_a1.net6)={vdd * (1 - floor(code / 2) + 2 * floor(code / 4))}
-.ic v(xnotch.xsequencer.xff_code_a2.net5)={vdd * (floor(code / 4) - 2 * floor(code / 8))}
-+ v(xnotch.xsequencer.xff_code_a2.net6)={vdd * (1 - floor(code / 4) + 2 * floor(code / 8))}
-.ic v(xnotch.xsequencer.xff_code_a3.net5)={vdd * (floor(code / 8))}
-+ v(xnotch.xsequencer.xff_code_a3.net6)={vdd * (1 - floor(code / 8))}
-.ic v(xnotch.xsequencer.xff_mode_a.net5)={vdd * mode} v(xnotch.xsequencer.xff_mode_a.net6)={vdd * (1 - mode)}
-.ic v(xnotch.xsequencer.xff_code_b0.net5)={vdd * (code - 2 * floor(code / 2))}
-+ v(xnotch.xsequencer.xff_code_b0.net6)={vdd * (1 - code + 2 * floor(code / 2))}
-.ic v(xnotch.xsequencer.xff_code_b1.net5)={vdd * (floor(code / 2) - 2 * floor(code / 4))}
-+ v(xnotch.xsequencer.xff_code_b1.net6)={vdd * (1 - floor(code / 2) + 2 * floor(code / 4))}
-.ic v(xnotch.xsequencer.xff_code_b2.net5)={vdd * (floor(code / 4) - 2 * floor(code / 8))}
-+ v(xnotch.xsequencer.xff_code_b2.net6)={vdd * (1 - floor(code / 4) + 2 * floor(code / 8))}
-.ic v(xnotch.xsequencer.xff_code_b3.net5)={vdd * (floor(code / 8))}
-+ v(xnotch.xsequencer.xff_code_b3.net6)={vdd * (1 - floor(code / 8))}
-.ic v(xnotch.xsequencer.xff_mode_b.net5)={vdd * mode} v(xnotch.xsequencer.xff_mode_b.net6)={vdd * (1 - mode)}
+.ic v(xnotch.xsequencer.xff_c0.net5)={vdd * (code - 2 * floor(code / 2))}
++ v(xnotch.xsequencer.xff_c0.net6)={vdd * (1 - code + 2 * floor(code / 2))}
+.ic v(xnotch.xsequencer.xff_c1.net5)={vdd * (floor(code / 2) - 2 * floor(code / 4))}
++ v(xnotch.xsequencer.xff_c1.net6)={vdd * (1 - floor(code / 2) + 2 * floor(code / 4))}
+.ic v(xnotch.xsequencer.xff_c2.net5)={vdd * (floor(code / 4) - 2 * floor(code / 8))}
++ v(xnotch.xsequencer.xff_c2.net6)={vdd * (1 - floor(code / 4) + 2 * floor(code / 8))}
+.ic v(xnotch.xsequencer.xff_c3.net5)={vdd * floor(code / 8)} v(xnotch.xsequencer.xff_c3.net6)={vdd * (1 - floor(code / 8))}
+.ic v(xnotch.xsequencer.xff_mode_q.net5)={vdd * mode} v(xnotch.xsequencer.xff_mode_q.net6)={vdd * (1 - mode)}
 .save v(start) v(stop) v(vdd) v(xnotch.trk1_a) v(xnotch.trk2s_a) v(xnotch.trk2x_a) v(xnotch.trk1_b)
 + v(xnotch.trk2s_b) v(xnotch.trk2x_b) v(xnotch.xservo.vctl) v(xnotch.conv_a) v(xnotch.s1p_a)
 + v(xnotch.s1n_a) v(xnotch.s2p_a) v(xnotch.s2n_a) v(xnotch.xvtc_a.hit_1p)

@@ -53,9 +53,7 @@ Ports
      - time-coded sample pair at 500 MS/s, the rising edges carry the sample
 
 The benches load each output with 100 fF. After reset the sequencer holds every conversion off
-for a fixed 128 clock periods (256 ns), so rst_n must stay low until the supply is up. Code and
-mode are taken into phase A's copy at the clock edge that opens its frame and into phase B's copy
-one edge later, so a change reaches each phase at a frame boundary.
+for a fixed 64 frames (256 ns), so rst_n must stay low until the supply is up.
 
 Frame timing
 ------------
@@ -219,22 +217,22 @@ with their reason.
      - met
    * - flow_setup
      - min 0 ns
-     - 0.419
-     - 0.419 (worst of the slow and fast Liberty corners)
-     - routed, make flow 2026-12-22
-     - met
+     - not measured
+     -
+     - no flow run
+     - open
    * - flow_hold
      - min 0 ns
-     - 0.127
-     - 0.127 (worst of the slow and fast Liberty corners)
-     - routed, make flow 2026-12-22
-     - met
+     - not measured
+     -
+     - no flow run
+     - open
    * - flow_violations
      - max 0
-     - 0
-     - 0 (worst of the slow and fast Liberty corners)
-     - routed, make flow 2026-12-22
-     - met
+     - not measured
+     -
+     - no flow run
+     - open
    * - delay_step
      - min 80 max 120 ps
      - 87.5
@@ -490,10 +488,10 @@ multipliers counted.
      - 300
      - 16 x 12
    * - sequencer
-     - 142 (sequencer of fe6684b)
+     - 142
      - 138
      - 300
-     - 776
+     - 528
    * - bias
      - 79
      - 79
@@ -841,9 +839,6 @@ Planted faults
    * - undamped_decap (``signoff/notch.toml``)
      - the damping branch's capacitors placed on vdd, which leaves its rsil hanging
      - supply_q, at every corner
-   * - code_a_on_wrong_phase (``signoff/notch.toml``)
-     - phase A's code and mode copy enabled by ph instead of its inverse, so it loads at phase B's edge
-     - logic_bench
    * - channel2_wire_load (``signoff/notch.toml``)
      - 50 fF in place of 5 fF on channel 2's held nodes of phase A in the wire loads
      - model_null, at every corner, through the model's parameters

@@ -223,14 +223,8 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - One code and mode register for both phases changes phase B's bank or input half while it
        still tracks.
      - medium
-     - Every flop of the sequencer is clocked by ck. Phase A's copy of code and mode loads at the
-       edge where ph rises, and phase B's copy takes phase A's at the next edge, where ph falls,
-       so each holds from its own frame edge to the next. notch_top carries code_a and code_b to
-       the lines of each phase and mode_a and mode_b to edge_gen.
-     - logic bench: for all 32 values of code and mode and their complements, a change one clock
-       period before a phase-A edge leaves phase B's copy constant through its frame, and the
-       behavioural model driven by the sequencer orders every frame's START and STOP by its own
-       phase's mode (RTL in Icarus, 2026-12-22); planted fault code_a_on_wrong_phase
+     - Open.
+     - pending (phase_registers)
    * - D5
      - A damping branch on 21.6 pF cannot hold the ringing near 10 mV p-p.
      - medium

@@ -8,8 +8,8 @@ from collections import Counter
 from pathlib import Path
 
 PORTS = ["ck", "rst_n", "code0", "code1", "code2", "code3", "mode", "ph", "ph_f", "en",
-         "code_a0", "code_a1", "code_a2", "code_a3", "code_b0", "code_b1", "code_b2", "code_b3",
-         "mode_a", "mode_b"]
+         "c0", "c1", "c2", "c3", "mode_q"]
+RENAME = {"code_q": "c"}
 SUPPLY = {"VDD": "vdd", "VSS": "vss"}
 
 
@@ -23,6 +23,7 @@ def kit_pins(path):
 
 
 def spice_name(name, index, width):
+    name = RENAME.get(name, name)
     name = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\"))
     return f"{name}{index}" if width > 1 else name
 

@@ -5,8 +5,7 @@ set liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "build"}]
 
 read_liberty -lib $liberty
-read_slang --keep-hierarchy rtl/sequencer.sv
-setattr -mod -set keep_hierarchy 1 select_driver*
+read_slang rtl/sequencer.sv
 synth -top sequencer -flatten
 
 # flops, then logic
@@ -14,11 +13,6 @@ synth -top sequencer -flatten
 dfflibmap -liberty $liberty -dont_use *sdf*
 opt -purge
 abc -liberty $liberty -dont_use *sdf* -dont_use *dly*
-opt_clean -purge
-
-# one flat netlist once mapped
-setattr -mod -unset keep_hierarchy *
-flatten
 opt_clean -purge
 
 check -assert

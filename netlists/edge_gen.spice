@@ -1,14 +1,10 @@
-.subckt edge_gen ph ph_f mode_a mode_b rep_a dl_a rep_b dl_b vsn vsp go_a go_b trk1_a trk2s_a trk2x_a trk1_b trk2s_b trk2x_b conv_a conv_b force_a force_b clr_a clr_b vdd vss
+.subckt edge_gen ph ph_f mode_q rep_a dl_a rep_b dl_b vsn vsp go_a go_b trk1_a trk2s_a trk2x_a trk1_b trk2s_b trk2x_b conv_a conv_b force_a force_b clr_a clr_b vdd vss
 
 * frame edges, each side drives eight gate inputs
 * ph_comp takes three inverters from ph, the last a copy of ph_true's, so both frames start
 * within 6 ps of each other; a pass gate from ph_n held ph_comp through two devices at zero
 * drain-source voltage and stopped the solver
 * 1.2u/0.6u: ph_true 122 ps after ph at tt
-* 2.8u of cap_cmim stands in for the register clock pins that ph drove when these stages were
-* sized. Without it ph's edges took 70 ps instead of 160 ps and go_a came 61 ps early, which cut
-* phase A's channel 1 window below 1 ns at slow_cold
-xcph ph vss cap_cmim w=2.8u l=2.8u
 xpphn ph_n ph vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xnphn ph_n ph vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xppht ph_true ph_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -176,11 +172,8 @@ xnclrbb clr_b ph_f_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 * track windows into 20 fF: 1.5u nmos for the sampling edge, 6u pmos to open within 0.1 ns
 * channel 1 uses the same gate with its select at the enabling level, and a dummy gate
 * loads each rep line like the two gates on its dl line
-* each phase's selects follow its own mode register only
-xpmodea mode_a_n mode_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnmodea mode_a_n mode_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpmodeb mode_b_n mode_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnmodeb mode_b_n mode_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpmode mode_n mode_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnmode mode_n mode_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpt1as t1a_top vss vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt1al t1a_mid rep_a t1a_top vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt1ab trk1_a busy_a t1a_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -193,18 +186,18 @@ xpt1dab trk1_dummy_a busy_a t1da_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2
 xnt1dal trk1_dummy_a rep_a vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnt1dab trk1_dummy_a busy_a vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xnt1das trk1_dummy_a vdd vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xpt2sas t2sa_top mode_a vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpt2sas t2sa_top mode_q vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt2sal t2sa_mid dl_a t2sa_top vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt2sab trk2s_a busy_a t2sa_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnt2sal trk2s_a dl_a vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnt2sab trk2s_a busy_a vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xnt2sas trk2s_a mode_a vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xpt2xas t2xa_top mode_a_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xnt2sas trk2s_a mode_q vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xpt2xas t2xa_top mode_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt2xal t2xa_mid dl_a t2xa_top vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt2xab trk2x_a busy_a t2xa_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnt2xal trk2x_a dl_a vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnt2xab trk2x_a busy_a vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xnt2xas trk2x_a mode_a_n vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xnt2xas trk2x_a mode_n vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xpt1bs t1b_top vss vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt1bl t1b_mid rep_b t1b_top vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt1bb trk1_b busy_b t1b_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -217,17 +210,17 @@ xpt1dbb trk1_dummy_b busy_b t1db_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2
 xnt1dbl trk1_dummy_b rep_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnt1dbb trk1_dummy_b busy_b vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xnt1dbs trk1_dummy_b vdd vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xpt2sbs t2sb_top mode_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpt2sbs t2sb_top mode_q vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt2sbl t2sb_mid dl_b t2sb_top vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt2sbb trk2s_b busy_b t2sb_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnt2sbl trk2s_b dl_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnt2sbb trk2s_b busy_b vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xnt2sbs trk2s_b mode_b vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xpt2xbs t2xb_top mode_b_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xnt2sbs trk2s_b mode_q vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xpt2xbs t2xb_top mode_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt2xbl t2xb_mid dl_b t2xb_top vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpt2xbb trk2x_b busy_b t2xb_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnt2xbl trk2x_b dl_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnt2xbb trk2x_b busy_b vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xnt2xbs trk2x_b mode_b_n vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xnt2xbs trk2x_b mode_n vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 .ends edge_gen

@@ -2,16 +2,15 @@
 
 * clock and frame logic
 xclock clk ck vdd vss clock_rx
-xsequencer ck rst_n code0 code1 code2 code3 mode ph ph_f en
-+ code_a0 code_a1 code_a2 code_a3 code_b0 code_b1 code_b2 code_b3 mode_a mode_b vdd vss sequencer
-xedges ph ph_f mode_a mode_b rep_a dl_a rep_b dl_b vsn vsp go_a go_b
+xsequencer ck rst_n code0 code1 code2 code3 mode ph ph_f en c0 c1 c2 c3 mode_q vdd vss sequencer
+xedges ph ph_f mode_q rep_a dl_a rep_b dl_b vsn vsp go_a go_b
 + trk1_a trk2s_a trk2x_a trk1_b trk2s_b trk2x_b conv_a conv_b force_a force_b clr_a clr_b vdd vss edge_gen
 
 * sampling delays, replicas with their bank switches present and off
 xrep_a go_a rep_a vss vss vss vss vsn vsp vdd vss delay_line
-xdl_a go_a dl_a code_a0 code_a1 code_a2 code_a3 vsn vsp vdd vss delay_line
+xdl_a go_a dl_a c0 c1 c2 c3 vsn vsp vdd vss delay_line
 xrep_b go_b rep_b vss vss vss vss vsn vsp vdd vss delay_line
-xdl_b go_b dl_b code_b0 code_b1 code_b2 code_b3 vsn vsp vdd vss delay_line
+xdl_b go_b dl_b c0 c1 c2 c3 vsn vsp vdd vss delay_line
 
 * servo and bias
 * go_a also drives the code-15 replica, whose ramp kicks vsn in phase A only. replica_load gives
@@ -52,7 +51,6 @@ xdecap vdd vss supply_decap
 xwires in1p in1n in2p in2n s1p_a s1n_a s2p_a s2n_a s1p_b s1n_b s2p_b s2n_b
 + trk1_a trk2s_a trk2x_a trk1_b trk2s_b trk2x_b go_a go_b rep_a dl_a rep_b dl_b
 + rep15 conv_a force_a clr_a conv_b force_b clr_b vsn vsp ivtc_a ivtc_b ck
-+ ph ph_f en code_a0 code_a1 code_a2 code_a3 code_b0 code_b1 code_b2 code_b3 mode_a mode_b
-+ start_a start_b stop_a stop_b vss wire_loads
++ ph ph_f en c0 c1 c2 c3 mode_q start_a start_b stop_a stop_b vss wire_loads
 
 .ends notch_top

@@ -2,8 +2,7 @@
 + in1p in1n in2p in2n s1p_a s1n_a s2p_a s2n_a s1p_b s1n_b s2p_b s2n_b
 + trk1_a trk2s_a trk2x_a trk1_b trk2s_b trk2x_b go_a go_b rep_a dl_a rep_b dl_b
 + rep15 conv_a force_a clr_a conv_b force_b clr_b vsn vsp ivtc_a ivtc_b ck
-+ ph ph_f en code_a0 code_a1 code_a2 code_a3 code_b0 code_b1 code_b2 code_b3 mode_a mode_b
-+ start_a start_b stop_a stop_b
++ ph ph_f en c0 c1 c2 c3 mode_q start_a start_b stop_a stop_b
 + vss
 * inputs to eight switches each
 xw_in1p in1p vss cparasitic c=20f
@@ -51,16 +50,11 @@ xw_ck ck vss cparasitic c=5f
 xw_ph ph vss cparasitic c=5f
 xw_ph_f ph_f vss cparasitic c=5f
 xw_en en vss cparasitic c=5f
-xw_code_a0 code_a0 vss cparasitic c=5f
-xw_code_a1 code_a1 vss cparasitic c=5f
-xw_code_a2 code_a2 vss cparasitic c=5f
-xw_code_a3 code_a3 vss cparasitic c=5f
-xw_code_b0 code_b0 vss cparasitic c=5f
-xw_code_b1 code_b1 vss cparasitic c=5f
-xw_code_b2 code_b2 vss cparasitic c=5f
-xw_code_b3 code_b3 vss cparasitic c=5f
-xw_mode_a mode_a vss cparasitic c=5f
-xw_mode_b mode_b vss cparasitic c=5f
+xw_c0 c0 vss cparasitic c=5f
+xw_c1 c1 vss cparasitic c=5f
+xw_c2 c2 vss cparasitic c=5f
+xw_c3 c3 vss cparasitic c=5f
+xw_mode_q mode_q vss cparasitic c=5f
 * core outputs
 xw_start_a start_a vss cparasitic c=5f
 xw_start_b start_b vss cparasitic c=5f

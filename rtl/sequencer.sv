@@ -6,69 +6,57 @@ module sequencer (
   output logic       ph,
   output logic       ph_f,
   output logic       en,
-  output logic [3:0] code_a,
-  output logic [3:0] code_b,
-  output logic       mode_a,
-  output logic       mode_b
+  output logic [3:0] code_q,
+  output logic       mode_q
 );
 
-  // reset release
-  // One stage is enough here: reset is released once, at power-up, and every state the flops
-  // below can wake in is a legal one, so a late release costs at most one clock period.
-  logic rst_sync_n;
+  // reset synchroniser
+  logic [1:0] sync;
+  logic       rst_sync_n;
 
   always_ff @(posedge ck or negedge rst_n)
-    if (!rst_n) rst_sync_n <= 1'b0;
-    else        rst_sync_n <= 1'b1;
+    if (!rst_n) sync <= 2'b00;
+    else        sync <= {sync[0], 1'b1};
+
+  assign rst_sync_n = sync[1];
 
   // phases
-  logic ph_n;
-
-  select_driver driver (.phase(ph), .select(ph_n));
-
   always_ff @(posedge ck or negedge rst_sync_n)
     if (!rst_sync_n) ph <= 1'b0;
-    else             ph <= ph_n;
+    else             ph <= !ph;
 
   always_ff @(negedge ck or negedge rst_sync_n)
     if (!rst_sync_n) ph_f <= 1'b0;
     else             ph_f <= ph;
 
-  // code and mode, one copy a phase
-  // Phase A loads at the edge where ph rises. Phase B copies phase A one edge later, where ph
-  // falls, so it needs no enable and both phases of a frame pair use the same code.
-  always_ff @(posedge ck or negedge rst_sync_n)
-    if (!rst_sync_n) {code_a, mode_a} <= '0;
-    else if (ph_n)   {code_a, mode_a} <= {code, mode};
+  // frame register, clocked by ph to save an enable mux on every bit
+  always_ff @(posedge ph or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      code_q <= 4'd0;
+      mode_q <= 1'b0;
+    end else begin
+      code_q <= code;
+      mode_q <= mode;
+    end
 
-  always_ff @(posedge ck or negedge rst_sync_n)
-    if (!rst_sync_n) {code_b, mode_b} <= '0;
-    else             {code_b, mode_b} <= {code_a, mode_a};
+  // hold-off of 64 frames, rippled from the falling edges of ph
+  // 256 ns outlasts the servo's slowest lock after release (about 140 ns at slow_hot).
+  // en rises 128 clock periods after release and up to a few ns after its clock edge, so it is
+  // never timed against ck
+  logic [5:0] frames;
 
-  // hold-off
-  // A 7-bit maximal-length shift register (x^7 + x^6 + 1, XNOR feedback) runs 127 clock periods
-  // from zero to 7'h40, where en is set. After that it fills with ones, which the XNOR feedback
-  // holds, so no flop of the count toggles once the outputs are enabled.
-  logic [6:0] count;
+  always_ff @(negedge ph or negedge rst_sync_n)
+    if (!rst_sync_n) frames[0] <= 1'b0;
+    else             frames[0] <= !frames[0];
 
-  always_ff @(posedge ck or negedge rst_sync_n)
-    if (!rst_sync_n) count <= '0;
-    else             count <= {count[5:0], !(count[6] ^ count[5]) | en};
+  for (genvar stage = 1; stage < 6; stage++) begin : ripple
+    always_ff @(negedge frames[stage - 1] or negedge rst_sync_n)
+      if (!rst_sync_n) frames[stage] <= 1'b0;
+      else             frames[stage] <= !frames[stage];
+  end
 
-  always_ff @(posedge ck or negedge rst_sync_n)
-    if (!rst_sync_n)         en <= 1'b0;
-    else if (count == 7'h40) en <= 1'b1;
-
-endmodule
-
-// The register selects hang on this inverter rather than on ph, so that ph drives one gate in
-// the sequencer and keeps the load that edge_gen was sized for. Synthesis keeps it as a module
-// until mapping, because the mapper would otherwise move the selects onto ph.
-module select_driver (
-  input  logic phase,
-  output logic select
-);
-
-  assign select = !phase;
+  always_ff @(negedge frames[5] or negedge rst_sync_n)
+    if (!rst_sync_n) en <= 1'b0;
+    else             en <= 1'b1;
 
 endmodule

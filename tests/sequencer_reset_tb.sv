@@ -6,14 +6,14 @@ module sequencer_reset_tb;
   logic       rst_n;
   logic [3:0] code = 4'd9;
   logic       mode = 1'b1;
-  logic       ph, ph_f, en, mode_a, mode_b;
-  logic [3:0] code_a, code_b;
+  logic       ph, ph_f, en, mode_q;
+  logic [3:0] code_q;
 
-  sequencer dut (.ck, .rst_n, .code, .mode, .ph, .ph_f, .en, .code_a, .code_b, .mode_a, .mode_b);
+  sequencer dut (.ck, .rst_n, .code, .mode, .ph, .ph_f, .en, .code_q, .mode_q);
 
-  logic [12:0] outputs;
-  logic [12:0] unknown = '0;
-  assign outputs = {ph, ph_f, en, code_a, code_b, mode_a, mode_b};
+  logic [14:0] outputs;
+  logic [14:0] unknown = '0;
+  assign outputs = {ph, ph_f, en, code_q, mode_q};
 
   task automatic check();
     for (int i = 0; i < $bits(outputs); i++)
