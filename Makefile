@@ -117,7 +117,7 @@ $(BUILD)/notch_run.vvp: model/notch_model.sv model/notch_run.sv | $(BUILD)
 $(BUILD)/sequencer_reset_tb.vvp: tests/sequencer_reset_tb.sv rtl/sequencer.sv | $(BUILD)
 	$(IVERILOG) -o $@ $^
 
-$(BUILD)/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv | $(BUILD)
+$(BUILD)/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv model/notch_model.sv | $(BUILD)
 	$(IVERILOG) -o $@ $^
 
 logic-reset: $(BUILD)/sequencer_reset_tb.vvp

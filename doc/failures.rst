@@ -745,3 +745,239 @@ converters, switches and output stage and leaves out the lines, edge_gen, the se
 sequencer, which draw from the same supply. Agreement within 3 dB at a 46.5 dB null needs the
 residue within about 40 %, which is 0.2 % of gain, and the swing is not known to that accuracy
 from block runs. The model is kept with attempt 3, and model_agreement stays open.
+
+One frame register for both phases
+----------------------------------
+
+The sequencer held the delay code and the mode in one register, clocked by ph, so it loaded at
+phase A's frame edge. Phase B was still tracking then, and a change of code or mode switched its
+bank or its input half in the middle of its frame. The same register and the hold-off counter,
+which rippled from ph and its own bits, gave the flow generated clocks to constrain.
+
+Every flop is now clocked by ck, and ph_f by its inverse. Phase A's copy of code and mode loads at
+the edge where ph rises. Phase B's copy takes phase A's copy at the next edge, where ph falls, so
+it needs no enable, and the two phases of a frame pair always run on the same code. The hold-off
+is a 7-bit maximal-length shift register that reaches its last state 127 clock periods after
+release and then sets en, so en rises 128 periods (256 ns) after the release edge. The ripple
+counter's enable rose 261 ns after release, 84 ns after the servo's lock at slow_hot
+(``make reset-run``, commit 3f9392e). That run was not repeated with the shift register. Once en
+is set the register fills with ones and stops. One synchroniser stage releases reset, because it
+is released once at power-up and every state the other flops can wake in is legal.
+
+The logic bench changes code and mode one clock period before each phase A edge and checks that
+phase B's copy holds through its frame, for all 32 values and their complements. It also checks
+the hold-off length after two releases, and the reset bench fails on any unknown output.
+
+.. list-table:: Sequencer size (synthesised, kit cells)
+   :header-rows: 1
+
+   * - Version
+     - Flops
+     - Other cells
+     - MOS
+   * - one register for both phases, rippled hold-off
+     - 16
+     - 8
+     - 528
+   * - first cut on ck, both copies with enables, binary count
+     - 22
+     - 29
+     - 936
+   * - now
+     - 21
+     - 13
+     - 776
+
+The first cut took the register enables from ph itself. Its ten extra inputs delayed ph by about
+0.15 ns into edge_gen (clock_rx and sequencer deck, tt, schematic, 2026-12-21). A second toggle
+flop then drove the enables. The five selects that remain now hang on the inverter that feeds ph's
+own toggle, so ph drives one gate in the sequencer, as it did with the extra flop. Synthesis keeps
+that inverter as a module of its own until mapping, because the mapper otherwise moves the selects
+onto ph.
+
+Clock load of the synchronous sequencer
+---------------------------------------
+
+The first cut went from 4 to 22 clock pins, about 65 fF with the wire. With the 4u/2u driver of
+clock_rx the ck edges slowed from 32 to 128 ps (clock_rx and sequencer deck, tt, schematic,
+2026-12-21). The driver is now 12u/6u and the input inverter 6u/2u. In the same deck the ck edges
+take 44 ps rising and 33 ps falling, ph rises 14 ps and falls 5 ps earlier after its clock edge
+than before, and ph_f moves 4 ps later. The present sequencer has 21 clock pins and keeps that
+driver.
+
+Before the cap on ph of the next entry, the timing bench at tt read track_ns 1.0984 against 1.1358
+before the change and start_margin_ps 115.07 against 153.62, with no edge error or early crossing
+(timing bench, extracted array, tt, 2026-12-21, both runs).
+
+Edges of ph without the register clock pins
+-------------------------------------------
+
+With the synchronous sequencer the timing bench read track_ns 0.9862 at slow_cold against the 1 ns
+limit (timing bench, extracted array, slow_cold, 2026-12-21), where the CI run of commit 59a579b
+read 1.089. The short window was phase A's channel 1 window in the overrange run. ph no longer
+drives the clock pins of the five frame registers and the counter's inverter, so its edges took 70
+and 56 ps instead of 161 and 112 ps, and edge_gen, sized with the slower edges, put go_a 61 ps and
+go_b 40 ps earlier while the resets, which follow ph_f, stayed within 5 ps (whole circuit, timing
+bench's overrange deck cut to 26 ns with ph, ph_f and go saved, tt, 2026-12-21). The samples moved
+with go and the windows opened on time, so the windows shortened. Going back to the 4u/2u clock
+driver made it worse, 0.9767 ns (timing bench, slow_cold, 2026-12-21). edge_gen now loads ph with
+2.8u of cap_cmim, which gives edges of 120 and 96 ps and puts every go edge within 14 ps of where
+it was (same deck). 3.4u put them 22 to 33 ps late.
+
+With the cap the timing bench at slow_cold reads track_ns 1.0954, start_margin_ps 116.41,
+headroom_mv 331.29, rail_margin_mv 101.5, conversion_ns 1.1133 and no edge error or early crossing
+(timing bench, extracted array, slow_cold, 2026-12-21). At tt it reads track_ns 1.14 against 1.1358
+before the change, start_margin_ps 134.7 against 153.62, headroom_mv 219.22 against 219.52,
+rail_margin_mv 193.36 against 192.73 and conversion_ns 0.706 against 0.705, again with no edge
+error or early crossing (timing bench, extracted array, tt, 2026-12-21, both runs). The start
+margin at tt is phase B's. These runs were made before replica_load.
+
+The timing bench on the present sequencer, with replica_load, is compared below with the CI run of
+commit fe6684b, which has one register for both phases (timing bench, extracted array,
+2026-12-21).
+
+.. list-table:: Timing bench with the present sequencer
+   :header-rows: 1
+
+   * - Figure
+     - slow_hot, fe6684b
+     - slow_hot, now
+     - slow_cold, fe6684b
+     - slow_cold, now
+   * - track_ns
+     - 1.1540
+     - 1.1499
+     - 1.0970
+     - 1.0911
+   * - start_margin_ps
+     - 74.59
+     - 62.25
+     - 110.76
+     - 94.86
+
+Every row of the bench is met at both corners, with no edge error or early crossing. Now
+conversion_ns reads 1.1882 at slow_hot (1.1876 in fe6684b) and 1.1139 at slow_cold, headroom_mv
+257.48 and 331.52, and rail_margin_mv 108.82 and 100.79. The windows moved by 4 to 6 ps, but the
+start margin, which is phase B's, lost 12 ps at slow_hot and 16 ps at slow_cold. The first cut
+lost phase B's start margin at tt in the same way after the clock driver change, and no trim of it
+was tried.
+
+Density of the routed sequencer
+-------------------------------
+
+The sequencer routed with no violation, but the platform's KLayout deck reported 13, one for each
+of its global and 800 um tile density rules of Activ, GatPoly and Metal1 to Metal5 (flow bench,
+routed, 2026-12-21). Those rules hold for the whole die, and the block's die had only the
+platform's metal fill. The kit's filler macros fill only inside the holes of EdgeSeal, which a
+block lacks, so they added no shape when run on the final GDS.
+
+The flow script now draws a temporary EdgeSeal frame around the die, runs the kit's Activ,
+GatPoly, metal and top metal fillers inside it, removes the frame, and runs the platform's deck on
+the filled GDS. On a 98 um die that left Activ at 32.9 % and Metal1 to Metal5 between 25 and 33 %. The core stays near 10 % on Metal3 and the pins' wires cross the margin, so the pins are
+gathered near the middle of the left (inputs) and right (outputs) edges, and the core margin is
+70 um. Without the platform's metal fill the kit's filler reached less in the core and four rules
+failed, so both are used.
+
+.. list-table:: Density of the filled die, 203 by 203 um (flow bench, routed, 2026-12-21)
+   :header-rows: 1
+
+   * - Layer
+     - Density (%)
+     - Rule (%)
+   * - Activ
+     - 42.6
+     - 35 to 55
+   * - GatPoly
+     - 26.1
+     - at least 15
+   * - Metal1, Metal2
+     - 43.0, 43.1
+     - 35 to 60
+   * - Metal3
+     - 36.6
+     - 35 to 60
+   * - Metal4, Metal5
+     - 39.4, 39.5
+     - 35 to 60
+   * - TopMetal1, TopMetal2
+     - 41.4, 41.6
+     - 25 to 70
+
+The flow bench then reads 0 violations, a setup slack of 0.4191 ns and a hold slack of 0.1274 ns
+(slow 0.4191 and 0.3028 ns, fast 0.7623 and 0.1274 ns, with the 5 % derate). The margin is
+there only for the global rules of a die that holds nothing else. Metal3 is the layer closest to
+its limit.
+
+Null after the synchronous sequencer
+------------------------------------
+
+The notch bench at tt read a null of 43.01 dB with -0.706 % of gain error, -0.46 ps of timing
+error and 21.81 ps of delay spread, against 47.4 dB, -0.43 %, 0.9 ps and 20.7 ps in the CI run of
+commit 59a579b (notch bench, extracted array, tt, 2026-12-21, first cut with the cap on ph). Before
+the cap it read 44.52 dB with -0.578 % of gain error and 22.46 ps of spread (same bench and date).
+With replica_load the CI run of commit fe6684b reads 46.5 dB and -0.46 %, and its vdd swing is
+24.8 mV p-p.
+
+Each run below changes the sequencer, the clock driver or the cap on ph (notch bench, extracted
+array, tt, 2026-12-21).
+
+.. list-table:: Null at tt
+   :header-rows: 1
+
+   * - Run
+     - null_depth_db
+     - gain_error_pct
+     - timing_error_ps
+     - vdd_pp_mv
+   * - CI run of fe6684b, one register for both phases
+     - 46.5
+     - -0.46
+     - 2.0
+     - 24.8
+   * - present sequencer, 12u/6u clock driver, cap on ph
+     - 43.11
+     - -0.698
+     - -0.534
+     - 24.63
+   * - present sequencer without the cap on ph
+     - 43.27
+     - -0.673
+     - -2.164
+     - 25.30
+   * - present sequencer with the clock_rx of fe6684b (4u/2u driver)
+     - 45.09
+     - -0.547
+     - -1.652
+     - 24.66
+   * - sequencer of fe6684b, 12u/6u clock driver, no cap on ph
+     - 44.96
+     - -0.542
+     - 2.543
+     - 24.68
+   * - sequencer and clock_rx of fe6684b, no cap on ph
+     - 46.53
+     - -0.455
+     - 1.964
+     - 24.78
+
+The sequencer of fe6684b was synthesised from its own RTL and placed in the present top level with
+code_b and mode_b tied to phase A's outputs by 0 V sources, in scratch copies that are not part of
+the design. Every other netlist was the present one, so the selects of each phase stayed on their
+own mode net.
+
+With the sequencer and the clock driver of fe6684b the null returns to 46.53 dB, so the separate
+mode nets, the code nets of each phase and their wire loads cost nothing. The cap on ph changes
+nothing either. The clock driver and the sequencer's clock load each cost about 2 dB, and both act
+through the gain error, while the vdd swing over the record stays within 0.7 mV. The present
+sequencer clocks 21 flops from ck on every cycle, where the sequencer of fe6684b clocked 4, and the
+12u/6u driver charges that load with sharper edges. By a hand estimate a rising edge of ck now
+draws 0.2 to 0.3 pC from the IP's vdd, near the 0.37 pC of a boost edge. Channel 2's crossing moves
+with vdd about twice as much as channel 1's (design review, case E10), so a supply step at a clock
+edge that falls in a conversion shifts the two channels unequally. This mechanism is inferred from
+the runs, and the supply current at the clock edges was not probed.
+
+The null rows null_typ and null_typ_stretch are still met, and the cause is not repaired. The
+smaller clock driver gave back 2 dB but was not run through the timing bench, where the 4u/2u
+driver with the first cut had cut track_ns to 0.9767 ns at slow_cold before the cap on ph was
+added. Detector thresholds that follow vdd (design review, case E10) address the same
+sensitivity and were not tried here.

@@ -97,13 +97,13 @@ module notch_model (
     // START and STOP edges
     fork
       begin
-        #((edge_p - t0) * PS);
+        #((edge_p - $realtime / PS) * PS);
         if (phase_b) start_b = 1'b1; else start_a = 1'b1;
         #(PULSE * PS);
         if (phase_b) start_b = 1'b0; else start_a = 1'b0;
       end
       begin
-        #((edge_n - t0) * PS);
+        #((edge_n - $realtime / PS) * PS);
         if (phase_b) stop_b = 1'b1; else stop_a = 1'b1;
         #(PULSE * PS);
         if (phase_b) stop_b = 1'b0; else stop_a = 1'b0;
@@ -112,18 +112,26 @@ module notch_model (
   endtask
 
   // phase A on rising ph, phase B on falling ph, each with its own code and mode
+  // A phase's select and bank act until its channel 1 sampling instant, so its code and mode are
+  // read there, after the frame registers have settled from the ph edge.
   always @(posedge ph)
     if (en) begin
       origin = $realtime / PS;
       fork
-        frame($realtime / PS, sample_a, boost_a, offset_a, code_a, mode_a, 1'b0);
+        begin
+          #(sample_a * PS);
+          frame($realtime / PS - sample_a, sample_a, boost_a, offset_a, code_a, mode_a, 1'b0);
+        end
       join_none
     end
 
   always @(negedge ph)
     if (en)
       fork
-        frame($realtime / PS, sample_b, boost_b, offset_b, code_b, mode_b, 1'b1);
+        begin
+          #(sample_b * PS);
+          frame($realtime / PS - sample_b, sample_b, boost_b, offset_b, code_b, mode_b, 1'b1);
+        end
       join_none
 
 endmodule

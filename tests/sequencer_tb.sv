@@ -97,6 +97,91 @@ module sequencer_tb;
     end
   endtask
 
+  // the analog part as its behavioural model, on the sequencer's outputs
+  // A linear converter on a quiet supply, with channel 1 at zero and channel 2 held at +0.25 V,
+  // puts STOP 125 ps after START in a nulling frame and 125 ps before it in a beamforming one.
+  localparam real PAIR = 0.125;
+
+  logic start, stop;
+
+  notch_model analog (.ck, .ph, .en, .code_a(code_q), .code_b(code_q), .mode_a(mode_q), .mode_b(mode_q),
+                      .start, .stop);
+
+  initial begin
+    analog.sample_a = 0.3e-9;
+    analog.sample_b = 0.3e-9;
+    analog.boost_a = 1.5e-9;
+    analog.boost_b = 1.5e-9;
+    analog.offset_a = 0.1e-9;
+    analog.offset_b = 0.1e-9;
+    analog.delay_step = 0.1e-9;
+    analog.line1 = 0.0;
+    analog.line2 = 0.0;
+    analog.shift1 = 0.0;
+    analog.shift2 = 0.0;
+    analog.c1p = '{0.1e-9, 0.5e-9, 0.0, 0.0};
+    analog.c1n = '{0.1e-9, 0.5e-9, 0.0, 0.0};
+    analog.c2p = '{0.1e-9, 0.5e-9, 0.0, 0.0};
+    analog.c2n = '{0.1e-9, 0.5e-9, 0.0, 0.0};
+    analog.frequency = 1e3;
+    analog.amplitude1 = 0.0;
+    analog.amplitude2 = 0.5;
+    analog.arrival = -0.25e-3;
+    analog.ripple = 0.0;
+    analog.ripple_hz = 96e6;
+  end
+
+  task automatic fail(string message);
+    failures++;
+    if (failures <= 20) $display("%0.2f ns: %s", $realtime, message);
+  endtask
+
+  realtime start_at = -1.0;
+  realtime stop_at = -1.0;
+  realtime enable_fell = 0.0;
+  int starts = 0;
+  int stops = 0;
+  int edges_held_off = 0;
+  int frames_seen = 0;
+
+  always @(negedge en) enable_fell = $realtime;
+
+  always @(posedge start) begin
+    starts++;
+    start_at = $realtime;
+    if (!en && $realtime > enable_fell + PERIOD) edges_held_off++;
+  end
+
+  always @(posedge stop) begin
+    stops++;
+    stop_at = $realtime;
+    if (!en && $realtime > enable_fell + PERIOD) edges_held_off++;
+  end
+
+  // every frame from the second after the enable gives one pair, ordered by the frame's mode
+  realtime frame_at = -1.0;
+  logic frame_mode;
+  bit enabled_before = 1'b0;
+
+  always @(ph) begin
+    if (frame_at >= 0.0 && en && rst_n) begin
+      frames_seen++;
+      checks++;
+      if (starts != 1 || stops != 1)
+        fail($sformatf("%0d START and %0d STOP edges in the frame from %0.2f ns", starts, stops, frame_at));
+      else if (start_at < frame_at || stop_at < frame_at)
+        fail($sformatf("START or STOP before the frame from %0.2f ns", frame_at));
+      else if ((stop_at - start_at) * (frame_mode ? 1.0 : -1.0) - PAIR > 0.002
+               || (stop_at - start_at) * (frame_mode ? 1.0 : -1.0) - PAIR < -0.002)
+        fail($sformatf("STOP - START = %0.4f ns in the frame from %0.2f ns, mode %b", stop_at - start_at, frame_at, frame_mode));
+    end
+    frame_at = enabled_before && en && rst_n ? $realtime : -1.0;
+    enabled_before = en && rst_n;
+    starts = 0;
+    stops = 0;
+    #(PERIOD / 4) frame_mode = mode_model;
+  end
+
   int seed = 7;
 
   initial begin
@@ -144,6 +229,11 @@ module sequencer_tb;
       $display("en rose %0d times after the second release", en_rises);
     end
 
+    checks++;
+    if (edges_held_off != 0) fail($sformatf("%0d START or STOP edges while the outputs were held off", edges_held_off));
+    checks++;
+    if (frames_seen < 300) fail($sformatf("only %0d frames of the model were checked", frames_seen));
+    $display("model_frames = %0d", frames_seen);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish(0);
