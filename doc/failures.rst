@@ -981,3 +981,18 @@ smaller clock driver gave back 2 dB but was not run through the timing bench, wh
 driver with the first cut had cut track_ns to 0.9767 ns at slow_cold before the cap on ph was
 added. Detector thresholds that follow vdd (design review, case E10) address the same
 sensitivity and were not tried here.
+
+Power of the synchronous sequencer
+----------------------------------
+
+With the synchronous sequencer the power bench read 4.221 mW at tt against the specification's
+4 mW, where the same bench read 3.976 mW before it (power bench, extracted array, tt, 2026-12-22,
+with the 16u thick-oxide device of the next entry in the switches). By block the sequencer drew
+0.270 mW against 0.142 mW, clock_rx 0.109 against 0.031 and the sixteen switches 0.196 against
+0.158 mW. The 21 flops on every clock edge and the driver that their clock pins need account for
+0.21 mW, and no other block has that much to give without new converter or frame timing. The
+synchronous sequencer, its clock driver, the cap on ph, the flow script and its fault were
+therefore taken back out of the design, and the sequencer of commit fe6684b is in it again. The
+sections above record that cut and its figures. Clock gating of the two copies and the hold-off
+count would leave about 11 of the 21 flops' clock load and the former driver, which by the block
+figures above would bring the power near 4.0 mW, too close to the limit to adopt without a run.
