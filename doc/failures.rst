@@ -987,8 +987,8 @@ Power of the synchronous sequencer
 
 With the synchronous sequencer the power bench read 4.221 mW at tt against the specification's
 4 mW, where the same bench read 3.976 mW before it (power bench, extracted array, tt, 2026-12-22,
-with the 16u thick-oxide device of the next entry in the switches). By block the sequencer drew
-0.270 mW against 0.142 mW, clock_rx 0.109 against 0.031 and the sixteen switches 0.196 against
+with the 16u thick-oxide device in the switches, see Sampling switch within its rating).
+By block the sequencer drew 0.270 mW against 0.142 mW, clock_rx 0.109 against 0.031 and the sixteen switches 0.196 against
 0.158 mW. The 21 flops on every clock edge and the driver that their clock pins need account for
 0.21 mW, and no other block has that much to give without new converter or frame timing. The
 synchronous sequencer, its clock driver, the cap on ph, the flow script and its fault were

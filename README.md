@@ -124,7 +124,7 @@ Tests of the measurement code and the logic benches:
 `build/`. `make layout` draws the matched converter array into `build/gds/vtc_array.gds`, which
 every notch bench then simulates extracted, and `make core` runs the core bench on it at
 slow_cold. `make doc/vtc_array.png` redraws the layout picture in `doc/`, and `make plots` draws the
-model's null sweep from doc/null_sweep.csv once that table is recorded.
+model's null sweep from doc/null_sweep.csv.
 
 Every whole-circuit run starts with the servo at the control that a lock run of the timing blocks
 found and with the sequencer past its hold-off, both set by `.ic`, and settles 16 ns before its
@@ -135,6 +135,8 @@ shown by runs outside CI:
 |---|---|---|---|
 | `make reset-run` | the whole circuit from a 100 ns supply ramp and reset at slow_hot, until 60 ns after the enable | about 26 CPU-min | doc/reset_run.csv |
 | `make spur-mismatch` | the spur bench on the eight mismatch samples | about 3 CPU-hours | doc/spur_mismatch.csv |
+| `make null-sweep` | the real-number model across 10 to 200 MHz, every code and arrival up to half a step off it, on the parameters of the model bench at each corner | about 20 CPU-min | doc/null_sweep.csv |
+| `make error-budget` | the model's null at code 15 with gain mismatch, delay quantisation, phase timing and supply coupling each alone | with the above | doc/error_budget.csv |
 | `make crossed` | the supply, noise, startup and timing benches at six crossings of process, supply, temperature and passives that the locked corners leave out | about 2 CPU-hours | doc/crossed.csv |
 
 The last two use `JOBS` cores (8 unless set).
