@@ -839,6 +839,9 @@ Planted faults
    * - undamped_decap (``signoff/notch.toml``)
      - the damping branch's capacitors placed on vdd, which leaves its rsil hanging
      - supply_q, at every corner
+   * - frame_register_on_phase_b (``signoff/notch.toml``)
+     - the frame register clocked by the falling edge of ph, so code and mode are taken at phase B's edge
+     - logic_bench
    * - channel2_wire_load (``signoff/notch.toml``)
      - 50 fF in place of 5 fF on channel 2's held nodes of phase A in the wire loads
      - model_null, at every corner, through the model's parameters
