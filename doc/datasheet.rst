@@ -587,11 +587,11 @@ Sampling switch
 ---------------
 
 The gate of each sampling switch is boosted to vin + vdd while it tracks. The device that pulls
-it down in hold (xoff) sits under a thick-oxide nmos (sg13_hv_nmos, 16u, 0.6 um, the shortest length that its 3.3 V rating holds for) with its gate on
+it down in hold (xoff) sits under a thick-oxide nmos (sg13_hv_nmos, 8u, 0.6 um, the shortest length that its 3.3 V rating holds for) with its gate on
 vdd, so no thin-oxide device sees more than 1.5 V between two terminals. The switch bench drives
 one switch through 50 ohm with 50 ps edges and the overrange input, and takes the largest voltage
 of every terminal pair of every device over the whole track window, the turn-off edge included
-(schematic, 2026-12-21).
+(schematic, 2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -600,21 +600,21 @@ of every terminal pair of every device over the whole track window, the turn-off
      - Largest thin-oxide pair (V)
      - Gate fall after the track edge (ps)
    * - tt
-     - 1.30
-     - 80
+     - 1.31
+     - 92
    * - slow_cold
      - 1.20
-     - 120
+     - 142
    * - slow_hot
      - 1.17
-     - 127
+     - 151
    * - fast_hot
      - 1.43
-     - 64
+     - 72
 
 The 1.5 V limit is the sg13_lv model card's maximum drain-source voltage, below the 1.65 V
 gate-source rating of the SG13G2 Process Specification (sections 2.1 and 2.2). The thick-oxide
-device sees at most 1.74 V, drain to bulk at fast_hot, against 3.3 V (SG13G2 Process
+device sees at most 1.83 V, drain to bulk at fast_hot, against 3.3 V (SG13G2 Process
 Specification, section 2.4).
 
 Matched core

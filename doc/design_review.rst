@@ -276,11 +276,11 @@ cases added F1 to F5. No requirement was eased.
    * - E4
      - xoff in the sampling switch holds vin + vdd, about 2.1 V, on a 1.2 V device.
      - high
-     - A thick-oxide nmos (16u, 0.6 um, the length its 3.3 V rating holds for) with its gate on
+     - A thick-oxide nmos (8u, 0.6 um, the length its 3.3 V rating holds for) with its gate on
        vdd stands above xoff. The largest thin-oxide terminal pair over the whole track window is
        1.43 V at fast_hot with the overrange input, against 1.5 V, and the thick-oxide device sees
-       1.74 V (switch bench, schematic, 2026-12-21). The null at tt reads 48.7 dB with it
-       (notch bench, extracted array, 2026-12-21).
+       1.83 V (switch bench, schematic, 2026-12-22). The start margins at the slow corners did not
+       move (timing bench, extracted array, 2026-12-22).
      - switch bench, project row switch_stress; pending (switch_edge)
    * - E5
      - The core rows are met on the extracted array but judged with vtc_control and the switches

@@ -489,15 +489,17 @@ so it was not kept. The margin can be won back in edge_gen's trk drivers or the 
 stage.
 
 xshield was first 8u at 0.45 um, the shortest length of the kit's model, while the SG13G2 Process
-Specification (section 2.4, HV-NMOS) rates the thick oxide for 3.3 V from 0.6 um. At 0.6 um and
-10.5u the gate fell 23.5 ps later at slow_cold (135.3 against 111.8 ps), and at 16u in four fingers
-8 ps later (120 ps), with 6u on xoff 6 ps later (118.1 ps). xshield is now 16u at 0.6 um over the
-4u xoff. The thick device sees at most 1.74 V and the thin devices 1.43 V at fast_hot (switch bench,
-schematic, 2026-12-21). The timing bench reads a start margin of 74.49 ps at slow_hot and 110.85 ps
-at slow_cold against 74.59 and 111.2 ps before, and track_time 1.0971 ns at slow_cold against 1.097.
-The notch bench at tt reads a null of 48.7 dB with -0.35 % of gain error and 1.6 ps of timing error,
-against 46.5 dB, -0.46 % and 2.0 ps in the CI run on commit fe6684b (extracted array, tt, both
-runs of 2026-12-21).
+Specification (section 2.4, HV-NMOS) rates the thick oxide for 3.3 V from 0.6 um. At 0.6 um the
+gate falls later at slow_cold: 142.4 ps at 8u, 135.3 ps at 10.5u and 120 ps at 16u, against
+111.8 ps at 0.45 um (switch bench, schematic, 2026-12-21). The 16u device was tried first, with a
+timing bench at the slow corners unchanged and a null of 48.7 dB at tt, but its drain on the
+boosted gate drew 38 uW more in the sixteen switches, which took the whole circuit to 4.014 mW by
+the block figures of the power bench. xshield is now 8u at 0.6 um. The power bench then reads
+3.977 mW at tt, and the timing bench a start margin of 74.58 ps at slow_hot and 110.88 ps at
+slow_cold and track_time 1.0971 ns at slow_cold, against 74.59 ps, 111.2 ps and 1.097 ns at
+0.45 um (extracted array, 2026-12-22), so the sampling instant that the margins count from does
+not move with the gate's last 0.5 V. The thick device sees at most 1.83 V and the thin devices
+1.43 V at fast_hot (switch bench, schematic, 2026-12-22).
 
 Detector noise
 --------------

@@ -28,8 +28,9 @@ xpgdn pgate trk bottom vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * down through xfollow and drags the input, which raises the pedestal.
 * the gate reaches vin + vdd, so xoff sits under a thick-oxide device with its gate on vdd.
 * that device conducts with up to 1.9 V across it while the gate falls, too much for sg13_lv
-* 0.6u is the shortest length rated for 3.3 V, and 16u keeps the gate fall within 8 ps of 8u at 0.45u
-xshield gate vdd shield vss sg13_hv_nmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 0.6u is the shortest length rated for 3.3 V. 8u keeps the gate load and the power of 0.45u,
+* and the 30 ps of slower fall at slow_cold leaves every sampling margin where it was
+xshield gate vdd shield vss sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 4u with xshield keeps the fall near the 2u device's alone
 xoff shield trkb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
