@@ -223,7 +223,11 @@ revised plan added D1 to D5. Cases that the design does not yet answer are liste
      - One code and mode register for both phases changes phase B's bank or input half while it
        still tracks.
      - medium
-     - Open.
+     - Open. A sequencer with every flop on ck and a copy per phase, phase B's taken from phase
+       A's one edge later, met the logic bench and routed in the stock flow with positive slack,
+       but its clock load raised the whole circuit to 4.221 mW at tt (power bench, extracted
+       array, 2026-12-22), and it was withdrawn. Clock gating of the copies and the hold-off
+       count is the next trial.
      - pending (phase_registers)
    * - D5
      - A damping branch on 21.6 pF cannot hold the ringing near 10 mV p-p.
