@@ -28,45 +28,46 @@ mirror ratios.
 ## Results
 
 The whole circuit is simulated on transistors by `signoff`, with the matched converter array
-extracted from its layout and every other block from its schematic. Rows marked CI 12-21 are from
-a run of `.ci/run` in a clean clone with an empty HOME on 2026-12-21 (commit fe6684b). The worst
+extracted from its layout and every other block from its schematic. Rows marked CI 12-22 are from
+a run of `.ci/run` in a clean clone with an empty HOME on 2026-12-22 (commit 1330b6e). The worst
 column is taken over every corner, ramp or sample that the row asks for. Rows marked open are
 listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
-| null_typ | min 30 dB | 46.5 | 46.5 (tt) | CI 12-21 | met |
-| null_corners | min 26 dB | 46.5 | 36.0 (slow_hot) | CI 12-21 | met |
-| null_mismatch | min 26 dB | 52.2 (sample 6) | 39.3 (tt, sample 5) | CI 12-21 | met |
-| model_agreement | max 3 dB | not measured | | | open |
-| bf_flatness | max 1 dB | 0.107 | 0.472 (slow_cold) | CI 12-21 | met |
-| ripple_spur | max -40 dBc | -52.0 | -52.0 (tt) | CI 12-21 | met |
-| noise | max 300 uV rms | 383 | 466 (slow_hot) | CI 12-21, estimate | open, out of reach with this converter |
-| bias_startup | max 500 ns | 86.9 (100 ns ramp), 56.5 (10 us ramp) | 104.0 (fast_hot, 10 us ramp) | CI 12-21 | met |
-| power | max 4 mW | 3.98 | 3.98 (tt) | CI 12-21 | met |
-| headroom | min 150 mV | | 329 (slow_cold) | CI 12-21 | met |
-| rail | min 0 mV | | 277 (fast_hot) | CI 12-21 | met |
-| conversion_time | max 1.2 ns | 0.704 | 1.188 (slow_hot) | CI 12-21 | met |
-| track_time | min 1.0 ns | 1.145 | 1.097 (slow_cold) | CI 12-21 | met |
-| start_margin | min 0 ps | 149 | 75 (slow_hot) | CI 12-21 | met |
-| null_typ_stretch | min 40 dB | 46.5 | 46.5 (tt) | CI 12-21 | stretch, met |
-| sfdr_model_stretch | min 45 dB | not measured | | | stretch, no model yet |
-| logic_bench | max 0 | 0 | 0 (tt) | CI 12-21 | met |
-| logic_reset | max 0 | 0 | 0 (tt) | CI 12-21 | met |
-| flow_setup | min 0 ns | not measured | | | open |
-| flow_hold | min 0 ns | not measured | | | open |
-| flow_violations | max 0 | not measured | | | open |
-| delay_step | min 80 max 120 ps | 87.5 | 83.0 (slow_cold) | CI 12-21 | met |
-| delay_step_uniform | max 30 % | 5.56 | 8.15 (slow_cold) | CI 12-21 | met |
-| delay_order | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
-| ripple_delay_spread | max 20 ps | 15.6 | 15.6 (tt) | CI 12-21 | met |
-| servo_one_period | min 1.0 max 2.2 ns | 1.85 | 1.80 to 1.87 (every corner and ramp) | CI 12-21 | met |
-| edge_pairs | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
-| armed_crossings | max 0 | 0 | 0 (every corner) | CI 12-21 | met |
-| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI 12-21 | met |
-| switch_stress | max 1.5 V | 1.31 | 1.43 (fast_hot) | CI 12-21 | met |
-| core_headroom | min 150 mV | | 174.7 (slow_cold) | CI 12-21, array alone | met |
-| core_rail | min 0 mV | | 311.0 (fast_hot) | CI 12-21, array alone | met |
+| null_typ | min 30 dB | 45.6 | 45.6 (tt) | CI 12-22 | met |
+| null_corners | min 26 dB | 45.6 | 36.1 (slow_hot) | CI 12-22 | met |
+| null_mismatch | min 26 dB | 51.5 (sample 6) | 39.0 (tt, sample 5) | CI 12-22 | met |
+| model_agreement | max 3 dB | 11.3 | 11.3 (tt); 2.1 slow_cold, 2.6 slow_hot, 6.2 fast_hot | CI 12-22, model against transistors | open |
+| bf_flatness | max 1 dB | 0.115 | 0.455 (slow_cold) | CI 12-22 | met |
+| ripple_spur | max -40 dBc | -52.6 | -52.6 (tt) | CI 12-22 | met |
+| noise | max 300 uV rms | 383 | 466 (slow_hot) | CI 12-22, estimate | open, out of reach with this converter |
+| bias_startup | max 500 ns | 86.9 (100 ns ramp), 56.5 (10 us ramp) | 104.0 (fast_hot, 10 us ramp) | CI 12-22 | met |
+| power | max 4 mW | 3.977 | 3.977 (tt) | CI 12-22 | met |
+| headroom | min 150 mV | | 329 (slow_cold) | CI 12-22 | met |
+| rail | min 0 mV | | 278 (fast_hot) | CI 12-22 | met |
+| conversion_time | max 1.2 ns | 0.703 | 1.186 (slow_hot) | CI 12-22 | met |
+| track_time | min 1.0 ns | 1.145 | 1.097 (slow_cold) | CI 12-22 | met |
+| start_margin | min 0 ps | 149 | 75 (slow_hot) | CI 12-22 | met |
+| null_typ_stretch | min 40 dB | 45.6 | 45.6 (tt) | CI 12-22 | stretch, met |
+| sfdr_model_stretch | min 45 dB | 40.7 | 37.0 (slow_cold) | CI 12-22, model | stretch, not met |
+| logic_bench | max 0 | 0 | 0 (tt) | CI 12-22, RTL with the model | met |
+| logic_reset | max 0 | 0 | 0 (tt) | CI 12-22, RTL | met |
+| flow_setup | min 0 ns | not measured | | | open, the sequencer is not fully synchronous |
+| flow_hold | min 0 ns | not measured | | | open, as above |
+| flow_violations | max 0 | not measured | | | open, as above |
+| model_null | min 26 dB | 56.9 | 38.7 (slow_hot) | CI 12-22, model | met |
+| delay_step | min 80 max 120 ps | 87.5 | 83.0 (slow_cold) | CI 12-22 | met |
+| delay_step_uniform | max 30 % | 5.56 | 8.15 (slow_cold) | CI 12-22 | met |
+| delay_order | max 0 | 0 | 0 (every corner) | CI 12-22 | met |
+| ripple_delay_spread | max 20 ps | 15.6 | 15.6 (tt) | CI 12-22 | met |
+| servo_one_period | min 1.0 max 2.2 ns | 1.85 | 1.80 to 1.87 (every corner and ramp) | CI 12-22 | met |
+| edge_pairs | max 0 | 0 | 0 (every corner) | CI 12-22 | met |
+| armed_crossings | max 0 | 0 | 0 (every corner) | CI 12-22 | met |
+| supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI 12-22 | met |
+| switch_stress | max 1.5 V | 1.31 | 1.43 (fast_hot) | CI 12-22 | met |
+| core_headroom | min 150 mV | | 174.7 (slow_cold) | CI 12-22, array alone | met |
+| core_rail | min 0 mV | | 311.0 (fast_hot) | CI 12-22, array alone | met |
 
 The noise row is an estimate from `.noise` and sampled kT/C, since ngspice has no periodic noise
 analysis. With the threshold detectors and the handover gates in it, the detectors alone give
@@ -74,13 +75,13 @@ analysis. With the threshold detectors and the handover gates in it, the detecto
 meet 300 uV. The core rows are judged on the drawn array alone, driven from bench sources. The
 datasheet, the design review and the notes on design failures are in `doc/`.
 
-CI took 2630 s (44 min) on 8 cores in that run, against the specification's aim of 30 min. About
-336 CPU-min of simulation go into it, 211 of them in the twelve notch runs, whose 125-sample null
-record alone costs 10 to 13 CPU-min at each corner and sample, and 44 in the eight start-up runs.
-Each bench took 0.5 to 0.6 times the CPU time of the previous CI run (85 min, commit 59a579b)
-with nearly the same netlists, so most of the drop is in the machine's speed, not in the benches. The start-up deck's
-coarser step in the supply ramp saved about 4 to 5 CPU-min a 10 us run. The aim is not reached:
-the simulations alone keep 8 cores busy for about 42 min, 26 of them in the notch runs.
+CI took 5539 s (92 min) on 8 cores in that run, against the specification's aim of 30 min and
+the 80 min planned. About 642 CPU-min of simulation go into it, 343 of them in the twelve notch
+runs, whose 125-sample null record alone costs 18 to 19 CPU-min at each corner and sample, 109 in
+the eight start-up runs and 21 in the model bench. The same null record cost 10 to 13 CPU-min in
+the CI run of the day before (44 min, commit fe6684b) with nearly the same netlists, so most of
+the rise is in the machine's speed. The aim is not reached: the simulations alone keep 8 cores
+busy for about 80 min, 43 of them in the notch runs.
 
 ## Ports
 
