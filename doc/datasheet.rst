@@ -92,8 +92,8 @@ it simulates its C-only extraction. Every other block is simulated from its sche
 junction areas and estimated wire loads, by ngspice through ``signoff``.
 
 The source names the view of the devices that a row measures. It is extracted where they include
-the drawn array, schematic where they do not, and RTL for the sequencer in Icarus. CI 12-21 is the
-run of ``.ci/run`` in a clean clone on 2026-12-21 at commit fe6684b. The worst value is taken over
+the drawn array, schematic where they do not, and RTL for the sequencer in Icarus. CI 12-22 is the
+run of ``.ci/run`` in a clean clone on 2026-12-22 at commit 1330b6e. The worst value is taken over
 every corner, ramp or sample that the row asks for. Open rows are listed in ``signoff/pending``
 with their reason.
 
@@ -109,111 +109,111 @@ with their reason.
      - Status
    * - null_typ
      - min 30 dB
-     - 46.5
-     - 46.5 (tt)
-     - extracted, CI 12-21
+     - 45.6
+     - 45.6 (tt)
+     - extracted, CI 12-22
      - met
    * - null_corners
      - min 26 dB
-     - 46.5
-     - 36.0 (slow_hot)
-     - extracted, CI 12-21
+     - 45.6
+     - 36.1 (slow_hot)
+     - extracted, CI 12-22
      - met
    * - null_mismatch
      - min 26 dB
-     - 52.2 (sample 6)
-     - 39.3 (tt, sample 5)
-     - extracted, CI 12-21
+     - 51.5 (sample 6)
+     - 39.0 (tt, sample 5)
+     - extracted, CI 12-22
      - met
    * - model_agreement
      - max 3 dB
-     - 14.3
-     - 14.3 (tt, other corners not run)
-     - model against extracted, notch bench 2026-12-21
+     - 11.3
+     - 11.3 (tt); 2.1 slow_cold, 2.6 slow_hot, 6.2 fast_hot
+     - model against extracted, CI 12-22
      - open
    * - bf_flatness
      - max 1 dB
-     - 0.107
-     - 0.472 (slow_cold)
-     - extracted, CI 12-21
+     - 0.115
+     - 0.455 (slow_cold)
+     - extracted, CI 12-22
      - met
    * - ripple_spur
      - max -40 dBc
-     - -52.0
-     - -52.0 (tt)
-     - extracted, CI 12-21
+     - -52.6
+     - -52.6 (tt)
+     - extracted, CI 12-22
      - met
    * - noise
      - max 300 uV rms
      - 383
      - 466 (slow_hot)
-     - extracted, CI 12-21, estimate
+     - extracted, CI 12-22, estimate
      - open
    * - bias_startup
      - max 500 ns
      - 86.9 (100 ns ramp), 56.5 (10 us ramp)
      - 104.0 (fast_hot, 10 us ramp)
-     - schematic, CI 12-21
+     - schematic, CI 12-22
      - met
    * - power
      - max 4 mW
-     - 3.98
-     - 3.98 (tt)
-     - extracted, CI 12-21
+     - 3.977
+     - 3.977 (tt)
+     - extracted, CI 12-22
      - met
    * - headroom
      - min 150 mV
      -
      - 329 (slow_cold)
-     - extracted, CI 12-21
+     - extracted, CI 12-22
      - met
    * - rail
      - min 0 mV
      -
-     - 277 (fast_hot)
-     - extracted, CI 12-21
+     - 278 (fast_hot)
+     - extracted, CI 12-22
      - met
    * - conversion_time
      - max 1.2 ns
-     - 0.704
-     - 1.188 (slow_hot)
-     - extracted, CI 12-21
+     - 0.703
+     - 1.186 (slow_hot)
+     - extracted, CI 12-22
      - met
    * - track_time
      - min 1.0 ns
      - 1.145
      - 1.097 (slow_cold)
-     - extracted, CI 12-21
+     - extracted, CI 12-22
      - met
    * - start_margin
      - min 0 ps
      - 149
      - 75 (slow_hot)
-     - extracted, CI 12-21
+     - extracted, CI 12-22
      - met
    * - null_typ_stretch
      - min 40 dB
-     - 46.5
-     - 46.5 (tt)
-     - extracted, CI 12-21
+     - 45.6
+     - 45.6 (tt)
+     - extracted, CI 12-22
      - stretch, met
    * - sfdr_model_stretch
      - min 45 dB
-     - 40.8
+     - 40.7
      - 37.0 (slow_cold)
-     - model, model bench 2026-12-21
+     - model, CI 12-22
      - stretch, not met
    * - logic_bench
      - max 0
      - 0
      - 0 (tt)
-     - RTL, CI 12-21
+     - RTL, CI 12-22
      - met
    * - logic_reset
      - max 0
      - 0
      - 0 (tt)
-     - RTL, CI 12-21
+     - RTL, CI 12-22
      - met
    * - flow_setup
      - min 0 ns
@@ -237,73 +237,73 @@ with their reason.
      - min 80 max 120 ps
      - 87.5
      - 83.0 (slow_cold)
-     - extracted, CI 12-21
+     - extracted, CI 12-22
      - met
    * - delay_step_uniform
      - max 30 %
      - 5.56
      - 8.15 (slow_cold)
-     - extracted, CI 12-21
+     - extracted, CI 12-22
      - met
    * - delay_order
      - max 0
      - 0
      - 0 (every corner)
-     - extracted, CI 12-21
+     - extracted, CI 12-22
      - met
    * - ripple_delay_spread
      - max 20 ps
      - 15.6
      - 15.6 (tt)
-     - extracted, CI 12-21
+     - extracted, CI 12-22
      - met
    * - servo_one_period
      - min 1.0 max 2.2 ns
      - 1.85
      - 1.80 to 1.87 (every corner and ramp)
-     - schematic, CI 12-21
+     - schematic, CI 12-22
      - met
    * - edge_pairs
      - max 0
      - 0
      - 0 (every corner)
-     - extracted, CI 12-21
+     - extracted, CI 12-22
      - met
    * - armed_crossings
      - max 0
      - 0
      - 0 (every corner)
-     - extracted, CI 12-21
+     - extracted, CI 12-22
      - met
    * - supply_q
      - max 1.5
      - 0.869
      - 1.16 (slow_hot)
-     - schematic, CI 12-21
+     - schematic, CI 12-22
      - met
    * - switch_stress
      - max 1.5 V
      - 1.31
      - 1.43 (fast_hot)
-     - schematic, CI 12-21
+     - schematic, CI 12-22
      - met
    * - model_null
      - min 26 dB
-     - 60.8
-     - 38.8 (slow_hot)
-     - model, model bench 2026-12-21
+     - 56.9
+     - 38.7 (slow_hot)
+     - model, CI 12-22
      - met
    * - core_headroom
      - min 150 mV
      -
      - 174.7 (slow_cold)
-     - extracted array alone, CI 12-21
+     - extracted array alone, CI 12-22
      - met
    * - core_rail
      - min 0 mV
      -
      - 311.0 (fast_hot)
-     - extracted array alone, CI 12-21
+     - extracted array alone, CI 12-22
      - met
 
 The core rows belong to ``signoff/core.toml``, which judges the drawn array alone, and the rows
@@ -319,7 +319,7 @@ sampling error against the arrival delay (in quadrature). The delay spread is th
 movement of channel 2's sampling delay over the null run with 30 mV of ripple at 96 MHz. The
 sidebands are those of the interferer at 100 MHz less and plus the ripple, relative to one channel
 alone, and vdd p-p is the IP's own supply swing in the single-channel run, which has no external
-ripple. All are from the notch bench (extracted, CI 12-21).
+ripple. All are from the notch bench (extracted, CI 12-22).
 
 .. list-table::
    :header-rows: 1
@@ -333,37 +333,37 @@ ripple. All are from the notch bench (extracted, CI 12-21).
      - Sideband 196 MHz (dBc)
      - vdd p-p (mV)
    * - tt
-     - 46.5
-     - -0.46
-     - 2.0
+     - 45.6
+     - -0.51
+     - 2.2
      - 15.6
-     - -48.1
-     - -49.7
+     - -47.8
+     - -50.3
      - 24.8
    * - slow_cold
-     - 39.4
-     - -0.34
-     - -16.1
+     - 39.1
+     - -0.38
+     - -16.5
      - 106
-     - -35.7
-     - -44.7
-     - 15.3
+     - -35.8
+     - -44.8
+     - 15.2
    * - slow_hot
-     - 36.0
-     - 0.84
-     - -21.4
+     - 36.1
+     - 0.8
+     - -21.5
      - 66
      - -38.5
-     - -52.2
-     - 19.6
+     - -52.0
+     - 19.5
    * - fast_hot
-     - 48.1
-     - 0.17
-     - -5.7
+     - 48.2
+     - 0.18
+     - -5.6
      - 39
-     - -50.9
-     - -45.5
-     - 38.2
+     - -52.0
+     - -45.4
+     - 38.3
 
 supply_decap decouples the IP with 54 pF of bare cap_cmim, sized by the 0.37 pC that one phase's
 boost edge draws in 50 ps, and with a damping branch of 4.5 ohm of rsil in series with 108 pF.
@@ -392,8 +392,8 @@ impedance between 0.2 and 3 GHz (schematic, CI run of commit b5ad608).
      - 0.62
 
 The Q is highest at slow_hot, where the rsil of the damping branch is at its highest. With 30 mV
-of ripple at 100 MHz and no input the ripple spur reads -52.0 dBc at tt, -60.3 dBc at slow_cold,
--55.2 dBc at slow_hot and -59.6 dBc at fast_hot (spur bench, extracted, CI 12-21).
+of ripple at 100 MHz and no input the ripple spur reads -52.6 dBc at tt, -59.1 dBc at slow_cold,
+-55.0 dBc at slow_hot and -59.5 dBc at fast_hot (spur bench, extracted, CI 12-22).
 
 The vdd swing is above the 10 mV that was aimed at, most at fast_hot, and the delay spread at the
 slow corners is well above tt's. Neither has been explained yet, and both are listed in
@@ -403,7 +403,7 @@ Delay step and slope
 --------------------
 
 The realised delay step is the mean step of one programmable line over its 16 codes, from the
-code sweep at the servo's locked biases in the notch bench (CI 12-21). The mismatch samples skip
+code sweep at the servo's locked biases in the notch bench (CI 12-22, the same steps as CI 12-21). The mismatch samples skip
 the code sweep. The slope k is the full-scale tone of one channel alone (0.5 V peak-to-peak
 differential at 20 MHz) in STOP minus START, divided by the tone's 0.25 V peak.
 
@@ -669,8 +669,8 @@ and core_rail in the table above.
 Mismatch
 --------
 
-Over the eight mismatch samples at tt the null is 39.3 to 52.2 dB, with gain errors of -0.75 to
-0.08 % and timing errors of -6.2 to 13.6 ps (notch bench, extracted, CI 12-21). Their delay spread
+Over the eight mismatch samples at tt the null is 39.0 to 51.5 dB, with gain errors of -0.82 to
+-0.02 % and timing errors of -6.5 to 13.4 ps (notch bench, extracted, CI 12-22). Their delay spread
 is 21 to 131 ps, largely from the difference between the two phases' lines under mismatch, which
 shows as the interleaving image near 150 MHz and not at 100 MHz. Sample 5, the worst null,
 carries the largest timing error.
@@ -855,7 +855,7 @@ Simulation cost
 ---------------
 
 Every ngspice run logs its CPU time, the whole-circuit benches in their command log and the decks
-through ngspice's analysis time. The figures are from the CI run of 2026-12-21 (commit fe6684b),
+through ngspice's analysis time. The figures are from the CI run of 2026-12-22 (commit 1330b6e),
 with eight runs sharing the 8 cores. Each whole-circuit run starts from the servo's locked
 control and past the sequencer's hold-off, and settles 16 ns before its record.
 
@@ -866,39 +866,44 @@ control and past the sequencer's hold-off, and settles 16 ns before its record.
      - Runs
      - CPU-min
      - Each (CPU-min)
-   * - notch (lock, code sweep, single channel, null)
+   * - notch (lock, code sweep, single channel, null, model's block runs)
      - 12
-     - 211
-     - 14.6 to 19.7
+     - 343
+     - 27.2 to 29.5
    * - startup
      - 8
-     - 44
-     - 4.0 to 6.6 (100 ns ramp), 4.6 to 7.0 (10 us ramp)
+     - 109
+     - 10.9 to 18.1
    * - spur
      - 4
-     - 33
-     - 7.7 to 8.9
+     - 69
+     - 15.8 to 17.8
    * - bf
      - 4
-     - 25
-     - 5.7 to 6.6
+     - 48
+     - 10.8 to 13.8
    * - timing
      - 4
-     - 18
-     - 4.0 to 4.8
+     - 39
+     - 8.4 to 10.4
+   * - model
+     - 4
+     - 21
+     - 4.8 to 5.8
    * - power
      - 1
-     - 3
-     - 3
+     - 7
+     - 7
    * - noise, switch, supply, core
      - 13
-     - under 4
+     - under 8
      - under 1
    * - logic (Icarus)
      - 1
      - under 1
      -
 
-The whole of CI took 2630 s (44 min) against the specification's aim of 30 min. The power bench
-with the block split took 207 CPU-s for its lock run and 145 CPU-s for the whole circuit at tt
-(2026-12-21, commit e81dfc3), on a machine shared with other runs.
+The whole of CI took 5539 s (92 min) against the specification's aim of 30 min, with the three
+planted faults of ``signoff/notch.toml`` taking 538 s of it. The same null record cost 1070 to
+1150 CPU-s here against 600 to 780 CPU-s in the CI run of the day before (commit fe6684b, 44 min)
+on nearly the same netlists, so most of the rise is in the machine's speed.
