@@ -403,7 +403,7 @@ Delay step and slope
 --------------------
 
 The realised delay step is the mean step of one programmable line over its 16 codes, from the
-code sweep at the servo's locked biases in the notch bench (CI 12-22, the same steps as CI 12-21). The mismatch samples skip
+code sweep at the servo's locked biases in the notch bench (CI 12-22). The mismatch samples skip
 the code sweep. The slope k is the full-scale tone of one channel alone (0.5 V peak-to-peak
 differential at 20 MHz) in STOP minus START, divided by the tone's 0.25 V peak.
 
@@ -432,7 +432,7 @@ differential at 20 MHz) in STOP minus START, divided by the tone's 0.25 V peak.
      - 0.437
 
 k is taken from the input pins, in the full-scale run of the spur bench with no ripple (extracted,
-2026-12-21, on the netlists of commit fe6684b). Those runs read the ripple spur as CI 12-21 did
+2026-12-21, on the netlists of commit fe6684b). Those runs read the ripple spur as the CI run of that day did
 at every corner. The plan set k to 0.70 ns/V at 1.2 V, and the spread from 0.437 ns/V at fast_hot
 to 0.744 ns/V at slow_hot is wider than the 1/vdd that the servo's tracking gives.
 
@@ -444,8 +444,7 @@ every block instance takes vdd on a pin of its own, fed from the one supply node
 0 V source. The IP is electrically unchanged, and the bench refuses a split whose blocks do not
 add up to the total within 1 %. The figures are the mean over four frames with full-scale
 inputs on both channels, in beamforming mode at 500 MS/s (power bench, extracted array, tt,
-2026-12-21, commit e81dfc3, on the netlists of fe6684b). The run read 3.976 mW in all, as CI 12-21
-did. The own-bench figures are from each block's own bench at tt (schematic, 2026-12-19), and the
+CI 12-22), 3.977 mW in all. The own-bench figures are from each block's own bench at tt (schematic, 2026-12-19), and the
 budgets are those of the plan, 3.0 mW in all. MOS counts are those of the netlists, with
 multipliers counted.
 
@@ -458,7 +457,7 @@ multipliers counted.
      - Budget (uW)
      - MOS
    * - vtc_core (vtc_array and vtc_control), two instances
-     - 2039
+     - 2038
      - not measured alone
      - 1000
      - 2 x (44 + 69)
@@ -483,7 +482,7 @@ multipliers counted.
      - 200
      - 60
    * - bootstrap_switch, sixteen instances
-     - 158
+     - 161
      - not measured alone
      - 300
      - 16 x 12
