@@ -89,7 +89,11 @@ Performance
 
 The matched converter array (vtc_array) is drawn, passes DRC and LVS, and every bench that holds
 it simulates its C-only extraction. Every other block is simulated from its schematic, with
-junction areas and estimated wire loads, by ngspice through ``signoff``.
+junction areas and estimated wire loads, by ngspice through ``signoff``. The sequencer clocks its
+frame register by ph and ripples its hold-off count, so it has not been through the stock
+OpenROAD flow and the flow rows are open. A cut with every flop on ck and a copy of code and mode
+per phase routed with positive slack, but it took the whole circuit to 4.221 mW at tt and was
+withdrawn (design failures, Power of the synchronous sequencer).
 
 The source names the view of the devices that a row measures. It is extracted where they include
 the drawn array, schematic where they do not, and RTL for the sequencer in Icarus. CI 12-22 is the
