@@ -125,18 +125,9 @@ def record(path, count):
 
 
 def placed_record(wave, count):
-    """The record, and the whole clock period that its first slot starts in, a time reference
-    that two runs of the same circuit share."""
     starts = timecode.rising_edges(wave["time"], wave["start"], VDD / 2)
     stops = timecode.rising_edges(wave["time"], wave["stop"], VDD / 2)
-    first = first_slot(starts)
-    return timecode.sample_record(starts, stops, first, PERIOD, count), PERIOD * round(first / PERIOD)
-
-
-def first_slot(starts):
-    """Start of the first slot after the settling time, slots centred on the START edges."""
-    origin = timecode.slot_origin(starts[starts > SETTLE], PERIOD)
-    return origin + PERIOD * math.ceil((SETTLE - origin) / PERIOD)
+    return timecode.placed_record(starts, stops, SETTLE, PERIOD, count)
 
 
 def stop_time(count):
@@ -392,7 +383,7 @@ def timing():
 
     starts = timecode.rising_edges(over["time"], over["start"], VDD / 2)
     stops = timecode.rising_edges(over["time"], over["stop"], VDD / 2)
-    first = first_slot(starts)
+    first = timecode.first_slot(starts, SETTLE, PERIOD)
     extra = 0
     for slot in range(int((over["time"][-1] - first) // PERIOD)):
         low_edge, high_edge = first + slot * PERIOD, first + (slot + 1) * PERIOD

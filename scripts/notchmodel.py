@@ -232,13 +232,6 @@ def read_edges(path):
     return np.array(edges["start"]), np.array(edges["stop"])
 
 
-def edge_record(starts, stops, settle, count):
-    """STOP - START over count slots from the first slot after settle, and that slot's clock period."""
-    origin = timecode.slot_origin(starts[starts > settle], PERIOD)
-    first = origin + PERIOD * math.ceil((settle - origin) / PERIOD)
-    return timecode.sample_record(starts, stops, first, PERIOD, count), PERIOD * round(first / PERIOD)
-
-
 def run(params, folder, name, count, **stimulus):
     """Model record of count samples, and its time reference."""
     if not MODEL.is_file():
@@ -256,7 +249,7 @@ def run(params, folder, name, count, **stimulus):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise timecode.MeasurementError(f"model run {name}: {(result.stdout + result.stderr).strip()[-300:]}")
     starts, stops = read_edges(folder / f"{name}.edges")
-    return edge_record(starts, stops, settings["lead"] * PERIOD, count)
+    return timecode.placed_record(starts, stops, settings["lead"] * PERIOD, PERIOD, count)
 
 
 def realised_delay(params, code):

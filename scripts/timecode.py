@@ -97,6 +97,20 @@ def slot_origin(edges, period):
     return np.mod(mean / (2 * np.pi) * period - period / 2, period)
 
 
+def first_slot(start_edges, settle, period):
+    """Start of the first whole slot after settle, slots centred on the START edges."""
+    start_edges = np.asarray(start_edges)
+    origin = slot_origin(start_edges[start_edges > settle], period)
+    return origin + period * math.ceil((settle - origin) / period)
+
+
+def placed_record(start_edges, stop_edges, settle, period, count):
+    """The record from the first slot after settle, and the whole clock period that the slot
+    starts in, a time reference that two runs of the same circuit share."""
+    first = first_slot(start_edges, settle, period)
+    return sample_record(start_edges, stop_edges, first, period, count), period * round(first / period)
+
+
 def falling_edges(time, value, level):
     return rising_edges(time, -np.asarray(value), -level)
 

@@ -163,12 +163,12 @@ def test_bad_edges_file_fails(name):
         notchmodel.read_edges(CASES / name)
 
 
-def test_edge_record_known_values():
+def test_placed_record_known_values():
     slots = np.arange(30)
     starts = 16.9e-9 + slots * 2e-9
     stops = starts + 100e-12 + 10e-12 * slots
     # the slots are centred on the START edges, so the first whole slot after 16 ns opens at 17.9 ns
-    record, reference = notchmodel.edge_record(starts, stops, 16e-9, 20)
+    record, reference = timecode.placed_record(starts, stops, 16e-9, 2e-9, 20)
     assert record == pytest.approx(110e-12 + 10e-12 * np.arange(20), abs=1e-16)
     assert reference == pytest.approx(18e-9)
 
