@@ -60,12 +60,12 @@ cstop stop 0 100f
 .ic v(xnotch.xsequencer.xff_c3.net5)={vdd * floor(code / 8)} v(xnotch.xsequencer.xff_c3.net6)={vdd * (1 - floor(code / 8))}
 .ic v(xnotch.xsequencer.xff_mode_q.net5)={vdd * mode} v(xnotch.xsequencer.xff_mode_q.net6)={vdd * (1 - mode)}
 .save v(start) v(stop) v(vdd) v(xnotch.trk1_a) v(xnotch.trk2s_a) v(xnotch.trk2x_a) v(xnotch.trk1_b)
-+ v(xnotch.trk2s_b) v(xnotch.trk2x_b) v(xnotch.xservo.vctl) v(xnotch.conv_a) v(xnotch.s1p_a)
++ v(xnotch.trk2s_b) v(xnotch.trk2x_b) v(xnotch.xservo.vctl) v(xnotch.conv_a) v(xnotch.xvtc_a.boost) v(xnotch.s1p_a)
 + v(xnotch.s1n_a) v(xnotch.s2p_a) v(xnotch.s2n_a) v(xnotch.xvtc_a.hit_1p)
 + v(xnotch.xvtc_a.hit_1n) v(xnotch.xvtc_a.hit_2p) v(xnotch.xvtc_a.hit_2n)
 + v(xnotch.xvtc_a.xcontrol.cross_1p) v(xnotch.xvtc_a.xcontrol.cross_1n) v(xnotch.start_a)
-+ v(xnotch.stop_a) v(xnotch.conv_b) v(xnotch.s1p_b) v(xnotch.s1n_b) v(xnotch.s2p_b) v(xnotch.s2n_b)
-+ v(xnotch.xvtc_b.hit_1p) v(xnotch.xvtc_b.hit_1n) v(xnotch.xvtc_b.hit_2p)
++ v(xnotch.stop_a) v(xnotch.conv_b) v(xnotch.xvtc_b.boost) v(xnotch.s1p_b) v(xnotch.s1n_b) v(xnotch.s2p_b)
++ v(xnotch.s2n_b) v(xnotch.xvtc_b.hit_1p) v(xnotch.xvtc_b.hit_1n) v(xnotch.xvtc_b.hit_2p)
 + v(xnotch.xvtc_b.hit_2n) v(xnotch.xvtc_b.xcontrol.cross_1p)
 + v(xnotch.xvtc_b.xcontrol.cross_1n) v(xnotch.start_b) v(xnotch.stop_b) i(vsupply)
 * trapezoidal steps with KLU take about a fifth less CPU than gear on the whole circuit
@@ -79,11 +79,11 @@ set wr_singlescale
 set wr_vecnames
 wrdata whole.txt v(start) v(stop) v(vdd) v(xnotch.trk1_a) v(xnotch.trk2s_a) v(xnotch.trk2x_a)
 + v(xnotch.trk1_b) v(xnotch.trk2s_b) v(xnotch.trk2x_b) v(xnotch.xservo.vctl) v(xnotch.conv_a)
-+ v(xnotch.s1p_a) v(xnotch.s1n_a) v(xnotch.s2p_a) v(xnotch.s2n_a) v(xnotch.xvtc_a.hit_1p)
++ v(xnotch.xvtc_a.boost) v(xnotch.s1p_a) v(xnotch.s1n_a) v(xnotch.s2p_a) v(xnotch.s2n_a) v(xnotch.xvtc_a.hit_1p)
 + v(xnotch.xvtc_a.hit_1n) v(xnotch.xvtc_a.hit_2p) v(xnotch.xvtc_a.hit_2n)
 + v(xnotch.xvtc_a.xcontrol.cross_1p) v(xnotch.xvtc_a.xcontrol.cross_1n) v(xnotch.start_a)
-+ v(xnotch.stop_a) v(xnotch.conv_b) v(xnotch.s1p_b) v(xnotch.s1n_b) v(xnotch.s2p_b) v(xnotch.s2n_b)
-+ v(xnotch.xvtc_b.hit_1p) v(xnotch.xvtc_b.hit_1n) v(xnotch.xvtc_b.hit_2p)
++ v(xnotch.stop_a) v(xnotch.conv_b) v(xnotch.xvtc_b.boost) v(xnotch.s1p_b) v(xnotch.s1n_b) v(xnotch.s2p_b)
++ v(xnotch.s2n_b) v(xnotch.xvtc_b.hit_1p) v(xnotch.xvtc_b.hit_1n) v(xnotch.xvtc_b.hit_2p)
 + v(xnotch.xvtc_b.hit_2n) v(xnotch.xvtc_b.xcontrol.cross_1p)
 + v(xnotch.xvtc_b.xcontrol.cross_1n) v(xnotch.start_b) v(xnotch.stop_b) i(vsupply)
 .endc

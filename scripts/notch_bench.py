@@ -311,7 +311,7 @@ NODES = ["1p", "1n", "2p", "2n"]
 def timing_probes():
     probes = []
     for phase in "ab":
-        probes += [f"xnotch.conv_{phase}", f"xnotch.trk1_{phase}", f"xnotch.trk2s_{phase}"]
+        probes += [f"xnotch.conv_{phase}", f"xnotch.xvtc_{phase}.boost", f"xnotch.trk1_{phase}", f"xnotch.trk2s_{phase}"]
         probes += [f"xnotch.s{node}_{phase}" for node in NODES]
         probes += [f"xnotch.xvtc_{phase}.hit_{node}" for node in NODES]
         probes += [f"xnotch.xvtc_{phase}.xcontrol.cross_{node}" for node in ("1p", "1n")]
@@ -335,6 +335,37 @@ def high_times(time, value):
     return [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
 
 
+# the lift is complete within this time of the boost crossing half supply
+PEAK_WINDOW = 0.3e-9
+
+
+def detector_thresholds():
+    """Static switching point of each held node's detector, from a DC sweep of the array with the
+    boost held at vdd."""
+    _, folder = spicerun.run("threshold", "threshold", minutes=5)
+    columns = post.HELD_NODES + list(post.DETECTORS.values())
+    sweep = timecode.load_wrdata(folder / "threshold.txt", columns, scale="v-sweep")
+    return {name: post.static_threshold(sweep, name, VDD) for name in post.HELD_NODES}
+
+
+def held_headroom(wave, thresholds, begin):
+    """Lowest margin of a held node's peak within PEAK_WINDOW after each boost edge of either
+    phase from begin on, above its detector's static switching point."""
+    time = wave["time"]
+    margins = []
+    for phase in "ab":
+        boosts = timecode.rising_edges(time, wave[f"xnotch.xvtc_{phase}.boost"], VDD / 2)
+        boosts = boosts[(boosts > begin) & (boosts < time[-1] - PEAK_WINDOW)]
+        if not len(boosts):
+            raise timecode.MeasurementError(f"no boost edge of phase {phase} after {begin:.3g} s")
+        for edge in boosts:
+            inside = (time >= edge) & (time <= edge + PEAK_WINDOW)
+            for node in NODES:
+                peak = np.max(wave[f"xnotch.s{node}_{phase}"][inside])
+                margins.append(peak - thresholds[f"s{node}"])
+    return min(margins)
+
+
 def timing_run(name, vctl, **changes):
     _, path = whole(name, base(vctl, mode=0, ripple_hz=100e6, **changes), SETTLE + 5 * FRAME)
     return timecode.load_wrdata(path, ["start", "stop", "vdd"] + timing_probes())
@@ -349,7 +380,8 @@ def timing():
     # code 15, 52 % duty, 0.8 V peak-to-peak overrange
     over = timing_run("timing_over", vctl, code=15, duty=0.52, dc1=0.4, dc2=0.4)
 
-    headroom, rail, conversion, track, margin, early = [], [], [], [], [], 0
+    thresholds = detector_thresholds()
+    rail, conversion, track, margin, early = [], [], [], [], 0
     for wave in (low, over):
         for phase in "ab":
             for trk in ("trk1", "trk2s"):
@@ -363,10 +395,6 @@ def timing():
                     crossing = timecode.rising_edges(time, hit, VDD / 2)
                     if len(crossing):
                         hits.append(crossing[0])
-                        threshold = float(np.interp(crossing[0], time, held))
-                        peak = float(np.max(held[time < crossing[0]]))
-                        if wave is low and node.endswith("p"):
-                            headroom.append(peak - threshold)
                     if wave is low and node.endswith("n"):
                         supply = float(np.interp(time[np.argmax(held)], wave["time"], wave["vdd"]))
                         rail.append(supply - float(np.max(held)))
@@ -390,7 +418,9 @@ def timing():
         extra += abs(np.sum((starts >= low_edge) & (starts < high_edge)) - 1)
         extra += abs(np.sum((stops >= low_edge) & (stops < high_edge)) - 1)
 
-    print(f"headroom_mv = {min(headroom) * 1e3:.2f}")
+    for name, threshold in thresholds.items():
+        print(f"threshold_{name[1:]}_mv = {threshold * 1e3:.2f}")
+    print(f"headroom_mv = {held_headroom(low, thresholds, begin) * 1e3:.2f}")
     print(f"rail_margin_mv = {min(rail) * 1e3:.2f}")
     print(f"conversion_ns = {max(conversion) * 1e9:.4f}")
     print(f"track_ns = {min(track) * 1e9:.4f}")
