@@ -35,7 +35,10 @@ Ports
      - 1.2 V (1.08 to 1.32 V), shared with the digital core
    * - in1p, in1n, in2p, in2n
      - analog input
-     - 0.5 V peak-to-peak differential on 0.6 V common mode, 100 ohm source
+     - 0.5 V peak-to-peak differential on 0.6 V common mode, 100 ohm source. Each leg draws DC
+       current, because the held nodes and the boot capacitors recharge from it every frame, so
+       the 0.6 V common mode must come from a DC path such as the 100 ohm source and not through
+       a coupling capacitor
    * - clk
      - input
      - 500 MHz clock
@@ -89,9 +92,9 @@ Performance
 
 The matched converter array (vtc_array) is drawn, passes DRC and LVS, and every bench that holds
 it simulates its C-only extraction. Every other block is simulated from its schematic, with
-junction areas and estimated wire loads, by ngspice through ``signoff``. The sequencer clocks its
-frame register by ph and ripples its hold-off count, so it has not been through the stock
-OpenROAD flow and the flow rows are open. A cut with every flop on ck and a copy of code and mode
+junction areas and estimated wire loads, by ngspice through ``signoff``. The whole-circuit runs
+integrate with the trapezoidal method. The sequencer clocks its frame register by ph and ripples
+its hold-off count, so it has not been through the stock OpenROAD flow and the flow rows are open. A cut with every flop on ck and a copy of code and mode
 per phase routed with positive slack, but it took the whole circuit to 4.221 mW at tt and was
 withdrawn (design failures, Power of the synchronous sequencer).
 
@@ -313,16 +316,19 @@ with their reason.
 The core rows belong to ``signoff/core.toml``, which judges the drawn array alone, and the rows
 from delay_step on are the project's own rows of ``signoff/notch.toml``. The noise row is an
 estimate, because ngspice has no periodic noise analysis, and it cannot be met with the present
-converter (see Noise).
+converter (see Noise). bias_startup covers the bias block, the servo and the lines, and the
+converters' gate filters are not in it. start_margin is read between the control edges conv and
+trk2s at half supply, so the fall of the switch gate and the delay of the boost driver are not in
+it.
 
 Null residue and supply
 -----------------------
 
 The null residue is split into channel 2's gain error against channel 1 (in phase) and its
 sampling error against the arrival delay (in quadrature). The delay spread is the peak-to-peak
-movement of channel 2's sampling delay over the null run with 30 mV of ripple at 96 MHz. The
-sidebands are those of the interferer at 100 MHz less and plus the ripple, relative to one channel
-alone, and vdd p-p is the IP's own supply swing in the single-channel run, which has no external
+movement of channel 2's sampling delay over the null run with 30 mV of ripple at 96 MHz, over the
+record from 16 ns after a locked start, the servo's settling included. The sidebands are those of
+the interferer at 100 MHz less and plus the ripple, relative to one channel alone, and vdd p-p is the IP's own supply swing in the single-channel run, which has no external
 ripple. All are from the notch bench (extracted, CI 12-22).
 
 .. list-table::
@@ -590,29 +596,37 @@ Sampling switch
 ---------------
 
 The gate of each sampling switch is boosted to vin + vdd while it tracks. The device that pulls
-it down in hold (xoff) sits under a thick-oxide nmos (sg13_hv_nmos, 8u, 0.6 um, the shortest length that its 3.3 V rating holds for) with its gate on
-vdd, so no thin-oxide device sees more than 1.5 V between two terminals. The switch bench drives
-one switch through 50 ohm with 50 ps edges and the overrange input, and takes the largest voltage
-of every terminal pair of every device over the whole track window, the turn-off edge included
-(schematic, 2026-12-22).
+it down in hold (xoff) sits under a thick-oxide nmos (sg13_hv_nmos, 8u, 0.6 um, the shortest
+length that its 3.3 V rating holds for) with its gate on vdd, so no thin-oxide device sees more
+than 1.5 V between gate, drain and source. The switch bench drives one switch through 50 ohm with
+50 ps edges and the overrange input, and takes the largest voltage of every terminal pair of every
+device over the whole track window, the turn-off edge included. Gate to bulk counts toward that
+figure only while the channel is off. With the channel inverted, the sampling device (xswitch) and
+xfollow carry the boosted gate against the substrate, up to 1.83 V at fast_hot, which the bench
+prints apart as gate_bulk_v (schematic, 2026-12-22).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Largest thin-oxide pair (V)
+     - Gate to bulk, channel on (V)
      - Gate fall after the track edge (ps)
    * - tt
      - 1.31
+     - 1.78
      - 92
    * - slow_cold
      - 1.20
+     - 1.71
      - 142
    * - slow_hot
      - 1.17
+     - 1.70
      - 151
    * - fast_hot
      - 1.43
+     - 1.83
      - 72
 
 The 1.5 V limit is the sg13_lv model card's maximum drain-source voltage, below the 1.65 V

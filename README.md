@@ -69,6 +69,10 @@ listed in `signoff/pending` with their reason.
 | core_headroom | min 150 mV | | 174.7 (slow_cold) | CI 12-22, array alone | met |
 | core_rail | min 0 mV | | 311.0 (fast_hot) | CI 12-22, array alone | met |
 
+bias_startup covers the bias block, the servo and the lines, and the converters' gate filters are not
+in it. start_margin is read between the control edges conv and trk2s at half supply, so the fall of
+the switch gate and the delay of the boost driver are not in it.
+
 The noise row is an estimate from `.noise` and sampled kT/C, since ngspice has no periodic noise
 analysis. With the threshold detectors and the handover gates in it, the detectors alone give
 295 to 388 uV an element and the other terms about 290 uV at slow_hot, so the present converter cannot
@@ -88,7 +92,7 @@ busy for about 80 min, 43 of them in the notch runs.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V), shared with the digital core |
-| in1p, in1n, in2p, in2n | analog input | 0.5 V peak-to-peak differential on 0.6 V common mode, 100 ohm source |
+| in1p, in1n, in2p, in2n | analog input | 0.5 V peak-to-peak differential on 0.6 V common mode, 100 ohm source. Each leg draws DC current, because the held nodes and the boot capacitors recharge from it every frame, so the 0.6 V common mode must come from a DC path such as the 100 ohm source and not through a coupling capacitor |
 | clk | input | 500 MHz clock |
 | rst_n | input | asynchronous reset, active low; hold low until the supply is up |
 | code[3:0] | input | static delay code of channel 2, about 100 ps a step |
