@@ -54,8 +54,9 @@ or run that covers it. No requirement was eased.
      - At slow_cold the lowest held node keeps less than 150 mV above threshold once the pedestal
        and a shared boost and current-on edge are counted.
      - medium
-     - Threshold at most 0.55 V at slow_cold, current on 50 ps after the boost, headroom taken at
-       each node's peak.
+     - The detector nmos is 0.15 um long, so it switches at 525 mV at slow_cold. Each node's peak
+       within 300 ps of the boost, against its detector's static switching point, is 153.4 mV,
+       where the crossing-time reading gave 329 mV.
      - timing bench, headroom at slow_cold
    * - R7
      - 400 PSP devices at 1 ps steps make a 270 ns run cost 18 CPU-min and CI 65 to 130 min.

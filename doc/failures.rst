@@ -275,6 +275,10 @@ at tt and 1.111 ns at fast_hot against 1.126 and 1.199 ns for phase A, and start
 and 180.3 ps, set by phase A. edge_pairs and early_crossings stay 0 at both corners (timing bench,
 schematic, 2026-12-21).
 
+The stop came back once more in ``make crossed`` on 2026-12-22, at 716.8 ns in the start-up run at
+ff, 1.32 V and 125 C with the slow passives (100 ns ramp). The other five crossings completed, and
+the start-up deck holds none of the converter devices that changed that day. The case is listed.
+
 Drawn core
 ----------
 
@@ -638,13 +642,62 @@ delay of 597 ps.
 Headroom at a crossed corner
 ----------------------------
 
-The benches were run once at six crossings that the locked corners leave out (``make crossed``).
+The benches were run at six crossings that the locked corners leave out (``make crossed``).
 Every block kept working. At ff, 1.32 V and 125 C with the slow passives the lowest held node
-started 136.6 mV above its detector's threshold, against 153.9 mV before the converter current
-rose and the detectors were drawn (timing bench, extracted array, commits b7d9355 and 38c54d9,
-2026-12-21). The fast detectors switch near 0.67 V at 1.32 V, and the slow cap_cmim gives the
-node less lift. The specification sets its 150 mV at the slow corner, where the headroom is
-329 mV, so no change was made and the case is listed.
+starts 36.0 mV above its detector's static switching point of 660.9 mV (timing bench, extracted
+array, 2026-12-22, with the 0.15 um detector nmos). The fast detectors switch near 0.66 V at
+1.32 V, and the slow cap_cmim gives the node less lift. The specification sets its 150 mV at the
+slow corner only, where the headroom is 153.4 mV, so the case is listed. A threshold that falls at
+-40 C alone would rise here (see Headroom against the detectors' switching point).
+
+Headroom against the detectors' switching point
+-----------------------------------------------
+
+The timing bench took as each detector's threshold the held node's value at the moment the
+detector's output crossed half supply. That point lies below the static switching point by the
+detector's delay times the ramp's slope, so the bench read 328.7 mV at slow_cold. Read against the
+static switching point of a DC sweep of the drawn array with the boost at vdd (535.3 mV), and at
+each node's peak within 300 ps of the boost, the same run gave 143.6 mV against the
+specification's 150 mV (timing bench, extracted array, 2026-12-22).
+
+The boost lifts a held node by about 0.21 x vdd, and the detectors switch near vdd / 2. From the
+lowest leg (0.475 V at the source) about 15 mV is lost before the boost, across the leg's 50 ohm
+source and to the switch's pedestal. Channel 2's node lifts about 7 mV less than channel 1's,
+because its cascode gate stays low through the lift, and it sets the figure. Any change that
+raises every node's start, or lowers every threshold, lengthens both ramps of a cascade, which
+cost about 1 ps of conversion_time at slow_hot per mV, where 13.6 ps were left.
+
+Several changes were first simulated in a copy of the whole-circuit timing deck with the extracted
+array edited by hand, at slow_cold and slow_hot:
+
+- A detector nmos of 2 x 2u at 0.2 um lowers the switching point by 15.5 mV at -40 C and 1.5 mV
+  at 125 C (159.0 mV, 1.189 ns), but raises it by 41 mV at fast_hot, where the lowest node starts
+  only 28 mV above it. No plain inverter lowers the threshold at -40 C alone without raising it at
+  fast_hot.
+- A detector pmos at 0.14 or 0.15 um with such an nmos slowed each crossing, and conversion_time
+  read 1.207 and 1.215 ns.
+- Half the load on channel 1's detector outputs (cross and dump gates) gained nothing (142.4 mV,
+  1.187 ns).
+- Half the node wiring to vss (17 fF) gave 6.4 mV and took 12 ps off the conversion, but slots in
+  the Metal5 sheet under the node tracks and a wider bar pitch remove only 3 fF of the drawn
+  array's 34 fF.
+
+Three circuits were then run on every bench of the notch at every corner (extracted array,
+2026-12-22).
+
+- Detector nmos at 0.16 um and node cascodes of 42u: headroom 158.9 mV, conversion_time 1.195 ns
+  at slow_hot, null 48.2 dB at tt, noise 461.8 uV at slow_hot. The model read 81.3 dB at tt, so
+  model_agreement rose from 11.3 to 33.1 dB, and the change was left out. The drawing needed the
+  dump drain's via moved to the taller dump fingers.
+- The same detectors with cascodes of 44u and 40u: 158.6 and 159.1 mV, 1.197 and 1.193 ns, and
+  model_agreement 17.2 and 19.4 dB at tt. Both were left out.
+- Detector nmos at 0.15 um, cascodes unchanged: headroom 153.4 mV, conversion_time 1.197 ns at
+  slow_hot, null 49.2 dB at tt and 35.6 dB at worst (slow_hot), model_agreement 9.5 dB at tt,
+  noise 461.7 uV at slow_hot and power 3.987 mW at tt. This is the design now.
+
+The switching point is 525.1 mV at slow_cold, 527.1 mV at slow_hot, 590.7 mV at tt and 660.9 mV
+at fast_hot. The rows that were already tight are tighter still: 3.0 ps of conversion_time at
+slow_hot and 13 uW of power at tt.
 
 CI time after the preset sequencer
 ----------------------------------

@@ -50,18 +50,21 @@ xdeg_2n deg_2n vss vss rsil w=1.2u l=45u
 
 * threshold inverters, supplied by the boost so they cannot trip before the lift
 * the pmos is the stronger because the rising output times each crossing.
+* the nmos at 0.15 um puts the switching point 10 mV lower at the slow corners and 4 mV lower at
+* fast_hot than 0.13 um does, which the held nodes need at slow_cold. a narrower nmos lowers it at
+* -40 C alone but raises it at fast_hot, where the lowest node starts only about 30 mV above it.
 * the small nmos holds each output low while the boost is released, where it would float
 xdet_p_1p hit_1p s1p boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
-xdet_n_1p hit_1p s1p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xdet_n_1p hit_1p s1p vss vss sg13_lv_nmos w=6u l=0.15u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
 xidle_1p hit_1p boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdet_p_1n hit_1n s1n boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
-xdet_n_1n hit_1n s1n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xdet_n_1n hit_1n s1n vss vss sg13_lv_nmos w=6u l=0.15u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
 xidle_1n hit_1n boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdet_p_2p hit_2p s2p boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
-xdet_n_2p hit_2p s2p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xdet_n_2p hit_2p s2p vss vss sg13_lv_nmos w=6u l=0.15u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
 xidle_2p hit_2p boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdet_p_2n hit_2n s2n boost vdd sg13_lv_pmos w=10.8u l=0.13u ng=4 as=2.916p ad=2.052p ps=18.36u pd=12.32u
-xdet_n_2n hit_2n s2n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
+xdet_n_2n hit_2n s2n vss vss sg13_lv_nmos w=6u l=0.15u ng=2 as=2.16p ad=1.14p ps=13.44u pd=6.76u
 xidle_2n hit_2n boost_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * dummies, every terminal on vss: the capacitor ring, the row ends and gaps of the resistors, and
