@@ -57,7 +57,7 @@ crossed: all python layout
 	signoff sim -j $(JOBS) --out $(BUILD)/crossed_startup benches/crossed.toml startup --corner $(CROSSED) --samples 0 --at ramp=100n \
 	  || status=1; \
 	{ echo "# written by make crossed from the values of its two signoff runs"; \
-	  cat $(BUILD)/crossed/spec/values.csv; grep -v '^row,' $(BUILD)/crossed_startup/spec/values.csv; } > $(BUILD)/crossed.csv && \
+	  cat $(BUILD)/crossed/spec/values.csv; grep -v '^row,' $(BUILD)/crossed_startup/spec/values.csv || true; } > $(BUILD)/crossed.csv && \
 	cp $(BUILD)/crossed.csv doc/ && exit $$status
 
 # model bench at every corner, whose printed parameters both sweeps below read; outside CI
