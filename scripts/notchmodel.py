@@ -35,9 +35,9 @@ VTC_LEVELS = [(0, 0), (-0.125, 0), (-0.0625, 0), (0, 0), (0.0625, 0), (0.125, 0)
               (0, -0.125), (0, -0.0625), (0, 0.0625), (0, 0.125), (0, 0), (0, 0)]
 VTC_STEP = 0.03
 BOOST = 2.7e-9
-# full-scale edges at slow_hot come up to 1.56 ns after the deck's boost, and its next clear
-# starts at 1.6 ns
-CONVERSION = 1.58e-9
+# full-scale edges at slow_hot come up to 1.57 ns after the deck's boost, and its next clear
+# starts at 1.6 ns, so every edge of a frame comes before it
+CONVERSION = 1.6e-9
 
 # supply step of the lock deck, after the lock window
 LOCK_STEP = 0.03

@@ -81,6 +81,21 @@ def test_converter_frames_from_waveforms():
         assert found[name][1:] == pytest.approx(edges[name][1:], abs=1e-14)
 
 
+@pytest.mark.parametrize("delay, found", [(1.59e-9, True), (1.65e-9, False)])
+def test_converter_frames_read_edges_until_the_next_clear(delay, found):
+    edges = synthetic_edges(0.7e-9, 0.72e-9)
+    edges["stop"][3] = edges["conv"][3] + delay
+    time = np.arange(0, 48.5e-9, 5e-12)
+    wave = {name: pulses(edges[name], time) for name in edges}
+    wave["conv"] = pulses(edges["conv"], time, width=1.25e-9)
+    wave["time"] = time
+    if found:
+        assert notchmodel.converter_frames(wave, VDD)["stop"][3] == pytest.approx(edges["stop"][3], abs=1e-14)
+    else:
+        with pytest.raises(timecode.MeasurementError):
+            notchmodel.converter_frames(wave, VDD)
+
+
 def test_converter_frame_without_an_edge_fails():
     edges = synthetic_edges(0.7e-9, 0.72e-9)
     time = np.arange(0, 48.5e-9, 5e-12)
