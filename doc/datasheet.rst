@@ -100,7 +100,7 @@ withdrawn (design failures, Power of the synchronous sequencer).
 
 The source names the view of the devices that a row measures. It is extracted where they include
 the drawn array, schematic where they do not, and RTL for the sequencer in Icarus. CI 12-22 is the
-run of ``.ci/run`` in a clean clone on 2026-12-22 at commit 1330b6e. The worst value is taken over
+run of ``.ci/run`` in a clean clone on 2026-12-22 at commit d0e9ff3. The worst value is taken over
 every corner, ramp or sample that the row asks for. Open rows are listed in ``signoff/pending``
 with their reason.
 
@@ -116,44 +116,44 @@ with their reason.
      - Status
    * - null_typ
      - min 30 dB
-     - 45.6
-     - 45.6 (tt)
+     - 49.2
+     - 49.2 (tt)
      - extracted, CI 12-22
      - met
    * - null_corners
      - min 26 dB
-     - 45.6
-     - 36.1 (slow_hot)
+     - 49.2
+     - 35.6 (slow_hot)
      - extracted, CI 12-22
      - met
    * - null_mismatch
      - min 26 dB
-     - 51.5 (sample 6)
-     - 39.0 (tt, sample 5)
+     - 52.8 (sample 6)
+     - 37.6 (tt, sample 5)
      - extracted, CI 12-22
      - met
    * - model_agreement
      - max 3 dB
-     - 11.3
-     - 11.3 (tt); 2.1 slow_cold, 2.6 slow_hot, 6.2 fast_hot
+     - 9.5
+     - 9.5 (tt); 5.9 slow_cold, 2.1 slow_hot, 6.7 fast_hot
      - model against extracted, CI 12-22
      - open
    * - bf_flatness
      - max 1 dB
-     - 0.115
+     - 0.116
      - 0.455 (slow_cold)
      - extracted, CI 12-22
      - met
    * - ripple_spur
      - max -40 dBc
-     - -52.6
-     - -52.6 (tt)
+     - -52.4
+     - -52.4 (tt)
      - extracted, CI 12-22
      - met
    * - noise
      - max 300 uV rms
-     - 383
-     - 466 (slow_hot)
+     - 381
+     - 462 (slow_hot)
      - extracted, CI 12-22, estimate
      - open
    * - bias_startup
@@ -164,26 +164,26 @@ with their reason.
      - met
    * - power
      - max 4 mW
-     - 3.977
-     - 3.977 (tt)
+     - 3.987
+     - 3.987 (tt)
      - extracted, CI 12-22
      - met
    * - headroom
      - min 150 mV
      -
-     - 329 (slow_cold)
+     - 153.4 (slow_cold)
      - extracted, CI 12-22
      - met
    * - rail
      - min 0 mV
      -
-     - 278 (fast_hot)
+     - 281 (fast_hot)
      - extracted, CI 12-22
      - met
    * - conversion_time
      - max 1.2 ns
-     - 0.703
-     - 1.186 (slow_hot)
+     - 0.710
+     - 1.197 (slow_hot)
      - extracted, CI 12-22
      - met
    * - track_time
@@ -200,13 +200,13 @@ with their reason.
      - met
    * - null_typ_stretch
      - min 40 dB
-     - 45.6
-     - 45.6 (tt)
+     - 49.2
+     - 49.2 (tt)
      - extracted, CI 12-22
      - stretch, met
    * - sfdr_model_stretch
      - min 45 dB
-     - 40.7
+     - 41.2
      - 37.0 (slow_cold)
      - model, CI 12-22
      - stretch, not met
@@ -260,8 +260,8 @@ with their reason.
      - met
    * - ripple_delay_spread
      - max 20 ps
-     - 15.6
-     - 15.6 (tt)
+     - 15.7
+     - 15.7 (tt)
      - extracted, CI 12-22
      - met
    * - servo_one_period
@@ -296,20 +296,20 @@ with their reason.
      - met
    * - model_null
      - min 26 dB
-     - 56.9
-     - 38.7 (slow_hot)
+     - 58.8
+     - 37.7 (slow_hot)
      - model, CI 12-22
      - met
    * - core_headroom
      - min 150 mV
      -
-     - 174.7 (slow_cold)
+     - 184.4 (slow_cold)
      - extracted array alone, CI 12-22
      - met
    * - core_rail
      - min 0 mV
      -
-     - 311.0 (fast_hot)
+     - 312.1 (fast_hot)
      - extracted array alone, CI 12-22
      - met
 
@@ -319,7 +319,10 @@ estimate, because ngspice has no periodic noise analysis, and it cannot be met w
 converter (see Noise). bias_startup covers the bias block, the servo and the lines, and the
 converters' gate filters are not in it. start_margin is read between the control edges conv and
 trk2s at half supply, so the fall of the switch gate and the delay of the boost driver are not in
-it.
+it. headroom is the lowest held node's peak within 300 ps of the boost, in the full-scale run with
+30 mV of ripple, above its detector's static switching point from a DC sweep of the drawn array
+with the boost at vdd. The switching point is 525.1 mV at slow_cold, 527.1 mV at slow_hot,
+590.7 mV at tt and 660.9 mV at fast_hot, where the lowest node starts 31.9 mV above it.
 
 Null residue and supply
 -----------------------
@@ -343,37 +346,37 @@ ripple. All are from the notch bench (extracted, CI 12-22).
      - Sideband 196 MHz (dBc)
      - vdd p-p (mV)
    * - tt
-     - 45.6
-     - -0.51
-     - 2.2
-     - 15.6
-     - -47.8
-     - -50.3
-     - 24.8
+     - 49.2
+     - -0.32
+     - 1.9
+     - 15.7
+     - -48.0
+     - -49.3
+     - 24.7
    * - slow_cold
-     - 39.1
-     - -0.38
+     - 39.6
+     - -0.14
      - -16.5
      - 106
      - -35.8
-     - -44.8
+     - -44.7
      - 15.2
    * - slow_hot
-     - 36.1
-     - 0.8
-     - -21.5
+     - 35.6
+     - 0.92
+     - -21.8
      - 66
      - -38.5
-     - -52.0
+     - -51.3
      - 19.5
    * - fast_hot
-     - 48.2
-     - 0.18
-     - -5.6
+     - 47.6
+     - 0.10
+     - -6.4
      - 39
-     - -52.0
-     - -45.4
-     - 38.3
+     - -49.7
+     - -45.3
+     - 38.2
 
 supply_decap decouples the IP with 54 pF of bare cap_cmim, sized by the 0.37 pC that one phase's
 boost edge draws in 50 ps, and with a damping branch of 4.5 ohm of rsil in series with 108 pF.
@@ -402,8 +405,8 @@ impedance between 0.2 and 3 GHz (schematic, CI run of commit b5ad608).
      - 0.62
 
 The Q is highest at slow_hot, where the rsil of the damping branch is at its highest. With 30 mV
-of ripple at 100 MHz and no input the ripple spur reads -52.6 dBc at tt, -59.1 dBc at slow_cold,
--55.0 dBc at slow_hot and -59.5 dBc at fast_hot (spur bench, extracted, CI 12-22).
+of ripple at 100 MHz and no input the ripple spur reads -52.4 dBc at tt, -59.1 dBc at slow_cold,
+-54.6 dBc at slow_hot and -64.4 dBc at fast_hot (spur bench, extracted, CI 12-22).
 
 The vdd swing is above the 10 mV that was aimed at, most at fast_hot, and the delay spread at the
 slow corners is well above tt's. Neither has been explained yet, and both are listed in
@@ -427,7 +430,7 @@ differential at 20 MHz) in STOP minus START, divided by the tone's 0.25 V peak.
    * - tt
      - 87.5
      - 585
-     - 0.473
+     - 0.474
    * - slow_cold
      - 83.0
      - 613
@@ -435,16 +438,15 @@ differential at 20 MHz) in STOP minus START, divided by the tone's 0.25 V peak.
    * - slow_hot
      - 85.1
      - 657
-     - 0.744
+     - 0.741
    * - fast_hot
      - 87.6
      - 554
-     - 0.437
+     - 0.438
 
 k is taken from the input pins, in the full-scale run of the spur bench with no ripple (extracted,
-2026-12-21, on the netlists of commit fe6684b). Those runs read the ripple spur as the CI run of that day did
-at every corner. The plan set k to 0.70 ns/V at 1.2 V, and the spread from 0.437 ns/V at fast_hot
-to 0.744 ns/V at slow_hot is wider than the 1/vdd that the servo's tracking gives.
+CI 12-22). The plan set k to 0.70 ns/V at 1.2 V, and the spread from 0.438 ns/V at fast_hot to
+0.741 ns/V at slow_hot is wider than the 1/vdd that the servo's tracking gives.
 
 Block power
 -----------
@@ -454,7 +456,7 @@ every block instance takes vdd on a pin of its own, fed from the one supply node
 0 V source. The IP is electrically unchanged, and the bench refuses a split whose blocks do not
 add up to the total within 1 %. The figures are the mean over four frames with full-scale
 inputs on both channels, in beamforming mode at 500 MS/s (power bench, extracted array, tt,
-CI 12-22), 3.977 mW in all. The own-bench figures are from each block's own bench at tt (schematic, 2026-12-19), and the
+CI 12-22), 3.987 mW in all. The own-bench figures are from each block's own bench at tt (schematic, 2026-12-19), and the
 budgets are those of the plan, 3.0 mW in all. MOS counts are those of the netlists, with
 multipliers counted.
 
@@ -467,7 +469,7 @@ multipliers counted.
      - Budget (uW)
      - MOS
    * - vtc_core (vtc_array and vtc_control), two instances
-     - 2038
+     - 2048
      - not measured alone
      - 1000
      - 2 x (44 + 69)
@@ -522,7 +524,7 @@ multipliers counted.
      - none
      - 0
    * - total
-     - 3976
+     - 3987
      -
      - 2950
      -
@@ -545,8 +547,7 @@ own operating point and integrates it over its own window:
 - the arm and enable gates of channel 2's handover as a term of their own, because START and STOP
   do not share their jitter.
 
-The figures are per element, differential, from the noise bench (extracted, CI run of 2026-12-21,
-commit 59a579b).
+The figures are per element, differential, from the noise bench (extracted, CI 12-22).
 
 .. list-table::
    :header-rows: 1
@@ -562,32 +563,32 @@ commit 59a579b).
      - 166
      - 166
    * - current sources
+     - 186
+     - 193
+     - 230
      - 182
-     - 190
-     - 226
-     - 181
    * - gate filters and reference
-     - 66
-     - 73
-     - 43
-     - 55
+     - 68
+     - 75
+     - 45
+     - 56
    * - threshold detectors
-     - 295
-     - 388
-     - 366
-     - 313
+     - 290
+     - 353
+     - 358
+     - 301
    * - handover gates
-     - 41
+     - 40
      - 26
-     - 53
+     - 52
      - 51
    * - total
-     - 383
-     - 457
-     - 466
-     - 404
+     - 381
+     - 430
+     - 462
+     - 396
 
-The rsil gate filter of one node makes 30 to 50 uV in ``.noise`` (rsil_filter_uv). Each detector
+The rsil gate filter of one node makes 31 to 52 uV in ``.noise`` (rsil_filter_uv). Each detector
 is about 4.2 nV/rtHz at its switching point. The terms without the detectors already come to
 about 290 uV at slow_hot, so the 300 uV limit cannot be met by the detectors alone. The trials
 are recorded in the design failures.
@@ -686,11 +687,11 @@ and core_rail in the table above.
 Mismatch
 --------
 
-Over the eight mismatch samples at tt the null is 39.0 to 51.5 dB, with gain errors of -0.82 to
--0.02 % and timing errors of -6.5 to 13.4 ps (notch bench, extracted, CI 12-22). Their delay spread
+Over the eight mismatch samples at tt the null is 37.6 to 52.8 dB, with gain errors of -1.00 to
+0.20 % and timing errors of -6.4 to 13.9 ps (notch bench, extracted, CI 12-22). Their delay spread
 is 21 to 131 ps, largely from the difference between the two phases' lines under mismatch, which
 shows as the interleaving image near 150 MHz and not at 100 MHz. Sample 5, the worst null,
-carries the largest timing error.
+carries the largest gain and timing errors.
 
 ``make spur-mismatch`` runs the spur bench on the same eight samples outside CI. Its run on commit
 909d455, before the converter, line and edge changes of 2026-12-21, read -65.3 to -46.2 dBc, the
@@ -702,8 +703,9 @@ Crossed corners
 The locked corners pair the slow process with the low supply and the fast process with the high
 supply, with the passives on the same side. ``make crossed`` runs the supply, noise, startup and
 timing benches at six crossings that the specification's ranges allow, outside CI. The figures
-are from its run on commit 38c54d9 (extracted array, 2026-12-21), and every value is in
-doc/crossed.csv.
+are from its run on commit cca10e2 (extracted array, 2026-12-22), and every value of the
+supply, noise and timing benches is in doc/crossed.csv. The headroom is read as in the locked corners' timing bench, against each
+detector's static switching point.
 
 .. list-table::
    :header-rows: 1
@@ -718,59 +720,62 @@ doc/crossed.csv.
      - Supply Q
    * - slow_cold_high
      - ss, 1.32 V, -40 C, wcs
-     - 220
-     - 287
-     - 0.663
-     - 1.123
-     - 149
+     - 73.5
+     - 289
+     - 0.665
+     - 1.129
+     - 142
      - 0.85
    * - fast_hot_low
      - ff, 1.08 V, 125 C, bcs
-     - 217
-     - 105
-     - 0.749
-     - 1.180
-     - 161
+     - 119.1
+     - 106
+     - 0.758
+     - 1.189
+     - 159
      - 0.92
    * - slow_hot_fast_passives
      - ss, 1.08 V, 125 C, bcs
-     - 269
-     - 114
-     - 0.998
-     - 1.163
-     - 142
+     - 144.9
+     - 115
+     - 1.005
+     - 1.181
+     - 134
      - 0.92
    * - fast_hot_slow_passives
      - ff, 1.32 V, 125 C, wcs
-     - 137
-     - 272
-     - 0.588
-     - 1.144
-     - 139
+     - 36.0
+     - 275
+     - 0.594
+     - 1.153
+     - 140
      - 1.16
    * - typical_slow_passives
      - tt, 1.2 V, 27 C, wcs
-     - 216
-     - 191
-     - 0.748
-     - 1.121
-     - 137
+     - 104.2
+     - 193
+     - 0.754
+     - 1.130
+     - 131
      - 0.95
    * - typical_fast_passives
      - tt, 1.2 V, 27 C, bcs
-     - 223
-     - 197
-     - 0.675
-     - 1.152
-     - 167
+     - 102.4
+     - 200
+     - 0.679
+     - 1.161
+     - 166
      - 0.92
 
 Every crossing converts with one START and one STOP a slot and no early crossing. With the
-100 ns ramp every bias settles within 1 % 74 to 102 ns after the ramp, and the servo holds the
-code-15 replica at 1.83 to 1.86 ns. The headroom at the fast MOS with slow passives is 137 mV,
-below the 150 mV that the specification sets at the slow corner only, because the fast detectors
-switch near 0.67 V at 1.32 V and the slow cap_cmim lifts the node less. The noise estimate misses
-300 uV at every crossing, from 331 uV (slow_cold_high) to 491 uV (slow_hot_fast_passives).
+100 ns ramp every bias settles within 1 % 74.6 to 96.5 ns after the ramp at five of the six
+crossings, and the servo holds the code-15 replica at 1.83 to 1.86 ns. The start-up run at
+fast_hot_slow_passives stopped at 716.8 ns with 'timestep too small' at edge_gen's ph_n and gave
+no figure, which is listed in ``signoff/pending``. The headroom at the fast MOS with slow passives
+is 36.0 mV, below the 150 mV that the specification sets at the slow corner only, because the
+fast detectors switch near 0.66 V at 1.32 V and the slow cap_cmim lifts the node less. The noise
+estimate misses 300 uV at every crossing, from 327 uV (slow_cold_high) to 486 uV
+(slow_hot_fast_passives).
 
 Behavioural model
 -----------------
@@ -779,8 +784,8 @@ The real-number model (model/notch_model.sv, described in the model reference) r
 Verilog on parameters that the calling bench measures at its own corner: each channel's crossing
 times against its held level from a converter deck, the realised delay step from the code sweep,
 and the supply sensitivity of the sampling instants and the crossings from a 30 mV supply step.
-It does not reproduce the transistors' null. At tt it reads 60.8 dB where the whole circuit reads
-46.5 dB (notch bench, extracted array, 2026-12-21), because the null is the difference of the
+It does not reproduce the transistors' null. At tt it reads 58.8 dB where the whole circuit reads
+49.2 dB (notch bench, extracted array, CI 12-22), because the null is the difference of the
 slope mismatch between the channels and the gain that the IP's own supply ringing adds, about
 2.5 % each, and the block runs do not give either to the 0.2 % that 3 dB of agreement needs.
 model_agreement is open, with three attempts recorded in the design failures.
@@ -864,17 +869,17 @@ Planted faults
      - model_null, at every corner, through the model's parameters
 
 With undamped_decap applied the supply bench reads a highest pole Q of 2.36 to 2.61 over the four
-corners against 0.85 to 1.16 without it (schematic, 2026-12-21, commit f9dce3c). With
-channel2_wire_load applied the model bench reads a null of 20.0 to 22.3 dB against 38.8 to
-60.8 dB without it (model on the extracted array's block runs, 2026-12-22).
+corners against 0.85 to 1.16 without it (schematic, CI 12-22). With channel2_wire_load applied
+the model bench reads a null of 19.9 to 22.1 dB against 37.7 to 58.8 dB without it (model on the
+extracted array's block runs, CI 12-22). Every fault was caught in that run.
 
 Simulation cost
 ---------------
 
 Every ngspice run logs its CPU time, the whole-circuit benches in their command log and the decks
-through ngspice's analysis time. The figures are from the CI run of 2026-12-22 (commit 1330b6e),
-with eight runs sharing the 8 cores. Each whole-circuit run starts from the servo's locked
-control and past the sequencer's hold-off, and settles 16 ns before its record.
+through ngspice's analysis time. The figures are from CI 12-22, with eight runs sharing the
+8 cores. Each whole-circuit run starts from the servo's locked control and past the sequencer's
+hold-off, and settles 16 ns before its record.
 
 .. list-table::
    :header-rows: 1
@@ -885,42 +890,42 @@ control and past the sequencer's hold-off, and settles 16 ns before its record.
      - Each (CPU-min)
    * - notch (lock, code sweep, single channel, null, model's block runs)
      - 12
-     - 343
-     - 27.2 to 29.5
+     - 180
+     - 13.5 to 16.6
    * - startup
      - 8
-     - 109
-     - 10.9 to 18.1
+     - 42
+     - 4.1 to 6.5
    * - spur
      - 4
-     - 69
-     - 15.8 to 17.8
+     - 33
+     - 7.6 to 8.9
    * - bf
      - 4
-     - 48
-     - 10.8 to 13.8
+     - 22
+     - 5.0 to 5.8
    * - timing
      - 4
-     - 39
-     - 8.4 to 10.4
+     - 17
+     - 3.7 to 4.6
    * - model
      - 4
-     - 21
-     - 4.8 to 5.8
+     - 8
+     - 1.9 to 2.2
    * - power
      - 1
-     - 7
-     - 7
+     - 3
+     - 3
    * - noise, switch, supply, core
      - 13
-     - under 8
+     - under 4
      - under 1
    * - logic (Icarus)
      - 1
      - under 1
      -
 
-The whole of CI took 5539 s (92 min) against the specification's aim of 30 min, with the three
-planted faults of ``signoff/notch.toml`` taking 538 s of it. The same null record cost 1070 to
-1150 CPU-s here against 600 to 780 CPU-s in the CI run of the day before (commit fe6684b, 44 min)
-on nearly the same netlists, so most of the rise is in the machine's speed.
+The whole of CI took 2678 s (45 min) against the specification's aim of 30 min, with the spec
+check of ``signoff/notch.toml`` taking 2382 s and its three planted faults 277 s. The same null
+record cost about half the CPU time of the CI run on commit 1330b6e (5539 s) on nearly the same
+netlists, so most of the change is in the machine's speed.

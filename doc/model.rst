@@ -72,18 +72,17 @@ the converter and impedance decks, about 5 CPU-min at tt, and prints every param
 model's null under the conditions of null_corners. Its row model_null holds that null to 26 dB at
 every corner, so a circuit slip that moves a parameter fails a bench of a few minutes. The
 planted fault channel2_wire_load enters 50 fF in place of 5 fF on channel 2's held nodes of phase
-A. Channel 2's block slope then reads 3.6 to 8.2 % above channel 1's, and the model's null falls
-to the figures below (model bench under the fault, run by signoff's fault check on commit
-99335e4, extracted array, 2026-12-22). The fault check's rerun of the clean rows, which includes
-the whole-circuit notch benches, was stopped and did not finish.
+A. Channel 2's block slope then reads 3.7 to 8.5 % above channel 1's, and the model's null falls
+to the figures below (model bench under the fault, run by signoff's fault check in the CI run of
+2026-12-22 on commit d0e9ff3, extracted array).
 
 ==========  ===============  ================
 Corner      model_null (dB)  under the fault
 ==========  ===============  ================
-tt          60.79            21.07
-slow_cold   41.25            22.18
-slow_hot    38.83            20.01
-fast_hot    42.10            22.29
+tt          58.79            20.87
+slow_cold   45.57            21.79
+slow_hot    37.69            19.95
+fast_hot    40.89            22.12
 ==========  ===============  ================
 
 The notch bench makes the same block runs and prints agreement_db against its own transistor null,
@@ -94,31 +93,30 @@ model or the sweep at a sample.
 Results
 -------
 
-The model bench at each corner (commit 9831c99, extracted array, 2026-12-21) gave the figures
-below. The block slope mismatch is channel 2's slope on the ideal supply of the converter deck
+The model bench at each corner (CI run of 2026-12-22 on commit d0e9ff3, extracted array) gave the
+figures below. The block slope mismatch is channel 2's slope on the ideal supply of the converter deck
 against channel 1's, and the gain error at the null is the part of the model's residue in phase
-with the signal. A model bench costs 4.1 to 5.2 CPU-min, most of it the lock run.
+with the signal. A model bench costs 2.1 to 2.4 CPU-min, most of it the lock run.
 
 ===================================  ======  =========  ========  ========
 Figure                               tt      slow_cold  slow_hot  fast_hot
 ===================================  ======  =========  ========  ========
 delay step (ps)                      87.45   82.97      85.14     87.54
 reference current (uA)               63.19   61.00      47.27     60.96
-channel 1 slope (ns/V)               0.4948  0.6008     0.7723    0.4520
-block slope mismatch (%)             -2.57   -5.62      -1.83     -0.27
-own supply swing (mV p-p)            24.26   17.53      20.29     32.95
-gain error at the null (%)           -0.09   -0.81      1.14      -0.79
-timing error at the null (ps)        0.09    4.89       1.72      -0.18
-model null, model_null (dB)          60.79   41.25      38.83     42.10
-model SFDR, full scale (dB)          40.80   36.95      39.46     45.49
+channel 1 slope (ns/V)               0.4954  0.6016     0.7729    0.4533
+block slope mismatch (%)             -2.35   -5.37      -1.45     -0.25
+own supply swing (mV p-p)            24.16   17.56      20.27     32.99
+gain error at the null (%)           0.12    -0.43      1.30      -0.90
+timing error at the null (ps)        0.07    4.89       1.70      -0.23
+model null, model_null (dB)          58.79   45.57      37.69     40.89
+model SFDR, full scale (dB)          41.21   36.97      39.48     45.69
 ===================================  ======  =========  ========  ========
 
-The first run at slow_hot stopped because a full-scale output edge of the converter deck came
-1.56 ns after the deck's boost, past the 1.55 ns that the bench then searched. Its column is from
-a second run on commit edc1ef5, which searches to 1.58 ns, the deck's next clear being at 1.6 ns.
+The bench reads each frame's edges of the converter deck until the deck's next clear, 1.6 ns after
+its boost. The latest full-scale edge comes 1.57 ns after the boost at slow_hot.
 
-The notch bench at tt on the same commit read a transistor null of 46.54 dB (-0.455 % of gain
-error, 1.96 ps of timing error) against the model's 60.79 dB, so agreement_db is 14.25 and
+The notch bench at tt in the same run read a transistor null of 49.24 dB (-0.324 % of gain
+error, 1.89 ps of timing error) against the model's 58.79 dB, so agreement_db is 9.55 and
 model_agreement is not met. The design failures record the three attempts and the reason. The
 planted fault channel2_wire_load, on the final code, is described under Benches and rows.
 

@@ -21,7 +21,7 @@ direction while the shared supply ripples.
 ```
 
 The time between START and STOP is k(Vd1 +/- Vd2), with k 0.47 ns/V at tt (spur bench, extracted,
-2026-12-21). The servo holds the delay of a code-15 replica line to one clock period less a
+2026-12-22). The servo holds the delay of a code-15 replica line to one clock period less a
 margin, so the delay step follows the clock period at every corner. The converters' current follows the same servo through fixed
 mirror ratios.
 
@@ -29,63 +29,65 @@ mirror ratios.
 
 The whole circuit is simulated on transistors by `signoff`, with the matched converter array
 extracted from its layout and every other block from its schematic. Rows marked CI 12-22 are from
-a run of `.ci/run` in a clean clone with an empty HOME on 2026-12-22 (commit 1330b6e). The worst
+a run of `.ci/run` in a clean clone with an empty HOME on 2026-12-22 (commit d0e9ff3). The worst
 column is taken over every corner, ramp or sample that the row asks for. Rows marked open are
 listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
-| null_typ | min 30 dB | 45.6 | 45.6 (tt) | CI 12-22 | met |
-| null_corners | min 26 dB | 45.6 | 36.1 (slow_hot) | CI 12-22 | met |
-| null_mismatch | min 26 dB | 51.5 (sample 6) | 39.0 (tt, sample 5) | CI 12-22 | met |
-| model_agreement | max 3 dB | 11.3 | 11.3 (tt); 2.1 slow_cold, 2.6 slow_hot, 6.2 fast_hot | CI 12-22, model against transistors | open |
-| bf_flatness | max 1 dB | 0.115 | 0.455 (slow_cold) | CI 12-22 | met |
-| ripple_spur | max -40 dBc | -52.6 | -52.6 (tt) | CI 12-22 | met |
-| noise | max 300 uV rms | 383 | 466 (slow_hot) | CI 12-22, estimate | open, out of reach with this converter |
+| null_typ | min 30 dB | 49.2 | 49.2 (tt) | CI 12-22 | met |
+| null_corners | min 26 dB | 49.2 | 35.6 (slow_hot) | CI 12-22 | met |
+| null_mismatch | min 26 dB | 52.8 (sample 6) | 37.6 (tt, sample 5) | CI 12-22 | met |
+| model_agreement | max 3 dB | 9.5 | 9.5 (tt); 5.9 slow_cold, 2.1 slow_hot, 6.7 fast_hot | CI 12-22, model against transistors | open |
+| bf_flatness | max 1 dB | 0.116 | 0.455 (slow_cold) | CI 12-22 | met |
+| ripple_spur | max -40 dBc | -52.4 | -52.4 (tt) | CI 12-22 | met |
+| noise | max 300 uV rms | 381 | 462 (slow_hot) | CI 12-22, estimate | open, out of reach with this converter |
 | bias_startup | max 500 ns | 86.9 (100 ns ramp), 56.5 (10 us ramp) | 104.0 (fast_hot, 10 us ramp) | CI 12-22 | met |
-| power | max 4 mW | 3.977 | 3.977 (tt) | CI 12-22 | met |
-| headroom | min 150 mV | | 329 (slow_cold) | CI 12-22 | met |
-| rail | min 0 mV | | 278 (fast_hot) | CI 12-22 | met |
-| conversion_time | max 1.2 ns | 0.703 | 1.186 (slow_hot) | CI 12-22 | met |
+| power | max 4 mW | 3.987 | 3.987 (tt) | CI 12-22 | met |
+| headroom | min 150 mV | | 153.4 (slow_cold) | CI 12-22 | met |
+| rail | min 0 mV | | 281 (fast_hot) | CI 12-22 | met |
+| conversion_time | max 1.2 ns | 0.710 | 1.197 (slow_hot) | CI 12-22 | met |
 | track_time | min 1.0 ns | 1.145 | 1.097 (slow_cold) | CI 12-22 | met |
 | start_margin | min 0 ps | 149 | 75 (slow_hot) | CI 12-22 | met |
-| null_typ_stretch | min 40 dB | 45.6 | 45.6 (tt) | CI 12-22 | stretch, met |
-| sfdr_model_stretch | min 45 dB | 40.7 | 37.0 (slow_cold) | CI 12-22, model | stretch, not met |
+| null_typ_stretch | min 40 dB | 49.2 | 49.2 (tt) | CI 12-22 | stretch, met |
+| sfdr_model_stretch | min 45 dB | 41.2 | 37.0 (slow_cold) | CI 12-22, model | stretch, not met |
 | logic_bench | max 0 | 0 | 0 (tt) | CI 12-22, RTL with the model | met |
 | logic_reset | max 0 | 0 | 0 (tt) | CI 12-22, RTL | met |
 | flow_setup | min 0 ns | not measured | | | open, the sequencer is not fully synchronous |
 | flow_hold | min 0 ns | not measured | | | open, as above |
 | flow_violations | max 0 | not measured | | | open, as above |
-| model_null | min 26 dB | 56.9 | 38.7 (slow_hot) | CI 12-22, model | met |
+| model_null | min 26 dB | 58.8 | 37.7 (slow_hot) | CI 12-22, model | met |
 | delay_step | min 80 max 120 ps | 87.5 | 83.0 (slow_cold) | CI 12-22 | met |
 | delay_step_uniform | max 30 % | 5.56 | 8.15 (slow_cold) | CI 12-22 | met |
 | delay_order | max 0 | 0 | 0 (every corner) | CI 12-22 | met |
-| ripple_delay_spread | max 20 ps | 15.6 | 15.6 (tt) | CI 12-22 | met |
+| ripple_delay_spread | max 20 ps | 15.7 | 15.7 (tt) | CI 12-22 | met |
 | servo_one_period | min 1.0 max 2.2 ns | 1.85 | 1.80 to 1.87 (every corner and ramp) | CI 12-22 | met |
 | edge_pairs | max 0 | 0 | 0 (every corner) | CI 12-22 | met |
 | armed_crossings | max 0 | 0 | 0 (every corner) | CI 12-22 | met |
 | supply_q | max 1.5 | 0.869 | 1.16 (slow_hot) | CI 12-22 | met |
 | switch_stress | max 1.5 V | 1.31 | 1.43 (fast_hot) | CI 12-22 | met |
-| core_headroom | min 150 mV | | 174.7 (slow_cold) | CI 12-22, array alone | met |
-| core_rail | min 0 mV | | 311.0 (fast_hot) | CI 12-22, array alone | met |
+| core_headroom | min 150 mV | | 184.4 (slow_cold) | CI 12-22, array alone | met |
+| core_rail | min 0 mV | | 312.1 (fast_hot) | CI 12-22, array alone | met |
 
 bias_startup covers the bias block, the servo and the lines, and the converters' gate filters are not
 in it. start_margin is read between the control edges conv and trk2s at half supply, so the fall of
-the switch gate and the delay of the boost driver are not in it.
+the switch gate and the delay of the boost driver are not in it. headroom is the lowest held node's
+peak within 300 ps of the boost, in the full-scale run with 30 mV of ripple, above its detector's
+static switching point from a DC sweep of the drawn array (525.1 mV at slow_cold).
 
 The noise row is an estimate from `.noise` and sampled kT/C, since ngspice has no periodic noise
 analysis. With the threshold detectors and the handover gates in it, the detectors alone give
-295 to 388 uV an element and the other terms about 290 uV at slow_hot, so the present converter cannot
+290 to 358 uV an element and the other terms about 290 uV at slow_hot, so the present converter cannot
 meet 300 uV. The core rows are judged on the drawn array alone, driven from bench sources. The
 datasheet, the design review and the notes on design failures are in `doc/`.
 
-CI took 5539 s (92 min) on 8 cores in that run, against the specification's aim of 30 min and
-the 80 min planned. About 642 CPU-min of simulation go into it, 343 of them in the twelve notch
-runs, whose 125-sample null record alone costs 18 to 19 CPU-min at each corner and sample, 109 in
-the eight start-up runs and 21 in the model bench. The same null record cost 10 to 13 CPU-min in
-the CI run of the day before (44 min, commit fe6684b) with nearly the same netlists, so most of
-the rise is in the machine's speed. The aim is not reached: the simulations alone keep 8 cores
-busy for about 80 min, 43 of them in the notch runs.
+CI took 2678 s (45 min) on 8 cores in that run, against the specification's aim of 30 min. About
+307 CPU-min of simulation go into it, 180 of them in the twelve notch runs (13.5 to 16.6 CPU-min
+each), 42 in the eight start-up runs, 33 in spur, 22 in bf, 17 in timing and 8 in the model
+bench, and the three planted faults add 277 s. The CI run on commit 1330b6e took 5539 s on nearly
+the same netlists with about twice the CPU time a run, so most of the difference is in the
+machine's speed. The aim is not reached: the simulations alone keep 8 cores busy for about
+40 min, 23 of them in the notch runs.
 
 ## Ports
 
