@@ -699,6 +699,13 @@ The switching point is 525.1 mV at slow_cold, 527.1 mV at slow_hot, 590.7 mV at 
 at fast_hot. The rows that were already tight are tighter still: 3.0 ps of conversion_time at
 slow_hot and 13 uW of power at tt.
 
+In the first CI run with the 0.15 um nmos (commit a40635c) the planted fault channel2_wire_load was
+not caught. Its heavier channel 2 put a full-scale output edge of the model's converter deck
+1.587 ns after the boost at slow_hot, past the 1.58 ns that the model bench searched, so the bench
+stopped and gave no model_null figure there. The nominal deck's latest edge had moved to 1.571 ns.
+The search now ends at the deck's next clear, 1.6 ns after the boost, and the next CI run caught
+the fault at every corner (19.9 to 22.1 dB).
+
 CI time after the preset sequencer
 ----------------------------------
 
