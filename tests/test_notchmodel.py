@@ -69,42 +69,41 @@ def test_converter_slopes_in_both_orders(slope1, slope2):
     assert params["shift2"] == pytest.approx(-0.9e-9, rel=1e-9)
 
 
+def converter_wave(edges):
+    """Deck waveforms with a pulse at every edge, conv held high as long as a conversion."""
+    time = np.arange(0, 48.5e-9, 5e-12)
+    wave = {name: pulses(edges[name], time) for name in edges}
+    wave["conv"] = pulses(edges["conv"], time, width=1.25e-9)
+    wave["time"] = time
+    return wave
+
+
 def test_converter_frames_from_waveforms():
     edges = synthetic_edges(0.7e-9, 0.72e-9)
-    time = np.arange(0, 48.5e-9, 5e-12)
-    wave = {"time": time, "conv": np.zeros_like(time)}
-    for name in ("hit_1p", "hit_1n", "start", "stop"):
-        wave[name] = pulses(edges[name], time)
-    wave["conv"] = pulses(edges["conv"], time, width=1.25e-9)
-    found = notchmodel.converter_frames(wave, VDD)
+    found = notchmodel.converter_frames(converter_wave(edges), VDD)
     for name in edges:
         assert found[name][1:] == pytest.approx(edges[name][1:], abs=1e-14)
 
 
-@pytest.mark.parametrize("delay, found", [(1.59e-9, True), (1.65e-9, False)])
-def test_converter_frames_read_edges_until_the_next_clear(delay, found):
+def test_converter_frames_read_edges_until_the_next_clear():
     edges = synthetic_edges(0.7e-9, 0.72e-9)
-    edges["stop"][3] = edges["conv"][3] + delay
-    time = np.arange(0, 48.5e-9, 5e-12)
-    wave = {name: pulses(edges[name], time) for name in edges}
-    wave["conv"] = pulses(edges["conv"], time, width=1.25e-9)
-    wave["time"] = time
-    if found:
-        assert notchmodel.converter_frames(wave, VDD)["stop"][3] == pytest.approx(edges["stop"][3], abs=1e-14)
-    else:
-        with pytest.raises(timecode.MeasurementError):
-            notchmodel.converter_frames(wave, VDD)
+    edges["stop"][3] = edges["conv"][3] + 1.59e-9
+    found = notchmodel.converter_frames(converter_wave(edges), VDD)
+    assert found["stop"][3] == pytest.approx(edges["stop"][3], abs=1e-14)
+
+
+def test_converter_edge_after_the_next_clear_fails():
+    edges = synthetic_edges(0.7e-9, 0.72e-9)
+    edges["stop"][3] = edges["conv"][3] + 1.65e-9
+    with pytest.raises(timecode.MeasurementError):
+        notchmodel.converter_frames(converter_wave(edges), VDD)
 
 
 def test_converter_frame_without_an_edge_fails():
     edges = synthetic_edges(0.7e-9, 0.72e-9)
-    time = np.arange(0, 48.5e-9, 5e-12)
-    wave = {name: pulses(edges[name], time) for name in edges}
-    wave["conv"] = pulses(edges["conv"], time, width=1.25e-9)
-    wave["stop"] = pulses(edges["stop"][:-1], time)
-    wave["time"] = time
+    edges["stop"] = edges["stop"][:-1]
     with pytest.raises(timecode.MeasurementError):
-        notchmodel.converter_frames(wave, VDD)
+        notchmodel.converter_frames(converter_wave(edges), VDD)
 
 
 # frame timing of the lock run
