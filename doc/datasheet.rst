@@ -322,7 +322,8 @@ trk2s at half supply, so the fall of the switch gate and the delay of the boost 
 it. headroom is the lowest held node's peak within 300 ps of the boost, in the full-scale run with
 30 mV of ripple, above its detector's static switching point from a DC sweep of the drawn array
 with the boost at vdd. The switching point is 525.1 mV at slow_cold, 527.1 mV at slow_hot,
-590.7 mV at tt and 660.9 mV at fast_hot, where the lowest node starts 31.9 mV above it.
+590.7 mV at tt and 660.9 mV at fast_hot, where the lowest node starts 31.9 mV above it (timing
+bench, extracted, CI 12-22).
 
 Null residue and supply
 -----------------------

@@ -73,7 +73,8 @@ bias_startup covers the bias block, the servo and the lines, and the converters'
 in it. start_margin is read between the control edges conv and trk2s at half supply, so the fall of
 the switch gate and the delay of the boost driver are not in it. headroom is the lowest held node's
 peak within 300 ps of the boost, in the full-scale run with 30 mV of ripple, above its detector's
-static switching point from a DC sweep of the drawn array (525.1 mV at slow_cold).
+static switching point from a DC sweep of the drawn array (525.1 mV at slow_cold, timing bench, CI
+12-22).
 
 The noise row is an estimate from `.noise` and sampled kT/C, since ngspice has no periodic noise
 analysis. With the threshold detectors and the handover gates in it, the detectors alone give
